@@ -1,0 +1,37 @@
+# build every view of the cells from source; `make views` refreshes the committed ones
+
+CELL := pseudoexp
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+SOURCES := bin/saaexpsizer $(wildcard lib/*.tcl) design/$(CELL).tcl
+
+.PHONY: all netlist layout views test clean
+
+all: netlist layout
+
+netlist: build/views/$(CELL).spice
+
+layout: build/gds/$(CELL).gds
+
+build/views/$(CELL).spice: $(SOURCES)
+	bin/saaexpsizer netlist $(CELL) -o $@
+
+build/layout/$(CELL).tcl: $(SOURCES)
+	bin/saaexpsizer layout $(CELL) -o $@ -gds build/gds/$(CELL).gds -lef build/views/$(CELL).lef
+
+# magic exits 0 after a Tcl error in batch mode, so the GDS is checked as well
+build/gds/$(CELL).gds: build/layout/$(CELL).tcl
+	rm -f $@
+	$(MAGIC) $< > build/layout/$(CELL).log 2>&1 || { cat build/layout/$(CELL).log; exit 1; }
+	@test -s $@ || { cat build/layout/$(CELL).log; echo "magic wrote no $@"; exit 1; }
+
+views: all
+	bin/saaexpsizer netlist $(CELL)
+	bin/saaexpsizer layout $(CELL) -o build/layout/$(CELL)-views.tcl -gds build/gds/$(CELL)-views.gds -lef lef/$(CELL).lef
+	$(MAGIC) build/layout/$(CELL)-views.tcl > build/layout/$(CELL)-views.log 2>&1
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,129 @@
+# circuit of the pseudo-exponential cell: role, drain, gate, source
+# node B of the architecture is the IREF pin
+
+namespace eval pseudoexp {
+    variable ports {VDD VSS EN RST IREF IIN IEXP IOUT}
+    variable labels {A FG D1 PB VH}
+
+    variable roles {
+        MA     D1    A      VSS
+        MB     IREF  IREF   VSS
+        MF     A     FG     VSS
+        MAC    IOUT  A      VSS
+        MAX    IEXP  A      VSS
+        MBH    IEXP  IREF   VSS
+        MBC    PB    IREF   VSS
+        MPB    PB    PB     VH
+        MPS    A     PB     VH
+        MPR    RD    PB     VH
+        MP1    D1    D1     VH
+        MPA    A     D1     VH
+        MH     VH    ENB    VDD
+        SR1N   FG    RSTI   A
+        SR1P   FG    RSTB   A
+        SWR    A     RSTDB  RD
+        SI1N   A     RSTDB  IIN
+        SI1P   A     RSTD   IIN
+        SI2N   IEXP  RSTD   IIN
+        SI2P   IEXP  RSTDB  IIN
+        PDA    A     ENB    VSS
+        PDB    IREF  ENB    VSS
+        PUPB   PB    EN     VDD
+        PUD1   D1    EN     VDD
+        KPB    PB    KICK   VSS
+        INVENN ENB   EN     VSS
+        INVENP ENB   EN     VDD
+        INVR1N RSTB  RST    VSS
+        INVR1P RSTB  RST    VDD
+        INVR2N RSTI  RSTB   VSS
+        INVR2P RSTI  RSTB   VDD
+        DLR1N  RDL1  RSTI   VSS
+        DLR1P  RDL1  RSTI   VDD
+        CDR    VSS   RDL1   VSS
+        DLR2N  RDL2  RDL1   VSS
+        DLR2P  RDL2  RDL1   VDD
+        INVR3N RSTDB RDL2   VSS
+        INVR3P RSTDB RDL2   VDD
+        INVR4N RSTD  RSTDB  VSS
+        INVR4P RSTD  RSTDB  VDD
+        DLEN   EDL   EN     VSS
+        DLEP   EDL   EN     VDD
+        CDE    VSS   EDL    VSS
+        INVEDN END   EDL    VSS
+        INVEDP END   EDL    VDD
+        NORN1  KICK  ENB    VSS
+        NORN2  KICK  END    VSS
+        NORP1  KNM   ENB    VDD
+        NORP2  KICK  END    KNM
+    }
+
+    # MBC runs at I_O/2 from strings of two units in series
+    variable series {MBC 2}
+
+    variable capacitors {
+        C1 FG A
+        C2 FG IREF
+    }
+}
+
+# every device instance as {name model w l drain gate source bulk}
+proc pseudoexp::instances {design} {
+    variable roles
+    variable series
+    set result {}
+    foreach {role drain gate source} $roles {
+        set dev [dict get $design devices $role]
+        set model [dict get $dev model]
+        set bulk [expr {[string match n* $model] ? "VSS" : "VDD"}]
+        set units [dict get $dev units]
+        set w [dict get $dev w]
+        set l [dict get $dev l]
+        if {[dict exists $series $role]} {
+            set depth [dict get $series $role]
+            if {$units % $depth != 0} {
+                error "device $role: $units units do not make strings of $depth"
+            }
+            for {set string 1} {$string <= $units / $depth} {incr string} {
+                set top $drain
+                for {set level 1} {$level <= $depth} {incr level} {
+                    set bottom [expr {$level == $depth ? $source : "${role}_S${string}_$level"}]
+                    lappend result [list ${role}_[expr {($string - 1) * $depth + $level}] \
+                        $model $w $l $top $gate $bottom $bulk]
+                    set top $bottom
+                }
+            }
+            continue
+        }
+        for {set unit 1} {$unit <= $units} {incr unit} {
+            lappend result [list ${role}_$unit $model $w $l $drain $gate $source $bulk]
+        }
+    }
+    return $result
+}
+
+# capacitor units as {name top bottom w l}, top plate first
+proc pseudoexp::capacitor_units {design} {
+    variable capacitors
+    set result {}
+    foreach {role top bottom} $capacitors {
+        set cap [dict get $design capacitors $role]
+        for {set unit 1} {$unit <= [dict get $cap units]} {incr unit} {
+            lappend result [list ${role}_$unit $top $bottom [dict get $cap w] [dict get $cap l]]
+        }
+    }
+    return $result
+}
+
+proc pseudoexp::role_names {} {
+    variable roles
+    set names {}
+    foreach {role drain gate source} $roles { lappend names $role }
+    return $names
+}
+
+proc pseudoexp::capacitor_names {} {
+    variable capacitors
+    set names {}
+    foreach {role top bottom} $capacitors { lappend names $role }
+    return $names
+}

@@ -1,0 +1,49 @@
+# saaexpsizer
+
+saaexpsizer sizes, draws and signs off a current-mode pseudo-exponential cell on SKY130, and the fully differential OTA whose tail it feeds. Together they make a gain stage whose gain is linear in dB and which wakes from a 1.35 V supply within a few microseconds.
+
+## The cell
+
+The exponential cell `pseudoexp` follows "A New Current-Mode Pseudo-Exponential Circuit with an N-th Order Approximation" (C. Popa), section 2.1. Two matched NMOS devices MA and MB carry I_OUT and I_O, and a floating gate coupled to their gates by two MIM capacitors drives MF, four units of the same device. The loop through MF sets I_OUT = (I_O/4)(1 + x)^2 with x = I_IN/I_O, and the output is I_EXP = I_O (1 + x + x^2/2).
+
+Before each active window the cell is reset at x = +1. While RST is high, SR1 ties the floating gate to node A so that MF is diode-connected, IIN is steered to IEXP and MPR adds I_O to node A. SR1 opens first when RST falls, and the MPR drain switch and the IIN steering follow about 10 ns later. A pfet_01v8 header cuts both PMOS banks off in power-down, and the outputs IEXP and IOUT are NMOS sinks.
+
+| pin | kind | function |
+|---|---|---|
+| VDD | supply | 1.35 V to 1.5 V |
+| VSS | ground | substrate and sources |
+| EN | logic input | high enables the cell |
+| RST | logic input | high resets the floating gate |
+| IREF | current input | I_O = 10 uA into diode MB (node B) |
+| IIN | current input | I_IN from -I_O/2 to +I_O/2 |
+| IEXP | current output | I_EXP, sunk |
+| IOUT | current output | I_OUT, sunk |
+
+Every size is written once, in `design/pseudoexp.tcl`. The tool `bin/saaexpsizer` reads that file and writes the netlist `cells/pseudoexp.spice` and a Magic script that draws the whole cell with the kit's device generators, routes it in metal 1 and metal 2, and places the MIM capacitors over the devices. Magic writes the GDS under `build/` and the LEF. The netlist and the LEF are committed, and `make views` renews them.
+
+The layout, its checks and the figures of the first sign-off run are described in `doc/signoff_run.md`. The review of the architecture and what covers each of its findings is in `doc/design_review.rst`.
+
+## Use
+
+    make          # netlist, layout script, GDS and LEF under build/
+    make test     # unit tests, ending in one line 'N passed, N failed'
+    make views    # renew the committed cells/pseudoexp.spice and lef/pseudoexp.lef
+
+Sign-off is `signoff run signoff/dblinear.toml`, run from the project root after `make`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items, each with its reason. `.ci/run` runs `make`, `make test` and the whole sign-off, then prints that list.
+
+The files under `signoff/` that come from the locked specification (`dblinear.limits.toml` and the rows of `pending`) are copies, and `signoff lock` compares them with the originals.
+
+## Tools
+
+| tool | version used | from |
+|---|---|---|
+| signoff | 1.6c | the machine image (a tool the project needs, not part of it) |
+| Magic | 8.3.629 | the machine image |
+| Netgen | 1.5.321 | the machine image |
+| KLayout | 0.30.8 | the machine image |
+| ngspice | 45 | the machine image |
+| tclsh and tcltest | 8.6 | Debian's `tcl` package |
+| make, patch | | Debian's packages |
+| SKY130 PDK (sky130A) | | `$PDK_ROOT`, with its Magic technology and device generators |
+
+`.ci/run` installs the Debian packages that are missing and stops with a message when a tool of the machine image is missing.
