@@ -5,9 +5,10 @@ kit sky130A
 param iref 10e-6
 param vdd_min 1.35
 
-# floating-gate load, for C1 = C2 + C_P
+# floating-gate load, for C1 = C2 + C_P; the wiring term comes from
+# `saaexpsizer wiring pseudoexp` on the extracted layout and is renewed by hand
 param cp_gate_ff 760
-param cp_wiring_ff 50
+param cp_wiring_ff 107
 
 # matched NMOS array, one unit device for MA, MB and MF
 device MA  nfet_01v8_lvt w 1 l 8 units 4
@@ -65,12 +66,12 @@ device DLR1N nfet_01v8 w 0.42 l 4 units 1
 device DLR1P pfet_01v8 w 0.84 l 4 units 1
 device DLR2N nfet_01v8 w 0.42 l 4 units 1
 device DLR2P pfet_01v8 w 0.84 l 4 units 1
-device CDR   nfet_01v8 w 4 l 4 units 1
+device CDR   nfet_01v8 w 8 l 2 units 1
 
 # EN delay for the end of the MPB pull-down, about 150 ns
-device DLEN nfet_01v8 w 0.42 l 20 units 1
+device DLEN nfet_01v8 w 0.42 l 4 units 4
 device DLEP pfet_01v8 w 0.84 l 0.15 units 1
-device CDE  nfet_01v8 w 5 l 5 units 2
+device CDE  nfet_01v8 w 12.5 l 2 units 1
 device INVEDN nfet_01v8 w 0.42 l 0.15 units 1
 device INVEDP pfet_01v8 w 0.84 l 0.15 units 1
 device NORN1 nfet_01v8 w 0.42 l 0.15 units 1

@@ -23,6 +23,17 @@ proc design::number {value what} {
     return $value
 }
 
+# the generators centre every device on its origin, so half of each size
+# must fall on the 5 nm layout grid
+proc design::on_grid {what sizes} {
+    foreach key {w l} {
+        set value [dict get $sizes $key]
+        if {abs($value * 100 - round($value * 100)) > 1e-6} {
+            error "$what: $key = $value um is off the 10 nm grid that centred devices need"
+        }
+    }
+}
+
 proc design::cmd_kit {name} {
     variable current
     dict set current kit $name
@@ -72,10 +83,7 @@ proc design::cmd_device {role model args} {
     if {$w < $wmin - 1e-9} { error "device $role: w = $w um is under the model's $wmin um" }
     if {$l < $lmin - 1e-9} { error "device $role: l = $l um is under the model's $lmin um" }
     if {$l > $lmax + 1e-9} { error "device $role: l = $l um is over $lmax um" }
-    foreach key {w l} {
-        set nm [expr {round([dict get $dev $key] * 1000)}]
-        if {$nm % 5} { error "device $role: $key is off the 5 nm grid" }
-    }
+    on_grid "device $role" $dev
     dict set dev model $model
     dict set current devices $role $dev
 }
@@ -92,6 +100,7 @@ proc design::cmd_capacitor {role args} {
             error "capacitor $role: $key = $value um is outside the generator's 2 um to 30 um"
         }
     }
+    on_grid "capacitor $role" $cap
     dict set current capacitors $role $cap
 }
 

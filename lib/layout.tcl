@@ -5,7 +5,8 @@
 # Metal 1 stubs run from every terminal into the channel beside the column,
 # where each net has a vertical metal 2 track.  Tracks of nets that appear
 # more than once end on horizontal metal 1 buses above the NMOS block and
-# below the PMOS block, and risers at the left edge join the two bus sets.
+# below the PMOS block, and risers over the device columns, where no track
+# passes, join the two bus sets.
 # Metal 3 and 4 belong to the MIM array over everything; its plates reach
 # their tracks through metal 3 tabs under the NMOS block.
 
@@ -14,15 +15,15 @@ namespace eval layout {
     variable grid 5
     variable stub 260
     variable track 320
-    variable pitch 500
+    variable pitch 460
     variable column_gap 600
-    variable edge_clear 400
-    variable half_gap 1000
+    variable edge_clear 300
+    variable half_gap 800
     variable bus_width 320
-    variable bus_pitch 600
+    variable bus_pitch 460
     variable ring_width 600
     variable ring_clear 1000
-    variable region_clear 1500
+    variable region_clear 1000
     variable via 260
     variable cap_gap 4000
 }
@@ -316,7 +317,12 @@ proc layout::block {columns} {
         lappend tap_boxes [list [expr {$tx - $ring_width / 2}] $ring_width \
             [expr {$tx + $ring_width / 2}] $inner_top]
     }
-    return [dict create rects $rects cells $cells tracks $tracks taps $tap_boxes \
+    set interiors {}
+    foreach cx $column_x shape $shapes {
+        set side [dict get $shape side]
+        lappend interiors [list [expr {$cx - $side + 500}] [expr {$cx + $side - 500}]]
+    }
+    return [dict create rects $rects cells $cells tracks $tracks taps $tap_boxes interiors $interiors \
         width [expr {$inner_right + $ring_width}] height [expr {$inner_top + $ring_width}]]
 }
 
@@ -425,7 +431,7 @@ proc layout::plan {cell design} {
     }
 
     # vertical plan: tabs, NMOS block, NMOS buses, PMOS buses, PMOS block
-    set tab_pitch 1600
+    set tab_pitch 1400
     set margin [expr {[llength $capnets] * $tab_pitch + $region_clear}]
     set n_y $margin
     set n_top [expr {$n_y + [dict get $blocks n height]}]
@@ -443,14 +449,31 @@ proc layout::plan {cell design} {
     set p_y [expr {$y - $bus_pitch + $bus_width / 2 + $region_clear + 2 * $region_clear}]
     set top [expr {$p_y + [dict get $blocks p height]}]
 
-    # horizontal plan: risers on the left
-    set riser_x {}
-    set x [expr {$region_clear + $track / 2}]
-    foreach net $risers {
-        dict set riser_x $net $x
-        incr x $pitch
+    # risers where a column of each block leaves metal 2 free
+    set block_x $region_clear
+    set windows {}
+    foreach one [dict get $blocks n interiors] {
+        foreach other [dict get $blocks p interiors] {
+            set x1 [expr {max([lindex $one 0], [lindex $other 0]) + $block_x}]
+            set x2 [expr {min([lindex $one 1], [lindex $other 1]) + $block_x}]
+            if {$x2 - $x1 >= $track} { lappend windows [list $x1 $x2] }
+        }
     }
-    set block_x [snap [expr {$x + $region_clear}]]
+    set windows [lsort -integer -index 0 $windows]
+    set riser_x {}
+    set pending $risers
+    foreach window $windows {
+        lassign $window x1 x2
+        set x [snap [expr {$x1 + $track / 2}]]
+        while {[llength $pending] && $x + $track / 2 <= $x2} {
+            set pending [lassign $pending net]
+            dict set riser_x $net $x
+            incr x $pitch
+        }
+    }
+    if {[llength $pending]} {
+        error "no room over the columns for the risers of [join $pending {, }]"
+    }
     set right [expr {$block_x + max([dict get $blocks n width], [dict get $blocks p width])}]
 
     set cells {}

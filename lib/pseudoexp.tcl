@@ -58,7 +58,7 @@ namespace eval pseudoexp {
     }
 
     # MBC runs at I_O/2 from strings of two units in series
-    variable series {MBC 2}
+    variable series {MBC 2 DLEN 4}
 
     variable capacitors {
         C1 FG A

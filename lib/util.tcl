@@ -2,6 +2,9 @@ namespace eval util {}
 
 # write through a temporary file, so that a failed run leaves the old output
 proc util::write_file {path text} {
+    if {[file isdirectory $path]} {
+        error "$path is a folder, not a file"
+    }
     file mkdir [file dirname $path]
     set temporary $path.tmp[pid]
     set handle [open $temporary w]

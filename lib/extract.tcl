@@ -1,0 +1,77 @@
+# capacitance of one net in an extracted netlist
+
+namespace eval extract {}
+
+# returns a dict: other net -> farads, over every capacitor that touches net
+proc extract::net_capacitance {path net} {
+    if {![file isfile $path]} {
+        error "extracted netlist $path does not exist"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set result {}
+    set found 0
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        if {![regexp -nocase {^c} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4 || ![regexp $number [lindex $words 3]]} {
+            error "$path line $lineno: cannot read capacitor '$line'"
+        }
+        lassign $words name one two value
+        foreach {this other} [list $one $two $two $one] {
+            if {[string equal -nocase $this $net]} {
+                set found 1
+                set key [string toupper $other]
+                set before [expr {[dict exists $result $key] ? [dict get $result $key] : 0.0}]
+                dict set result $key [expr {$before + $value}]
+                break
+            }
+        }
+    }
+    if {!$found} {
+        error "$path has no capacitor on net $net"
+    }
+    return $result
+}
+
+namespace eval wiring {
+    # how far the extracted wiring term may stand from the design file's
+    variable tolerance 0.10
+}
+
+# the floating gate's capacitance outside the MIM devices, split by where
+# it acts: towards A it adds to C1, towards B (IREF) to C2, the rest to C_P
+proc wiring::shares {coupling} {
+    set c1 0.0
+    set c2 0.0
+    set rest 0.0
+    dict for {net value} $coupling {
+        switch -- $net {
+            A { set c1 [expr {$c1 + $value}] }
+            IREF { set c2 [expr {$c2 + $value}] }
+            default { set rest [expr {$rest + $value}] }
+        }
+    }
+    return [list [expr {$c1 * 1e15}] [expr {$c2 * 1e15}] [expr {$rest * 1e15}]]
+}
+
+proc wiring::report {cell design path check} {
+    variable tolerance
+    lassign [shares [extract::net_capacitance $path FG]] c1 c2 rest
+    set estimate [dict get $design params cp_wiring_ff]
+    set ratio [expr {$rest / $estimate}]
+    puts [format "floating gate wiring from %s" $path]
+    puts [format "  to A (adds to C1)     %8.1f fF" $c1]
+    puts [format "  to IREF (adds to C2)  %8.1f fF" $c2]
+    puts [format "  to other nets (C_P)   %8.1f fF" $rest]
+    puts [format "  design estimate       %8.1f fF (cp_wiring_ff), extracted/estimate %.2f" $estimate $ratio]
+    if {$check && abs($ratio - 1.0) > $tolerance} {
+        error [format "the extracted wiring term %.1f fF is not within %d %% of cp_wiring_ff = %s fF" \
+            $rest [expr {round($tolerance * 100)}] $estimate]
+    }
+}
