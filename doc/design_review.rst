@@ -130,11 +130,14 @@ as minor.
      - On a clean checkout the extracted wiring of C_P did not exist, and
        ``views`` read ``spec/values.csv``, which only a sign-off run writes.
        The LEF had two writers.
-     - The wiring term of C_P is a number in the design file, Magic is the
-       only LEF writer, and ``make`` does not write the datasheet. All three
-       are in this release.
-     - LEF step of the sign-off run (in this release). First whole CI run on
-       a clean clone (not made yet).
+     - The wiring term of C_P is a number in the design file. It is renewed
+       from an extraction by ``saaexpsizer wiring pseudoexp``, whose
+       ``-check`` holds it within 10 %, outside CI. Magic is the only LEF
+       writer, and ``make`` does not write the datasheet. All three are in
+       this release.
+     - CI on a clean clone, and the ``[[rebuilt]]`` entries for the
+       committed netlist and LEF (both in this release). Unit tests of the
+       wiring report and its 10 % limit.
    * - 11a CI budget incomplete
      - minor
      - The budget left out the OTA runs, the rebuild of each fault copy and
@@ -142,8 +145,9 @@ as minor.
        30.
      - The budget counts them (the architecture, section Budgets of CI). Its
        figures stay estimates until measured.
-     - First whole CI run, whose time per check is recorded in
-       doc/signoff_run.md (not made yet).
+     - The first whole run, whose time per check is recorded in the report
+       "First sign-off run of pseudoexp". It holds no testbench yet, so the
+       budget of the benches stays unmeasured.
    * - 11b OTA start-up counted from EN without the reset
      - minor
      - A window of 2 us from EN ended before the cell had settled after its

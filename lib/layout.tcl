@@ -1,15 +1,3 @@
-# placement and channel routing of a cell, written out as a Magic Tcl script
-#
-# Devices stand in columns, each unit a horizontal strip with its drain strip
-# on the left, its source strip on the right and its gate contact on top.
-# Metal 1 stubs run from every terminal into the channel beside the column,
-# where each net has a vertical metal 2 track.  Tracks of nets that appear
-# more than once end on horizontal metal 1 buses above the NMOS block and
-# below the PMOS block, and risers over the device columns, where no track
-# passes, join the two bus sets.
-# Metal 3 and 4 belong to the MIM array over everything; its plates reach
-# their tracks through metal 3 tabs under the NMOS block.
-
 namespace eval layout {
     # all lengths in nm
     variable grid 5
@@ -25,7 +13,6 @@ namespace eval layout {
     variable ring_clear 1000
     variable region_clear 1000
     variable via 260
-    variable cap_gap 4000
 }
 
 proc layout::nm {um} {
@@ -336,7 +323,14 @@ proc layout::box {layer x y half_x {half_y {}}} {
     return [list $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]]
 }
 
-# the whole cell: returns a dict of cells, rects, rings, taps, caps and labels
+# Devices stand in columns, each unit a horizontal strip with its drain on
+# the left, its source on the right and its gate contact on top.  Metal 1
+# stubs run from every terminal into the channel beside the column, where
+# each net has a metal 2 track.  Tracks of nets used more than once end on
+# metal 1 buses above the NMOS block and below the PMOS block, and risers
+# over the device columns, where no track passes, join the two bus sets.
+# Metal 3 and 4 belong to the MIM units over the blocks, whose plates reach
+# their tracks through metal 3 tabs under the NMOS block.
 proc layout::plan {cell design} {
     variable track
     variable via
@@ -345,17 +339,12 @@ proc layout::plan {cell design} {
     variable ring_width
     variable region_clear
     variable pitch
-    variable cap_gap
 
     set units [${cell}::instances $design]
-    set core_groups {{MA MB} {MF} {MAC MAX MBH} {MBC}}
-    set bank_groups {{MPB} {MPS MPR} {MP1 MPA}}
-    set by_name {}
-    foreach unit $units { dict set by_name [lindex $unit 0] $unit }
 
-    # roles to grids, units of a role taken in order
+    # matched arrays as grids, units of a role taken in order
     set blocks {}
-    foreach {kind groups columns} [list n $core_groups 4 p $bank_groups 4] {
+    foreach {kind groups columns} [set ${cell}::arrays] {
         set counts {}
         set members {}
         foreach group $groups {
@@ -390,7 +379,7 @@ proc layout::plan {cell design} {
             set height [expr {max($height, [dict get [column_shape $column] height])}]
         }
 
-        # the rest by model, lvt first
+        # the rest in columns of one model each
         set rest {}
         foreach unit $units {
             set model [lindex $unit 1]

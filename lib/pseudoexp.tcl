@@ -60,6 +60,12 @@ namespace eval pseudoexp {
     # MBC runs at I_O/2 from strings of two units in series
     variable series {MBC 2 DLEN 4}
 
+    # common-centroid arrays: block, role groups from the centre out, columns
+    variable arrays {
+        n {{MA MB} {MF} {MAC MAX MBH} {MBC}} 4
+        p {{MPB} {MPS MPR} {MP1 MPA}} 4
+    }
+
     variable capacitors {
         C1 FG A
         C2 FG IREF

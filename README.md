@@ -21,7 +21,7 @@ Before each active window the cell is reset at x = +1. While RST is high, SR1 ti
 
 Every size is written once, in `design/pseudoexp.tcl`. The tool `bin/saaexpsizer` reads that file and writes the netlist `cells/pseudoexp.spice` and a Magic script that draws the whole cell with the kit's device generators, routes it in metal 1 and metal 2, and places the MIM capacitors over the devices. Magic writes the GDS under `build/` and the LEF. The netlist and the LEF are committed, and `make views` renews them.
 
-The layout, its checks and the figures of the first sign-off run are described in `doc/signoff_run.md`. The review of the architecture and what covers each of its findings is in `doc/design_review.rst`.
+The report "First sign-off run of pseudoexp" gives the checks, the area and the floating-gate wiring of the layout, and the table "Design review" lists each finding of the architecture's review with what covers it. Both are under `doc/`.
 
 ## Use
 

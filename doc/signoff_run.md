@@ -55,3 +55,4 @@ No testbench exists yet, so no row of the specification other than the area was 
 
 ## CI
 
+`.ci/run` on a clean clone of main, with an empty HOME, took 23 s of wall time on the same machine. It ran `make`, the unit tests (89 passed, 0 failed) and the whole sign-off, which again ended in SIGNOFF OPEN. That clone had no locked originals beside it, so its lock check was not applicable. In CI the originals lie beside the clone and the check compares them.
