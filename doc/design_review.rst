@@ -1,22 +1,48 @@
 Design review
 =============
 
-The architecture of the pseudo-exponential cell was reviewed once, on the
-plan and before any design work. Entries 12 to 16 of the design review
-examine the reset as it was revised after entries 1 to 11. The figures of the
-review come from hand calculations, one- and two-device ngspice decks and a
-table-driven solution of the loop, not from a simulation of the whole cell.
-The table records every finding with its failing case and severity, the fix
-that the design carries or the reason for none, and the test, testbench or
-open item that covers it.
+The architecture of the pseudo-exponential cell has been through three rounds
+of design review. Entries 1 to 11 of the design review examine the plan before
+any design work, and entries 12 to 16 the reset as it was revised after them.
+Their figures come from hand calculations, one- and two-device ngspice decks
+and a table-driven solution of the loop, not from a simulation of the whole
+cell. The table records every finding with its failing case and severity, the
+fix that the design carries or the reason for none, and the test, testbench
+or open item that covers it.
 
-In this release the cell is drawn from one design file whose sizes are chosen
-by hand from the architecture, and the sign-off run checks it with DRC, LVS,
-extraction and LEF generation. None of the measuring testbenches is written
-yet. Each is held by an open item of sign-off, named by its key in the last
-column. Note that a fix marked as drawn has not been measured. Severity
-follows the review, and the smaller faults of entries 11 and 16 are listed
-as minor.
+Entries 17 to 20 came from measuring the first layout, on its extracted
+netlist and on its schematic, with the project's own benches. Entries 21 to 23
+came from a review of the corrections that those measurements brought to the
+architecture.
+
+In this release the cell is still drawn from one design file whose sizes are
+chosen by hand, because the tables and the sizing tool are not built yet
+(open items release1:tables and release1:sizing). The sign-off run checks the
+cell with DRC, LVS, extraction and LEF generation, and runs the transfer,
+wake, supply and mismatch benches on the extracted netlist at TT (27 C),
+SS (-40 C) and FF (125 C), each at VDD = 1.35 V and 1.5 V. Every bench starts
+from power-down with the specified wake-up. The measurements are Tcl code in
+``lib/measure.tcl``, run after each deck by ``benches/post.tcl`` and tested in
+``tests/measure.test``. The crossings run outside CI from
+``signoff/crossings.toml`` and are reported in the characterisation report.
+
+The hand-sized cell does not finish its wake-up inside 1 us, so finding 20
+stays unresolved and the transfer rows are expected to miss. Every row that
+a bench measures stays an open item of sign-off, named by its key in the last
+column, until a run meets it. A fix marked as drawn is in the layout but not
+yet shown to meet its rows. The following are not built yet:
+
+* the sizing tool with its prediction and the unit test of its predicted
+  sigma (release1:sizing, release1:tables, dblinear:spec:prediction)
+* the level-driven end of the bank-gate pull-down and the 0.1 mV check of
+  the reset (release1:sizing)
+* the start-up cases of finding 12 with IREF rising before and after EN
+* the pin-voltage sweep for the datasheet (release1:views)
+* the OTA benches (release1:ota_sizing)
+* the guard-ring check and its fault (release1:fault:guard_ring)
+
+Severity follows the review, and the smaller faults of entries 11 and 16 are
+listed as minor.
 
 .. list-table::
    :header-rows: 1
@@ -36,11 +62,14 @@ as minor.
        IIN is steered to IEXP and MPR adds I_O to node A. SR2 is removed and
        SR1 carries no DC. C1 = C2 + C_P sets k1 to 1/2. Drawn in this
        release.
-     - Wake bench with the gate offset printed at every corner and supply
-       (not written yet, open item dblinear:spec:settling). Transfer bench
-       (not written yet, open items dblinear:spec:squarer and
-       dblinear:spec:exponential). C1 fault (not planted yet, open item
-       release1:fault:coupling_cap_small).
+     - Wake bench ``benches/wake.sp`` at every corner and supply (open item
+       dblinear:spec:settling). It prints ``fg_offset_mv``, the offset of the
+       floating gate from the mean of A and IREF just after release, for
+       information and without a row. Transfer bench
+       ``benches/transfer.sp``, which steps x after one wake-up (open items
+       dblinear:spec:squarer and dblinear:spec:exponential). Fault
+       ``coupling_cap_small`` with C1 30 % small, which must fail
+       spec:squarer.
    * - 2 Mismatch budget left out the copies
      - serious
      - With MBC as one 4 um2 unit and 64 um2 PMOS units the sigma of I_EXP
@@ -51,10 +80,12 @@ as minor.
        rebuilt from the kit's figures with every copy (the architecture,
        section Mismatch budget). Sizing against the device-by-device sum is
        not built yet (open item release1:sizing).
-     - Mismatch bench, 30 samples at TT in CI (not written yet, open item
+     - Mismatch bench ``benches/mismatch.sp``, 30 fixed-seed samples at TT
+       in CI, 3 sigma about the mean (open item
        dblinear:spec:gain_mismatch). Unit test of the predicted sigma against
-       a short Monte Carlo (open item release1:sizing). The 300-sample run
-       outside CI (open item release1:views).
+       a short Monte Carlo (not written yet, open item release1:sizing). A
+       300-sample run of the same bench outside CI for the characterisation
+       report.
    * - 3 I_O bank could not start inside the reset
      - serious
      - From power-down MBC sank only 0.625 uA at x = -0.5 and needed 8.8 us
@@ -63,9 +94,9 @@ as minor.
      - B does not move at release. MBC sinks I_O/2 from the start of the
        reset, and a pull-down on the MPB gate node is released early in the
        reset. Drawn in this release.
-     - Wake bench from power-down at SS, -40 C, 1.35 V and x = -0.5 (not
-       written yet, open item dblinear:spec:settling). Crossing runs outside
-       CI (open item release1:crossings).
+     - Wake bench ``benches/wake.sp`` from power-down at SS, -40 C, 1.35 V
+       and x = -0.5 (open item dblinear:spec:settling). The crossings of
+       ``signoff/crossings.toml`` outside CI.
    * - 4 Power-down leakage over 200 nA
      - serious
      - At FF, 125 C the lvt PMOS units leak about 2.5 nA per square at
@@ -74,8 +105,8 @@ as minor.
      - A pfet_01v8 header MH feeds both PMOS banks and is off in power-down
        (about 2 pA). The outputs are NMOS sinks, which leak from their loads.
        Drawn in this release.
-     - Supply bench, ``idd_off_na`` at FF, 125 C and both supplies (not
-       written yet, open item dblinear:spec:supply_powerdown).
+     - Supply bench ``benches/supply.sp``, ``idd_off_na`` at FF, 125 C and
+       both supplies (open item dblinear:spec:supply_powerdown).
    * - 5 PMOS diode nodes too slow for settling
      - serious
      - With 64 um2 units the MP1 node held 3.2 pF, and the Sigma copy reached
@@ -84,9 +115,9 @@ as minor.
      - The Sigma copy MAX is an NMOS copy of MA at gate A, drawn in this
        release, and the MP1 bank feeds only MPA. Its recovery is budgeted as
        a large-signal step from I_O to I_O/16. Entry 14 later raised MP1 and
-       MPA to about 85 um2 per unit.
-     - Wake bench at x = -0.5 at every corner and supply (not written yet,
-       open item dblinear:spec:settling).
+       MPA to about 85 um2 per unit, and finding 18 withdrew that size.
+     - Wake bench ``benches/wake.sp`` at x = -0.5 at every corner and supply
+       (open item dblinear:spec:settling).
    * - 6 Drain voltages of the copies not budgeted
      - serious
      - MBC's drain moves from 0.54 V (SS, 1.35 V) to 1.10 V (FF, 1.5 V) while
@@ -96,16 +127,16 @@ as minor.
        the rest is predicted from tables with a V_DS axis, output
        conductance included, at both supplies. The tables are not built yet
        (open item release1:tables).
-     - Transfer bench at 3 corners and 2 supplies (not written yet, open
-       items dblinear:spec:squarer and dblinear:spec:exponential). Predict
-       bench (not written yet, open item dblinear:spec:prediction).
+     - Transfer bench ``benches/transfer.sp`` at 3 corners and 2 supplies
+       (open items dblinear:spec:squarer and dblinear:spec:exponential).
+       Predict bench (not written yet, open item dblinear:spec:prediction).
    * - 7 Old trim broke the squarer at FF
      - moderate
      - The residual of the C1/C2 slope trim was budgeted at the TT overdrive.
        At FF, 125 C (V_OV = 0.53 V) it left +3.2 mV at x = 0, a squarer of
        -5.4 %.
      - The x = +1 reset needs no trim, and none is drawn in this release.
-     - Transfer bench at FF (not written yet, open item
+     - Transfer bench ``benches/transfer.sp`` at FF (open item
        dblinear:spec:squarer).
    * - 8 Tables without a W axis
      - moderate
@@ -145,9 +176,9 @@ as minor.
        30.
      - The budget counts them (the architecture, section Budgets of CI). Its
        figures stay estimates until measured.
-     - The first whole run, whose time per check is recorded in the report
-       "First sign-off run of pseudoexp". It holds no testbench yet, so the
-       budget of the benches stays unmeasured.
+     - The report "First sign-off run of pseudoexp" records the time of
+       every check of a whole run that held no testbench. The time of the
+       benches is measured by the first sign-off run that includes them.
    * - 11b OTA start-up counted from EN without the reset
      - minor
      - A window of 2 us from EN ended before the cell had settled after its
@@ -167,16 +198,16 @@ as minor.
      - With W = 5 um the junctions of SR1 leak about 48 pA at FF, 125 C, a
        droop of 1 % to 1.9 % over 100 us.
      - The NMOS of SR1 is of minimum width. Drawn in this release.
-     - Droop row of the wake bench (not written yet, open item
-       dblinear:spec:droop).
+     - Wake bench ``benches/wake.sp``, ``droop_pct`` over 100 us from 2 us
+       after release (stretch row dblinear:spec:droop).
    * - 11e Gate-offset sensitivity taken at the wrong x
      - minor
      - The sensitivity is largest at x = +0.5 (1.5 % per mV), not at
        x = -0.5 (0.9 % per mV).
      - The budget uses both figures (the architecture, section Systematic
        error budget).
-     - No check of its own. The transfer bench measures both ends of x (not
-       written yet, open item dblinear:spec:exponential).
+     - No check of its own. The transfer bench ``benches/transfer.sp``
+       measures both ends of x (open item dblinear:spec:exponential).
    * - 12 Reset to B held node A at an unstable balance
      - serious
      - With the gate tied to B, MF is a fixed 4 I_O sink and node A sees
@@ -186,9 +217,11 @@ as minor.
        with one stable point at 0.879 V (SS) and 0.860 V (FF). SR1 opens
        before MPR's drain switch and the IIN steering, which take a delayed
        RST. Drawn in this release.
-     - Wake bench from power-down at every corner and supply with the gate
-       offset printed, and start-up cases with IREF rising after and before
-       EN (not written yet, open item dblinear:spec:settling).
+     - Wake bench ``benches/wake.sp`` from power-down at every corner and
+       supply with ``fg_offset_mv`` printed (open item
+       dblinear:spec:settling). The start-up cases with IREF rising after and
+       before EN are not written yet. The wake bench has IREF on from the
+       start.
    * - 13 Exponential row failed at x = -0.5 with a perfect reset
      - serious
      - With ideal mirrors and k1 = 1/2 the loop read +0.77 dB at SS,
@@ -198,21 +231,22 @@ as minor.
        and -0.24 dB at x = -0.5 in the same model. In this release its size
        is chosen by hand, and the choice from the predicted curve waits on
        open item release1:sizing. The Sigma ratio stays 2.
-     - Transfer bench at every corner and supply (not written yet, open item
-       dblinear:spec:exponential). Sigma fault at 1.6 (not planted yet, open
-       item release1:fault:sigma_ratio).
+     - Transfer bench ``benches/transfer.sp`` at every corner and supply
+       (open item dblinear:spec:exponential). Fault ``sigma_ratio`` with MAX
+       cut from 2 to 1.6 times MA, which must fail spec:exponential.
    * - 14 Mismatch weights left out what the reset stores
      - serious
      - Paired runs at TT and x = 0 gave weights of -1.1, -1.5 and -1.25 for
        MPS, MPR and MPA against the plan's 2, 1.5 and 0.25. With MP1 and MPA
        units of 30 um2 to 50 um2 the 3-sigma was 0.65 dB to 0.73 dB.
      - The tool computes each device's weight from paired runs and sizes
-       against their sum (open item release1:sizing). MP1 and MPA need about
-       85 um2 per unit.
-     - Mismatch bench (not written yet, open item
-       dblinear:spec:gain_mismatch). Unit test of the predicted sigma (open
-       item release1:sizing). Settling at the larger units by the wake bench
-       (open item dblinear:spec:settling).
+       against their sum (open item release1:sizing). The weights and the
+       85 um2 units of MP1 and MPA found here are replaced by finding 18.
+     - Mismatch bench ``benches/mismatch.sp`` (open item
+       dblinear:spec:gain_mismatch). Unit test of the predicted sigma (not
+       written yet, open item release1:sizing). Settling of the drawn units
+       by the wake bench ``benches/wake.sp`` (open item
+       dblinear:spec:settling).
    * - 15 Output compliance too wide
      - moderate
      - At SS, -40 C, 1.35 V and x = +0.5 MAC with IOUT at VDD carried 4.0 %
@@ -221,22 +255,26 @@ as minor.
      - The outputs are specified at the voltage of their loads (IOUT at MA's
        drain, IEXP at the OTA's PMOS diode), MAC is in the budget, and the
        datasheet gives the error against pin voltage.
-     - Transfer bench with its loads at those voltages (not written yet, open
-       items dblinear:spec:squarer and dblinear:spec:exponential). Pin-voltage
-       sweep for the datasheet outside CI (open item release1:views).
+     - Transfer bench ``benches/transfer.sp``, in which a controlled source
+       holds IOUT at MA's drain (net D1) and IEXP is loaded by a
+       pfet_01v8_lvt diode of 2 x 5 um / 1 um on a separate supply (open items
+       dblinear:spec:squarer and dblinear:spec:exponential). Pin-voltage
+       sweep for the datasheet outside CI (not written yet, open item
+       release1:views).
    * - 16a Header MH leaked at short L
      - minor
      - MH at L = 0.15 um leaks 1.28 uA at FF, 125 C, against 14 pA at
        L = 0.35 um.
      - MH has L of at least 0.35 um. Drawn in this release.
-     - Supply bench at FF (not written yet, open item
+     - Supply bench ``benches/supply.sp`` at FF (open item
        dblinear:spec:supply_powerdown).
    * - 16b MPR's drain switch carries DC
      - minor
      - While closed the switch carries I_O, against the plan's rule that no
        switch carries DC.
      - None needed, because MPR is a current source. The architecture now
-       requires only that SR1 carries no DC.
+       requires only that SR1 carries no DC. Since finding 19 MPR also runs
+       after release, so its steering switches carry I_O in both phases.
      - Nothing to measure.
    * - 16c Supply during the reset
      - minor
@@ -244,8 +282,9 @@ as minor.
        30 uA), and the early pull-down of the MPB node briefly drives the
        bank at full V_SG.
      - None to the circuit. The supply is measured through that moment.
-     - Supply bench during the reset (not written yet, open item
-       dblinear:spec:supply_enabled).
+     - Supply bench ``benches/supply.sp``, ``idd_on_ua`` as the largest
+       100 ns average during the reset, through the pull-down of the bank
+       gate (open item dblinear:spec:supply_enabled).
    * - 16d MBC beside MB
      - minor
      - MBC at 8 units beside MB at 4 gives I_O/2 only as series strings.
@@ -258,4 +297,119 @@ as minor.
        4 pF, not C_P alone.
      - None to the circuit. The gate must settle within its 0.4 mV allowance
        before RST falls, and the PMOS of SR1 carries most of the reset.
-     - Wake bench at SS (not written yet, open item dblinear:spec:settling).
+     - Wake bench ``benches/wake.sp`` at SS (open item
+       dblinear:spec:settling).
+   * - 17 Trapezoidal ringing read as error and as mismatch
+     - serious
+     - With ngspice's default integration I_EXP at TT and x = 0 jumped
+       between 10.28 uA and 9.67 uA on neighbouring 5 ns steps, although
+       every node voltage, the floating gate included, matched a tight run
+       to a few microvolts. A current read at one instant was 3 % off, and
+       the 30-sample Monte Carlo gave a sigma of 1.6 % against 0.88 % at
+       the accurate tolerances. Charge lost from the floating gate, the
+       first suspected cause, was not the reason.
+     - Every bench sets ``method=gear reltol=1e-5 abstol=1e-14
+       chgtol=1e-18`` through ``[spice] options`` and reads each current as
+       its average over the last 100 ns before the measuring time.
+     - Unit test ``accuracy-transfer-trap`` in ``tests/accuracy.test``, which
+       reruns the transfer bench at TT with the trapezoidal method at reltol
+       1e-6 and a ten times smaller maximum step, and fails when any printed
+       figure moves by more than 0.1 % (0.01 dB). The test changes the
+       method, because tighter tolerances under gear alone would not show
+       the ringing.
+   * - 18 Mismatch weights of entry 14 wrong, area tripled
+     - serious
+     - Paired runs at the accurate tolerances give the largest gate-offset
+       weights to MPS (-0.64 % of I_EXP per mV), MF, MAX and MB (about
+       0.45 % each in magnitude), and under 0.03 % to MA, MP1 and MPA, whose
+       errors the reset cancels. Sized after entry 14, with 85 um2 units in
+       MP1 and MPA and 100 um2 units elsewhere, the first layout took
+       12170 um2 against 4000 um2 for a 3-sigma of 0.22 dB against 0.6 dB.
+     - The budget is rebuilt from the new weights (the architecture, section
+       Mismatch budget), and the tool recomputes them for every candidate.
+       The tool is not built yet (open item release1:sizing), and the sizes
+       of this release are chosen by hand.
+     - Mismatch bench ``benches/mismatch.sp`` (open item
+       dblinear:spec:gain_mismatch). Unit test of the predicted sigma against
+       a 60-sample Monte Carlo within 25 % (not written yet, open item
+       release1:sizing).
+   * - 19 MPR's drain switch leaked into node A at 125 C
+     - serious
+     - After release MPR pulled the source of its drain switch up to VH, so
+       the switch sat at V_SG = -0.02 V and passed 0.61 uA into A at FF,
+       125 C (1.2 uA at FS, 125 C), as if x were 0.061 higher. On the
+       schematic the squarer read +8.5 % at FF, 125 C and +14.5 % at FS,
+       125 C, and the exponential +0.88 dB at x = 0 at FF, 125 C with high
+       capacitors. The inversion level of MA and MF, first suspected, was not
+       the cause, because raising it two and four times made the error
+       larger.
+     - MPR runs in both phases. After release its drain RD is pulled to VSS
+       by SWG (nfet_01v8, W = 0.42 um, L = 0.15 um), driven by the delayed
+       release RSTDB, so SWR is off with its source at V_A and a V_SG near
+       -0.75 V. The active supply rises from 36 uA to 46 uA, and the reset
+       at 55 uA stays the binding case. Drawn in this release. The
+       prediction of the leakage of every off switch waits on open item
+       dblinear:spec:prediction.
+     - Transfer bench ``benches/transfer.sp`` at FF, 125 C (open items
+       dblinear:spec:squarer and dblinear:spec:exponential). The crossings
+       FS at 125 C and FF at 125 C with high capacitors of
+       ``signoff/crossings.toml`` outside CI. Supply bench
+       ``benches/supply.sp`` for the active supply (open item
+       dblinear:spec:supply_enabled).
+   * - 20 Wake-up from power-down did not finish the reset in 1 us
+     - serious
+     - With EN rising at 100 ns and RST falling 1 us later, I_EXP at
+       x = +0.5 settled 6 % high at TT and 24 % high at FF, 125 C (20.4 uA
+       against 16.5 uA after a 2 us reset). At FF the pull-down of the bank
+       gate ended after about 100 ns, PB then slewed on the bank gates, and
+       node A was still 40 mV below V_B when RST fell. A bench that starts
+       from an operating point with EN high does not show this.
+     - Every bench starts from power-down with the specified wake-up.
+       Smaller PMOS units are to cut the gate capacitance of the bank, the
+       sizing is to check that the gate settles within 0.1 mV before RST
+       falls at every corner and crossing, and the pull-down is to end on
+       the level of PB where a delay cannot serve every corner. None of these
+       last three is built (open item release1:sizing), and the wake-up of the
+       hand-sized cell does not finish inside 1 us.
+     - Transfer, wake and supply benches from power-down at every corner and
+       supply (open items dblinear:spec:squarer, dblinear:spec:exponential,
+       dblinear:spec:settling and dblinear:spec:supply_enabled). The 0.1 mV
+       check of the reset in the sizing (not written yet, open item
+       release1:sizing).
+   * - 21 IOUT pin voltage of the measurement hid squarer error
+     - serious
+     - The first benches held IOUT at 0.55 V, while MA's drain sits between
+       0.46 V (SS, -40 C, 1.35 V) and 1.03 V (FS, 125 C). Read at MA's drain
+       the squarer was 3.2 % instead of 2.1 % at TT and 10.3 % instead of
+       8.5 % at FF, 125 C. With the repair of finding 19, FS at 125 C with
+       high capacitors read 3.1 % at 0.55 V and 5.05 % at MA's drain.
+     - IOUT is held at the voltage of D1 at every corner, supply and x, and
+       the V_DS of MAC is part of the squarer budget (the architecture,
+       section Systematic error budget).
+     - Transfer bench ``benches/transfer.sp`` with IOUT following D1 (open
+       item dblinear:spec:squarer).
+   * - 22 C1 near 2 pF broke the k1 allowance
+     - serious with the first layout's MF
+     - With C_P = 0.8 pF and C1 = 2 pF, C_P/C_T is 0.20, and the MIM corners
+       move k1 by 0.0115. That is 3.6 mV at x = -0.5 and 1.2 mV at x = +0.5
+       against allowances of 2.2 mV and 0.7 mV. At FF, 125 C the squarer
+       went from +1.8 % with low capacitors to +6.2 % with high ones.
+     - The rule for C1 includes the k1 term and holds C_P/C_T at 0.12 or
+       less, which at C1 = 2 pF keeps MF's gate under about 70 um2. The
+       charge injection of SR1 (0.19 mV at C1 = 2 pF) stays within its
+       allowance. The rule belongs to the sizing, which is not built yet
+       (open item release1:sizing).
+     - The crossing FF at 125 C with high capacitors of
+       ``signoff/crossings.toml`` outside CI. The k1 figure of the sizing
+       report at both MIM corners (not written yet, open item
+       release1:sizing).
+   * - 23 Optimal-area figure ignored the fixed unit counts
+     - minor
+     - Areas in proportion to each group's weight cannot be drawn, because
+       MF, MB, MAX and MBC share one NMOS unit in the ratio 16:4:8:8 and the
+       PMOS bank one unit in the ratio 2:8:4. With the counts held, a sigma
+       of 1.8 % needs about 236 um2 of gate, not 180 um2.
+     - The tool optimises the two unit areas with the counts held (open
+       item release1:sizing). No row changes, because the MIM array sets the
+       area.
+     - The sizing report (not written yet, open item release1:sizing).

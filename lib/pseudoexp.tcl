@@ -22,6 +22,7 @@ namespace eval pseudoexp {
         SR1N   FG    RSTI   A
         SR1P   FG    RSTB   A
         SWR    A     RSTDB  RD
+        SWG    RD    RSTDB  VSS
         SI1N   A     RSTDB  IIN
         SI1P   A     RSTD   IIN
         SI2N   IEXP  RSTD   IIN

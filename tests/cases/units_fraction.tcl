@@ -35,6 +35,10 @@ device MH pfet_01v8 w 5 l 0.35 units 6
 device SR1N nfet_01v8_lvt w 0.42 l 0.15 units 1
 device SR1P pfet_01v8_lvt w 2 l 0.35 units 1
 device SWR  pfet_01v8_lvt w 2 l 0.35 units 1
+
+# MPR steered to VSS after release, so that SWR is off with its source at V_A;
+# left to pull RD up to VH, SWR leaked 0.61 uA into A at FF and 125 C
+device SWG  nfet_01v8 w 0.42 l 0.15 units 1
 device SI1N nfet_01v8_lvt w 1 l 0.15 units 1
 device SI1P pfet_01v8_lvt w 2 l 0.35 units 1
 device SI2N nfet_01v8_lvt w 1 l 0.15 units 1

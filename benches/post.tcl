@@ -1,0 +1,102 @@
+#!/usr/bin/env tclsh
+# figures of one bench from what its deck wrote: tclsh benches/post.tcl BENCH ?DIR?
+# DIR defaults to $SIGNOFF_DIR, the run folder that signoff gives each run
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib measure.tcl]
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc transfer {dir} {
+    set data [measure::read_data [file join $dir transfer.dat]]
+    set schedule [measure::read_schedule [file join $dir transfer.sched] {iref xmin xmax tx0 tpoint}]
+    dict with schedule {}
+    set times [measure::column $data time]
+    set iexp [measure::column $data iexp]
+    set iout [measure::column $data iout]
+
+    set lines {}
+    for {set k 0} {$k <= 10} {incr k} {
+        set x [expr {$xmin + $k * ($xmax - $xmin) / 10.0}]
+        set t [expr {$tx0 + ($k + 1) * $tpoint}]
+        lappend lines exp_err_db [measure::exp_error_db [measure::reading $times $iexp $t] $iref $x]
+    }
+    lappend lines squarer_err_pct [measure::squarer_error_pct [measure::reading $times $iout $t] $iref $xmax]
+    return $lines
+}
+
+proc wake {dir} {
+    set schedule [measure::read_schedule [file join $dir wake.sched] {runs trel tsettle tdroop}]
+    dict with schedule {}
+    set lines {}
+    set settle {}
+    set droop {}
+    set offset {}
+    for {set run 1} {$run <= int($runs)} {incr run} {
+        set data [measure::read_data [file join $dir wake$run.dat]]
+        set times [measure::column $data time]
+        set iexp [measure::column $data iexp]
+        set end [expr {$trel + $tsettle}]
+        lappend settle [expr {1e6 * [measure::settle_time $times $iexp $trel $end]}]
+        set start [expr {$trel + 2e-6}]
+        lappend droop [measure::drift_pct $times $iexp $start [expr {$start + $tdroop}]]
+
+        # stored gate error against the mean of A and B, at the end of the settling window
+        set fg [measure::reading $times [measure::column $data fg] $end]
+        set a [measure::reading $times [measure::column $data a] $end]
+        set b [measure::reading $times [measure::column $data b] $end]
+        lappend offset [expr {1e3 * ($fg - 0.5 * ($a + $b))}]
+    }
+    foreach value $settle { lappend lines settle_us $value }
+    foreach value $droop { lappend lines droop_pct $value }
+    foreach value $offset { lappend lines fg_offset_mv $value }
+    return $lines
+}
+
+proc supply {dir} {
+    set data [measure::read_data [file join $dir supply.dat]]
+    set schedule [measure::read_schedule [file join $dir supply.sched] {ten trel tpoint}]
+    dict with schedule {}
+    set times [measure::column $data time]
+    set idd [measure::column $data idd]
+
+    set lines [list idd_off_na [expr {1e9 * [measure::reading $times $idd $ten]}]]
+    lappend lines idd_on_ua [expr {1e6 * [measure::largest_reading $times $idd $ten $trel]}]
+    for {set k 1} {$k <= 3} {incr k} {
+        lappend lines idd_on_ua [expr {1e6 * [measure::reading $times $idd [expr {$trel + $k * $tpoint}]]}]
+    }
+    return $lines
+}
+
+proc mismatch {dir} {
+    set data [measure::read_data [file join $dir mismatch.dat]]
+    set schedule [measure::read_schedule [file join $dir mismatch.sched] {iref tend}]
+    dict with schedule {}
+    set current [measure::reading [measure::column $data time] [measure::column $data iexp] $tend]
+    return [list gain_err_db [measure::gain_error_db $current $iref]]
+}
+
+set benches {transfer wake supply mismatch}
+if {[llength $argv] < 1 || [llength $argv] > 2 || [lindex $argv 0] ni $benches} {
+    puts stderr "usage: tclsh benches/post.tcl BENCH ?DIR?, BENCH one of: $benches"
+    exit 2
+}
+lassign $argv bench dir
+if {$dir eq ""} {
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "post: no run folder given and SIGNOFF_DIR is not set"
+        exit 2
+    }
+    set dir $env(SIGNOFF_DIR)
+}
+
+# every figure is computed before any is printed, so a failure prints none
+if {[catch {$bench $dir} lines]} {
+    puts stderr "post $bench: $lines"
+    exit 1
+}
+foreach {name value} $lines {
+    figure $name $value
+}

@@ -1,0 +1,254 @@
+# measurements of the benches, on what their decks write with wrdata
+
+namespace eval measure {
+    # every current is read as its mean over this window before the measuring time
+    variable window 100e-9
+    variable band 0.01
+
+    # wrdata keeps 9 digits, so the last sample may stand a little before tstop
+    variable slack 1e-12
+}
+
+proc measure::fail {message} {
+    return -code error -errorcode MEASURE $message
+}
+
+proc measure::number {text what} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text]
+            || [string match -nocase *inf* $text]} {
+        fail "$what: '$text' is not a number"
+    }
+    return [expr {double($text)}]
+}
+
+# wrdata file with one time column and a header of names, as written under
+# wr_singlescale and wr_vecnames; returns a dict name -> list of values
+proc measure::read_data {path} {
+    if {![file isfile $path]} {
+        fail "no data file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set lines [split [string trimright $text \n] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
+        fail "$path: the first line is not a header 'time NAME ...'"
+    }
+    foreach name $names {
+        dict set data $name {}
+    }
+    set count [llength $names]
+    set row 1
+    set previous -Inf
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $count} {
+            fail "$path line $row: [llength $words] values where the header names $count"
+        }
+        foreach name $names word $words {
+            dict lappend data $name [number $word "$path line $row, $name"]
+        }
+        set time [lindex $words 0]
+        if {$time < $previous} {
+            fail "$path line $row: time runs backwards"
+        }
+        set previous $time
+    }
+    if {$row < 3} {
+        fail "$path holds fewer than two samples"
+    }
+    return $data
+}
+
+# schedule line 'key value key value ...'; returns a dict of the keys asked for
+proc measure::read_schedule {path keys} {
+    if {![file isfile $path]} {
+        fail "no schedule file $path"
+    }
+    set handle [open $path r]
+    set words [regexp -all -inline {\S+} [read $handle]]
+    close $handle
+    if {[llength $words] % 2} {
+        fail "$path: keys and values do not pair up"
+    }
+    set result {}
+    foreach {key value} $words {
+        dict set result $key $value
+    }
+    set schedule {}
+    foreach key $keys {
+        if {![dict exists $result $key]} {
+            fail "$path: no value for $key"
+        }
+        dict set schedule $key [number [dict get $result $key] "$path, $key"]
+    }
+    return $schedule
+}
+
+proc measure::column {data name} {
+    if {![dict exists $data $name]} {
+        fail "the data hold no vector $name (only [dict keys $data])"
+    }
+    return [dict get $data $name]
+}
+
+# linear interpolation of a sampled waveform at time t
+proc measure::value_at {times values t} {
+    variable slack
+    set last [expr {[llength $times] - 1}]
+    if {$t > [lindex $times $last] && $t <= [lindex $times $last] + $slack} {
+        set t [lindex $times $last]
+    }
+    if {$t < [lindex $times 0] || $t > [lindex $times $last]} {
+        fail [format "time %.4g s is outside the data (%.4g s to %.4g s)" \
+            $t [lindex $times 0] [lindex $times $last]]
+    }
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# mean over [start, end] of the piecewise-linear waveform
+proc measure::mean {times values start end} {
+    if {$end <= $start} {
+        fail "empty averaging window"
+    }
+    set first [value_at $times $values $start]
+    set last [value_at $times $values $end]
+    set area 0.0
+    set t_previous $start
+    set v_previous $first
+    foreach t $times v $values {
+        if {$t <= $start} continue
+        if {$t >= $end} break
+        set area [expr {$area + 0.5 * ($v + $v_previous) * ($t - $t_previous)}]
+        set t_previous $t
+        set v_previous $v
+    }
+    set area [expr {$area + 0.5 * ($last + $v_previous) * ($end - $t_previous)}]
+    return [expr {$area / ($end - $start)}]
+}
+
+# mean over the window that ends at t
+proc measure::reading {times values t} {
+    variable window
+    return [mean $times $values [expr {$t - $window}] $t]
+}
+
+# largest window mean whose window lies in [start, end], windows ending every step
+proc measure::largest_reading {times values start end {step 5e-9}} {
+    variable window
+    set count [expr {int(floor(($end - $start - $window) / $step + 1e-9))}]
+    if {$count < 0} {
+        fail "the interval is shorter than one averaging window"
+    }
+    set largest -Inf
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$start + $window + $k * $step}]
+        set largest [expr {max($largest, [reading $times $values $t])}]
+    }
+    return $largest
+}
+
+proc measure::positive {value what} {
+    if {!($value > 0)} {
+        fail "$what is $value, not a positive current"
+    }
+}
+
+# 20 log10 of the current over I_O exp(x)
+proc measure::exp_error_db {current iref x} {
+    positive $current "I_EXP"
+    positive $iref "I_O"
+    return [expr {20.0 * log10($current / ($iref * exp($x)))}]
+}
+
+# deviation of the current from (I_O/4)(1 + x)^2, in percent
+proc measure::squarer_error_pct {current iref x} {
+    positive $current "I_OUT"
+    positive $iref "I_O"
+    if {$x <= -1} {
+        fail "x = $x leaves the squarer no current"
+    }
+    return [expr {100.0 * ($current / (0.25 * $iref * (1 + $x) ** 2) - 1)}]
+}
+
+# 20 log10 of the current over I_O
+proc measure::gain_error_db {current iref} {
+    positive $current "I_EXP"
+    positive $iref "I_O"
+    return [expr {20.0 * log10($current / $iref)}]
+}
+
+# time from start until the waveform stays within the band around its final
+# value, the mean over the window that ends at end; the crossing into the
+# band is interpolated between samples
+proc measure::settle_time {times values start end} {
+    variable band
+    set final [reading $times $values $end]
+    positive $final "the final value"
+    set limit [expr {$band * abs($final)}]
+
+    set outside ""
+    set previous ""
+    foreach t $times v $values {
+        if {$t < $start} continue
+        if {$t > $end} break
+        if {abs($v - $final) > $limit} {
+            set outside [list $t $v]
+        } elseif {$outside ne "" && [lindex $outside 0] == [lindex $previous 0]} {
+            set crossing [list $outside [list $t $v]]
+        }
+        set previous [list $t $v]
+    }
+    if {$previous eq ""} {
+        fail "no sample between the start and the end of the settling window"
+    }
+    if {$outside eq ""} {
+        return 0.0
+    }
+    if {[lindex $outside 0] == [lindex $previous 0]} {
+        fail [format "the waveform is still outside the %g %% band at the end of the window (%.4g s)" \
+            [expr {$band * 100}] $end]
+    }
+
+    # the last sample outside and the one after it
+    lassign [lindex $crossing 0] t0 v0
+    lassign [lindex $crossing 1] t1 v1
+    set edge [expr {$v0 > $final ? $final + $limit : $final - $limit}]
+    set t [expr {$t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
+
+    # a drift enters the band of its own end value just before the end, so
+    # the last tenth of the window must be inside the band as well
+    if {$t > $end - 0.1 * ($end - $start)} {
+        fail [format "the waveform is still outside the %g %% band in the last tenth of the window (%.4g s)" \
+            [expr {$band * 100}] $t]
+    }
+    return [expr {$t - $start}]
+}
+
+# change of the reading between two times, in percent of the first
+proc measure::drift_pct {times values first second} {
+    set before [reading $times $values $first]
+    set after [reading $times $values $second]
+    positive $before "I_EXP at the start of the window"
+    return [expr {100.0 * abs($after - $before) / $before}]
+}
