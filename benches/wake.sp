@@ -2,8 +2,8 @@ pseudoexp wake: settling after release and droop over 100 us, at three values of
 
 * each run: power-down until ten, EN rises with x applied, RST falls 1 us later;
 * I_EXP is read until tsettle after release, and the droop from 2 us after
-* release over tdroop
-.param x=0
+* release over tdroop; IREF rises at tiref, before EN but in the last run
+.param x=0 tiref=10n
 .param ten=200n tedge=1n trel={ten+1u} tsettle=10u tdroop=100u
 .param tstop={trel+2u+tdroop+100n}
 
@@ -13,6 +13,7 @@ pseudoexp wake: settling after release and droop over 100 us, at three values of
 .csparam c_tstop={tstop}
 .csparam c_xmin={xmin}
 .csparam c_xmax={xmax}
+.csparam c_tlate={ten+100n}
 
 XDUT VDD VSS EN RST IREF IIN IEXP IOUT pseudoexp
 
@@ -22,7 +23,7 @@ VEN EN 0 PWL(0 0 {ten} 0 {ten+tedge} {vdd})
 VRST RST 0 PWL(0 {vdd} {trel} {vdd} {trel+tedge} 0)
 
 * I_O and I_IN from ideal bench sources, into the pins
-IREF 0 IREF {iref}
+IREF 0 IREF PWL(0 0 {tiref} 0 {tiref+tedge} {iref})
 IIN 0 IIN PWL(0 0 {ten} 0 {ten+tedge} {iref*x})
 
 * IEXP into a pfet_01v8_lvt diode of 2 x 5 um / 1 um, the expected size of
@@ -67,6 +68,17 @@ let a = v(xdut.a)
 let b = v(iref)
 wrdata wake3.dat iexp fg a b
 
-echo "runs 3 trel $&c_trel tsettle $&c_tsettle tdroop $&c_tdroop" > wake.sched
+* IREF rising 100 ns after EN, at x = 0
+alterparam x = 0
+alterparam tiref = $&c_tlate
+reset
+tran 1n $&c_tstop 0 10n
+let iexp = i(viexp)
+let fg = v(xdut.fg)
+let a = v(xdut.a)
+let b = v(iref)
+wrdata wake4.dat iexp fg a b
+
+echo "runs 4 trel $&c_trel tsettle $&c_tsettle tdroop $&c_tdroop" > wake.sched
 .endc
 .end

@@ -24,19 +24,20 @@ SS (-40 C) and FF (125 C), each at VDD = 1.35 V and 1.5 V. Every bench starts
 from power-down with the specified wake-up. The measurements are Tcl code in
 ``lib/measure.tcl``, run after each deck by ``benches/post.tcl`` and tested in
 ``tests/measure.test``. The crossings run outside CI from
-``signoff/crossings.toml`` and are reported in the characterisation report.
+``signoff/crossings.toml``. The figures of every bench are in the report
+"Characterisation of pseudoexp".
 
 The hand-sized cell does not finish its wake-up inside 1 us, so finding 20
-stays unresolved and the transfer rows are expected to miss. Every row that
-a bench measures stays an open item of sign-off, named by its key in the last
-column, until a run meets it. A fix marked as drawn is in the layout but not
+stays unresolved, and the squarer, exponential and mismatch rows miss in the
+sign-off run of that report. The settling and supply_enabled rows are met
+there. Every row that misses stays an open item of sign-off, named by its
+key in the last column. A fix marked as drawn is in the layout but not
 yet shown to meet its rows. The following are not built yet:
 
 * the sizing tool with its prediction and the unit test of its predicted
   sigma (release1:sizing, release1:tables, dblinear:spec:prediction)
 * the level-driven end of the bank-gate pull-down and the 0.1 mV check of
   the reset (release1:sizing)
-* the start-up cases of finding 12 with IREF rising before and after EN
 * the pin-voltage sweep for the datasheet (release1:views)
 * the OTA benches (release1:ota_sizing)
 * the guard-ring check and its fault (release1:fault:guard_ring)
@@ -62,9 +63,9 @@ listed as minor.
        IIN is steered to IEXP and MPR adds I_O to node A. SR2 is removed and
        SR1 carries no DC. C1 = C2 + C_P sets k1 to 1/2. Drawn in this
        release.
-     - Wake bench ``benches/wake.sp`` at every corner and supply (open item
-       dblinear:spec:settling). It prints ``fg_offset_mv``, the offset of the
-       floating gate from the mean of A and IREF just after release, for
+     - Wake bench ``benches/wake.sp`` at every corner and supply (row
+       settling, met). It prints ``fg_offset_mv``, the offset of the
+       floating gate from the mean of A and IREF 10 us after release, for
        information and without a row. Transfer bench
        ``benches/transfer.sp``, which steps x after one wake-up (open items
        dblinear:spec:squarer and dblinear:spec:exponential). Fault
@@ -95,8 +96,8 @@ listed as minor.
        reset, and a pull-down on the MPB gate node is released early in the
        reset. Drawn in this release.
      - Wake bench ``benches/wake.sp`` from power-down at SS, -40 C, 1.35 V
-       and x = -0.5 (open item dblinear:spec:settling). The crossings of
-       ``signoff/crossings.toml`` outside CI.
+       and x = -0.5 (row settling, met). The crossings of
+       ``signoff/crossings.toml`` outside CI (open item release1:crossings).
    * - 4 Power-down leakage over 200 nA
      - serious
      - At FF, 125 C the lvt PMOS units leak about 2.5 nA per square at
@@ -117,7 +118,7 @@ listed as minor.
        a large-signal step from I_O to I_O/16. Entry 14 later raised MP1 and
        MPA to about 85 um2 per unit, and finding 18 withdrew that size.
      - Wake bench ``benches/wake.sp`` at x = -0.5 at every corner and supply
-       (open item dblinear:spec:settling).
+       (row settling, met).
    * - 6 Drain voltages of the copies not budgeted
      - serious
      - MBC's drain moves from 0.54 V (SS, 1.35 V) to 1.10 V (FF, 1.5 V) while
@@ -177,8 +178,9 @@ listed as minor.
      - The budget counts them (the architecture, section Budgets of CI). Its
        figures stay estimates until measured.
      - The report "First sign-off run of pseudoexp" records the time of
-       every check of a whole run that held no testbench. The time of the
-       benches is measured by the first sign-off run that includes them.
+       every check of a whole run that held no testbench, and the report
+       "Characterisation of pseudoexp" the time of the first whole run with
+       the benches and the two spec faults.
    * - 11b OTA start-up counted from EN without the reset
      - minor
      - A window of 2 us from EN ended before the cell had settled after its
@@ -218,10 +220,9 @@ listed as minor.
        before MPR's drain switch and the IIN steering, which take a delayed
        RST. Drawn in this release.
      - Wake bench ``benches/wake.sp`` from power-down at every corner and
-       supply with ``fg_offset_mv`` printed (open item
-       dblinear:spec:settling). The start-up cases with IREF rising after and
-       before EN are not written yet. The wake bench has IREF on from the
-       start.
+       supply with ``fg_offset_mv`` printed (row settling, met). IREF
+       rises before EN in three of its wake-ups and 100 ns after EN in the
+       fourth.
    * - 13 Exponential row failed at x = -0.5 with a perfect reset
      - serious
      - With ideal mirrors and k1 = 1/2 the loop read +0.77 dB at SS,
@@ -245,8 +246,7 @@ listed as minor.
      - Mismatch bench ``benches/mismatch.sp`` (open item
        dblinear:spec:gain_mismatch). Unit test of the predicted sigma (not
        written yet, open item release1:sizing). Settling of the drawn units
-       by the wake bench ``benches/wake.sp`` (open item
-       dblinear:spec:settling).
+       by the wake bench ``benches/wake.sp`` (row settling, met).
    * - 15 Output compliance too wide
      - moderate
      - At SS, -40 C, 1.35 V and x = +0.5 MAC with IOUT at VDD carried 4.0 %
@@ -284,7 +284,7 @@ listed as minor.
      - None to the circuit. The supply is measured through that moment.
      - Supply bench ``benches/supply.sp``, ``idd_on_ua`` as the largest
        100 ns average during the reset, through the pull-down of the bank
-       gate (open item dblinear:spec:supply_enabled).
+       gate (row supply_enabled, met).
    * - 16d MBC beside MB
      - minor
      - MBC at 8 units beside MB at 4 gives I_O/2 only as series strings.
@@ -297,8 +297,7 @@ listed as minor.
        4 pF, not C_P alone.
      - None to the circuit. The gate must settle within its 0.4 mV allowance
        before RST falls, and the PMOS of SR1 carries most of the reset.
-     - Wake bench ``benches/wake.sp`` at SS (open item
-       dblinear:spec:settling).
+     - Wake bench ``benches/wake.sp`` at SS (row settling, met).
    * - 17 Trapezoidal ringing read as error and as mismatch
      - serious
      - With ngspice's default integration I_EXP at TT and x = 0 jumped
@@ -353,9 +352,8 @@ listed as minor.
      - Transfer bench ``benches/transfer.sp`` at FF, 125 C (open items
        dblinear:spec:squarer and dblinear:spec:exponential). The crossings
        FS at 125 C and FF at 125 C with high capacitors of
-       ``signoff/crossings.toml`` outside CI. Supply bench
-       ``benches/supply.sp`` for the active supply (open item
-       dblinear:spec:supply_enabled).
+       ``signoff/crossings.toml`` outside CI (open item release1:crossings). Supply bench
+       ``benches/supply.sp`` for the active supply (row supply_enabled, met).
    * - 20 Wake-up from power-down did not finish the reset in 1 us
      - serious
      - With EN rising at 100 ns and RST falling 1 us later, I_EXP at
@@ -372,8 +370,8 @@ listed as minor.
        last three is built (open item release1:sizing), and the wake-up of the
        hand-sized cell does not finish inside 1 us.
      - Transfer, wake and supply benches from power-down at every corner and
-       supply (open items dblinear:spec:squarer, dblinear:spec:exponential,
-       dblinear:spec:settling and dblinear:spec:supply_enabled). The 0.1 mV
+       supply (open items dblinear:spec:squarer and dblinear:spec:exponential, rows
+       settling and supply_enabled met). The 0.1 mV
        check of the reset in the sizing (not written yet, open item
        release1:sizing).
    * - 21 IOUT pin voltage of the measurement hid squarer error
@@ -400,7 +398,7 @@ listed as minor.
        allowance. The rule belongs to the sizing, which is not built yet
        (open item release1:sizing).
      - The crossing FF at 125 C with high capacitors of
-       ``signoff/crossings.toml`` outside CI. The k1 figure of the sizing
+       ``signoff/crossings.toml`` outside CI (open item release1:crossings). The k1 figure of the sizing
        report at both MIM corners (not written yet, open item
        release1:sizing).
    * - 23 Optimal-area figure ignored the fixed unit counts

@@ -6,7 +6,7 @@ saaexpsizer sizes, draws and signs off a current-mode pseudo-exponential cell on
 
 The exponential cell `pseudoexp` follows "A New Current-Mode Pseudo-Exponential Circuit with an N-th Order Approximation" (C. Popa), section 2.1. Two matched NMOS devices MA and MB carry I_OUT and I_O, and a floating gate coupled to their gates by two MIM capacitors drives MF, four units of the same device. The loop through MF sets I_OUT = (I_O/4)(1 + x)^2 with x = I_IN/I_O, and the output is I_EXP = I_O (1 + x + x^2/2).
 
-Before each active window the cell is reset at x = +1. While RST is high, SR1 ties the floating gate to node A so that MF is diode-connected, IIN is steered to IEXP and MPR adds I_O to node A. SR1 opens first when RST falls, and the MPR drain switch and the IIN steering follow about 10 ns later. A pfet_01v8 header cuts both PMOS banks off in power-down, and the outputs IEXP and IOUT are NMOS sinks.
+Before each active window the cell is reset at x = +1. While RST is high, SR1 ties the floating gate to node A so that MF is diode-connected, IIN is steered to IEXP and MPR adds I_O to node A. SR1 opens first when RST falls, and the MPR drain switch and the IIN steering follow about 10 ns later. MPR then keeps running into VSS through SWG, so its off drain switch sees V_A on both sides and does not leak into node A at 125 C. A pfet_01v8 header cuts both PMOS banks off in power-down, and the outputs IEXP and IOUT are NMOS sinks.
 
 | pin | kind | function |
 |---|---|---|
@@ -21,13 +21,37 @@ Before each active window the cell is reset at x = +1. While RST is high, SR1 ti
 
 Every size is written once, in `design/pseudoexp.tcl`. The tool `bin/saaexpsizer` reads that file and writes the netlist `cells/pseudoexp.spice` and a Magic script that draws the whole cell with the kit's device generators, routes it in metal 1 and metal 2, and places the MIM capacitors over the devices. Magic writes the GDS under `build/` and the LEF. The netlist and the LEF are committed, and `make views` renews them.
 
-The report "First sign-off run of pseudoexp" gives the checks, the area and the floating-gate wiring of the layout, and the table "Design review" lists each finding of the architecture's review with what covers it. Both are under `doc/`.
+The report "First sign-off run of pseudoexp" gives the checks, the area and the floating-gate wiring of the first layout, the report "Characterisation of pseudoexp" gives every figure of the specification with the run that made it, and the table "Design review" lists each finding of the architecture's review with what covers it. All three are under `doc/`.
+
+## Testbenches
+
+The four benches under `benches/` are plain ngspice decks that sign-off runs on the extracted netlist at each corner and supply. Each starts from power-down, raises EN, and lets RST fall 1 us later. The decks write their waveforms with `wrdata`, and `benches/post.tcl` prints the figures from them with the measurements in `lib/measure.tcl`. Every current is read as its mean over the 100 ns before the measuring time, and every bench runs with `method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-18`, because the default trapezoidal integration makes the branch currents of the cell ring from step to step.
+
+| bench | rows |
+|---|---|
+| `transfer.sp` | squarer, exponential |
+| `wake.sp` | settling, droop |
+| `supply.sp` | supply_enabled, supply_powerdown |
+| `mismatch.sp` | gain_mismatch |
+
+Runs outside CI:
+
+    signoff sim signoff/dblinear.toml mismatch --samples 300    # Monte Carlo for the datasheet
+    signoff sim signoff/crossings.toml transfer --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc --at vdd=1.35
+    tclsh benches/long_reset.tcl                                 # transfer with RST held 2 us
+    tclsh doc/tabulate.tcl build/signoff/dblinear/spec/values.csv    # tables of a run's figures
 
 ## Use
 
     make          # netlist, layout script, GDS and LEF under build/
     make test     # unit tests, ending in one line 'N passed, N failed'
     make views    # renew the committed cells/pseudoexp.spice and lef/pseudoexp.lef
+
+## Tests
+
+`make test` runs every `tests/*.test` file in a tclsh of its own and ends with one line 'N passed, N failed'. A measurement of the project is product code, so its tests hold a case just past each limit, unequal values in both orders wherever it picks the largest, and a missing or garbled input, which must fail. `tests/accuracy.test` runs the transfer bench again with the trapezoidal method and a ten times finer step. A test that fails on the present design stays in, listed with its reason among the known misses of `tests/all.tcl`, which count as failed but leave the exit status alone. Inputs written here are under `tests/cases/`, and the planted faults of sign-off, each a patch whose first lines say that it is a deliberate test bug, under `tests/faults/`.
+
+## Sign-off
 
 Sign-off is `signoff run signoff/dblinear.toml`, run from the project root after `make`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items, each with its reason. `.ci/run` runs `make`, `make test` and the whole sign-off, then prints that list.
 
@@ -43,6 +67,7 @@ The files under `signoff/` that come from the locked specification (`dblinear.li
 | KLayout | 0.30.8 | the machine image |
 | ngspice | 45 | the machine image |
 | tclsh and tcltest | 8.6 | Debian's `tcl` package |
+| tcllib (csv, for `doc/tabulate.tcl` only) | 2.0 | the machine image, or Debian's `tcllib` |
 | make, patch | | Debian's packages |
 | SKY130 PDK (sky130A) | | `$PDK_ROOT`, with its Magic technology and device generators |
 
