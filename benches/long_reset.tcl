@@ -5,36 +5,24 @@
 #   tclsh benches/long_reset.tcl ?signoff sim options?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib util.tcl]
 cd $root
 set dir build/long_reset
 file mkdir $dir
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-set deck [read_text benches/transfer.sp]
+set deck [util::read_file benches/transfer.sp]
 if {[regsub -line {^\.param ten=200n tedge=1n trel=\{ten\+1u\} } $deck {.param ten=200n tedge=1n trel={ten+2u} } deck] != 1} {
     puts stderr "long_reset: benches/transfer.sp has no line '.param ten=200n tedge=1n trel={ten+1u} ...'"
     exit 1
 }
-write_text $dir/transfer.sp $deck
+util::write_file $dir/transfer.sp $deck
 
-set config [read_text signoff/dblinear.toml]
+set config [util::read_file signoff/dblinear.toml]
 if {[regsub -line {^deck = "benches/transfer.sp"$} $config "deck = \"$dir/transfer.sp\"" config] != 1} {
     puts stderr "long_reset: signoff/dblinear.toml has no transfer deck line"
     exit 1
 }
-write_text $dir/long_reset.toml "name = \"long_reset\"\n$config"
+util::write_file $dir/long_reset.toml "name = \"long_reset\"\n$config"
 
 # sim exits 1 when a row misses, which is a result here
 if {[catch {exec signoff sim $dir/long_reset.toml transfer {*}$argv >@ stdout 2>@ stderr} message options]} {

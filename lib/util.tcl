@@ -16,3 +16,10 @@ proc util::write_file {path text} {
 proc util::um {nm} {
     return [format %.3fum [expr {$nm / 1000.0}]]
 }
+
+proc util::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
