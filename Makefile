@@ -5,9 +5,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SOURCES := bin/saaexpsizer $(wildcard lib/*.tcl) design/$(CELL).tcl
 
-.PHONY: all netlist layout views test clean
+.PHONY: all netlist layout tables tabledoc views test clean
 
-all: netlist layout
+all: netlist layout tables
 
 netlist: build/views/$(CELL).spice
 
@@ -25,12 +25,22 @@ build/gds/$(CELL).gds: build/layout/$(CELL).tcl
 	$(MAGIC) $< > build/layout/$(CELL).log 2>&1 || { cat build/layout/$(CELL).log; exit 1; }
 	@test -s $@ || { cat build/layout/$(CELL).log; echo "magic wrote no $@"; exit 1; }
 
-views: all
+# gm/ID tables of every device at every corner, one ngspice run each
+tables: build/tables/timing.txt
+
+build/tables/timing.txt: bin/saaexpsizer lib/tables.tcl sim/plan.tcl sim/sweep.ctl
+	bin/saaexpsizer tables
+
+# renews the committed doc/tables.md and its figures from the built tables
+tabledoc: tables
+	bin/saaexpsizer tabledoc
+
+views: netlist layout
 	bin/saaexpsizer netlist $(CELL)
 	bin/saaexpsizer layout $(CELL) -o build/layout/$(CELL)-views.tcl -gds build/gds/$(CELL)-views.gds -lef lef/$(CELL).lef
 	$(MAGIC) build/layout/$(CELL)-views.tcl > build/layout/$(CELL)-views.log 2>&1
 
-test:
+test: tables
 	tclsh tests/all.tcl
 
 clean:

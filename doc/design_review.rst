@@ -16,8 +16,9 @@ came from a review of the corrections that those measurements brought to the
 architecture.
 
 In this release the cell is still drawn from one design file whose sizes are
-chosen by hand, because the tables and the sizing tool are not built yet
-(open items release1:tables and release1:sizing). The sign-off run checks the
+chosen by hand, because the sizing tool is not built yet (open item
+release1:sizing). The gm/ID and V_T tables from which it will size are built
+by ``saaexpsizer tables`` and tested in ``tests/tables.test``. The sign-off run checks the
 cell with DRC, LVS, extraction and LEF generation, and runs the transfer,
 wake, supply and mismatch benches on the extracted netlist at TT (27 C),
 SS (-40 C) and FF (125 C), each at VDD = 1.35 V and 1.5 V. Every bench starts
@@ -35,7 +36,7 @@ key in the last column. A fix marked as drawn is in the layout but not
 yet shown to meet its rows. The following are not built yet:
 
 * the sizing tool with its prediction and the unit test of its predicted
-  sigma (release1:sizing, release1:tables, dblinear:spec:prediction)
+  sigma (release1:sizing, dblinear:spec:prediction)
 * the level-driven end of the bank-gate pull-down and the 0.1 mV check of
   the reset (release1:sizing)
 * the pin-voltage sweep for the datasheet (release1:views)
@@ -126,8 +127,9 @@ listed as minor.
        -10.6 % at SS, 1.35 V and +0.84 dB at FF, 1.5 V and x = -0.5.
      - Copies run at their reference's V_DS where the budget needs it, and
        the rest is predicted from tables with a V_DS axis, output
-       conductance included, at both supplies. The tables are not built yet
-       (open item release1:tables).
+       conductance included, at both supplies. The tables hold eleven V_DS
+       values from 0.05 V to 1.8 V with gds/I_D; the prediction that uses
+       them is not written yet (open item dblinear:spec:prediction).
      - Transfer bench ``benches/transfer.sp`` at 3 corners and 2 supplies
        (open items dblinear:spec:squarer and dblinear:spec:exponential).
        Predict bench (not written yet, open item dblinear:spec:prediction).
@@ -143,11 +145,13 @@ listed as minor.
      - moderate
      - The models are binned in W. I_D/W from W = 5 um applied to a 0.707 um
        unit put V_B 58 mV low at SS and the predicted I_OUT 7.3 % high at TT.
-     - Tables at each unit's own W, regenerated when sizing changes the unit.
-       Not built yet (open item release1:tables).
-     - Unit test of one table point against a direct ngspice run of the unit
-       (open item release1:tables). Predict bench (not written yet, open item
-       dblinear:spec:prediction).
+     - Tables at each unit's own W and at the kit's bin widths, rebuilt by
+       ``make`` when the plan changes. A lookup at any other W is refused,
+       never scaled.
+     - ``tests/tables.test``: one point off the grid in V_GS, V_DS and L
+       against a direct ngspice run of the unit, for each polarity, and the
+       refusal of a W that no table holds. Predict bench (not written yet,
+       open item dblinear:spec:prediction).
    * - 9 Prediction row not measurable after extraction
      - moderate
      - Sign-off renumbers the extracted devices, and a deck cannot read the

@@ -134,3 +134,52 @@ proc pseudoexp::capacitor_names {} {
     foreach {role top bottom} $capacitors { lappend names $role }
     return $names
 }
+
+# W/L of a role in parallel, a string of series units counting as one device
+proc pseudoexp::aspect {design role} {
+    variable series
+    set dev [dict get $design devices $role]
+    set depth [expr {[dict exists $series $role] ? [dict get $series $role] : 1}]
+    set strings [expr {[dict get $dev units] / $depth}]
+    return [expr {double($strings) * [dict get $dev w] / ($depth * [dict get $dev l])}]
+}
+
+# the current of one unit of each bias-carrying role at x, from the ideal
+# equations of the cell (square-law loop, mirrors at their W/L ratios)
+proc pseudoexp::unit_currents {design x} {
+    variable series
+    set iref [dict get $design params iref]
+    set iout [expr {$iref / 4.0 * (1 + $x) ** 2}]
+    set ratio {{copy reference} {
+        upvar design design
+        expr {[pseudoexp::aspect $design $copy] / [pseudoexp::aspect $design $reference]}
+    }}
+    set total [dict create]
+    dict set total MA $iout
+    dict set total MB $iref
+    dict set total MAC [expr {$iout * [apply $ratio MAC MA]}]
+    dict set total MAX [expr {$iout * [apply $ratio MAX MA]}]
+    dict set total MBH [expr {$iref * [apply $ratio MBH MB]}]
+    dict set total MBC [expr {$iref * [apply $ratio MBC MB]}]
+    dict set total MPB [dict get $total MBC]
+    dict set total MPS [expr {[dict get $total MPB] * [apply $ratio MPS MPB]}]
+    dict set total MPR [expr {[dict get $total MPB] * [apply $ratio MPR MPB]}]
+    dict set total MP1 $iout
+    dict set total MPA [expr {$iout * [apply $ratio MPA MP1]}]
+    dict set total MF [expr {[dict get $total MPS] + [dict get $total MPA] + $x * $iref}]
+    set supply 0.0
+    foreach role {MPB MPS MPR MP1 MPA} {
+        set supply [expr {$supply + [dict get $total $role]}]
+    }
+    dict set total MH $supply
+
+    set result {}
+    dict for {role current} $total {
+        set dev [dict get $design devices $role]
+        set depth [expr {[dict exists $series $role] ? [dict get $series $role] : 1}]
+        set strings [expr {[dict get $dev units] / $depth}]
+        lappend result [list $role [dict get $dev model] [dict get $dev w] [dict get $dev l] \
+            [expr {$current / $strings}]]
+    }
+    return $result
+}

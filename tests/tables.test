@@ -1,0 +1,307 @@
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+source [file join $root lib util.tcl]
+source [file join $root lib tables.tcl]
+
+set built [file join $root build tables]
+set sample [file join $root tests cases tables]
+set previous "previous table, to be kept\n"
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# lookup on the committed sample
+
+test tables-grid-point {a grid point reads back its own row} -body {
+    set values [tables::at nfet_01v8_lvt tt 1 8 0.45 0.5 $sample]
+    list [near [dict get $values id_w] 9.47904e-08 1e-5] [near [dict get $values gm_id] 17.7065 1e-5]
+} -result {1 1}
+
+test tables-inverse {vgs_for and at agree, and gmid_for reads gm/ID there} -body {
+    set vgs [tables::vgs_for nfet_01v8_lvt tt 1 7 0.5 1.0e-7 $sample]
+    set values [tables::at nfet_01v8_lvt tt 1 7 0.5 $vgs $sample]
+    list [near [dict get $values id_w] 1.0e-7 1e-5] \
+        [near [tables::gmid_for nfet_01v8_lvt tt 1 7 0.5 1.0e-7 $sample] [dict get $values gm_id] 1e-9]
+} -result {1 1}
+
+test tables-monotone-between {an interpolated current lies between its grid neighbours} -body {
+    set low [dict get [tables::at nfet_01v8_lvt tt 1 8 0.45 0.5 $sample] id_w]
+    set mid [dict get [tables::at nfet_01v8_lvt tt 1 8 0.45 0.51 $sample] id_w]
+    set high [dict get [tables::at nfet_01v8_lvt tt 1 8 0.45 0.52 $sample] id_w]
+    expr {$low < $mid && $mid < $high}
+} -result 1
+
+# points just outside the grid, each axis
+set outside {
+    vgs-high  {1 8 0.45 0.7001}
+    vgs-low   {1 8 0.45 0.2999}
+    vds-high  {1 8 0.9001 0.5}
+    vds-low   {1 8 0.2999 0.5}
+    l-long    {1 8.001 0.45 0.5}
+    l-short   {1 5.999 0.45 0.5}
+}
+foreach {name point} $outside {
+    test tables-outside-$name "a point just outside the grid ($name) is refused" -body {
+        tables::at nfet_01v8_lvt tt {*}$point $sample
+    } -returnCodes error -match glob -result {*outside the nfet_01v8_lvt table*never extrapolated}
+}
+
+test tables-width-refused {a W that no table holds is refused, not scaled} -body {
+    tables::at nfet_01v8_lvt tt 2 8 0.45 0.5 $sample
+} -returnCodes error -match glob -result {W = 2 um is not a unit width of the nfet_01v8_lvt tables (1 um)*never scaled*}
+
+test tables-current-above {a current above the sweep is refused} -body {
+    tables::vgs_for nfet_01v8_lvt tt 1 8 0.45 1e-5 $sample
+} -returnCodes error -match glob -result {I_D/W = 1e-05 A/um *outside the nfet_01v8_lvt table at tt*}
+
+test tables-current-below {a current below the sweep is refused} -body {
+    tables::vgs_for nfet_01v8_lvt tt 1 8 0.45 1e-12 $sample
+} -returnCodes error -match glob -result {I_D/W = 1e-12 A/um *outside*}
+
+test tables-current-garbled {a current that is no number is refused} -body {
+    tables::vgs_for nfet_01v8_lvt tt 1 8 0.45 ten $sample
+} -returnCodes error -result {I_D/W must be a positive number, got 'ten'}
+
+test tables-missing {a missing table stops with its path} -setup {
+    set dir [scratch]
+} -body {
+    tables::at nfet_01v8_lvt tt 1 8 0.45 0.5 $dir
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {no table */nfet_01v8_lvt/tt.tsv*}
+
+test tables-garbled-number {a garbled number stops with its line} -setup {
+    set dir [scratch]
+    file mkdir [file join $dir nfet_01v8_lvt]
+    set lines [split [read_text [file join $sample nfet_01v8_lvt tt.tsv]] \n]
+    lset lines 20 [string map {e-0 x-0} [lindex $lines 20]]
+    write_text [file join $dir nfet_01v8_lvt tt.tsv] [join $lines \n]
+} -body {
+    tables::at nfet_01v8_lvt tt 1 8 0.45 0.5 $dir
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {*/tt.tsv line 21: garbled line, '*x-0*' is not a number}
+
+test tables-garbled-fields {a line with a field missing stops with its line} -setup {
+    set dir [scratch]
+    file mkdir [file join $dir nfet_01v8_lvt]
+    set lines [split [read_text [file join $sample nfet_01v8_lvt tt.tsv]] \n]
+    lset lines 30 [join [lrange [split [lindex $lines 30] \t] 0 end-1] \t]
+    write_text [file join $dir nfet_01v8_lvt tt.tsv] [join $lines \n]
+} -body {
+    tables::at nfet_01v8_lvt tt 1 8 0.45 0.5 $dir
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {*/tt.tsv line 31: garbled line, 12 fields for 13 columns}
+
+test tables-row-missing {a table with one row short stops instead of misreading} -setup {
+    set dir [scratch]
+    file mkdir [file join $dir nfet_01v8_lvt]
+    set lines [split [read_text [file join $sample nfet_01v8_lvt tt.tsv]] \n]
+    write_text [file join $dir nfet_01v8_lvt tt.tsv] [join [lreplace $lines 40 40] \n]
+} -body {
+    tables::at nfet_01v8_lvt tt 1 8 0.45 0.5 $dir
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {*the V_GS sweep at W,L,V_DS = * differs from the first one}
+
+test tables-device-nokit {the device nokit is refused} -body {
+    tables::at nokit tt 1 8 0.45 0.5 $sample
+} -returnCodes error -match glob -result {unknown device 'nokit' (tables are made for nfet_01v8_lvt, *)}
+
+test tables-corner-unknown {a corner not on the list is refused} -body {
+    tables::at nfet_01v8_lvt ff_cold 1 8 0.45 0.5 $sample
+} -returnCodes error -match glob -result {unknown corner 'ff_cold' (tables are made at tt, ss_cold, ff_hot, *)}
+
+# the slope factor takes the greatest gm/ID wherever it lies; the curve
+# follows gm n U_T / I_D = 1 / (1 + q), q = (sqrt(1 + 4 IC) - 1) / 2 and
+# V_GS = V_T + n U_T (2 q + ln q)
+proc ekv_sweep {n ispec ut order} {
+    set vgs {}
+    set id {}
+    set gm {}
+    for {set i -40} {$i <= 20} {incr i} {
+        set ic [expr {10.0 ** ($i / 10.0)}]
+        set q [expr {(sqrt(1 + 4 * $ic) - 1) / 2}]
+        set current [expr {$ispec * $ic}]
+        lappend vgs [expr {0.4 + $n * $ut * (2 * $q + log($q))}]
+        lappend id $current
+        lappend gm [expr {$current / ($n * $ut * (1 + $q))}]
+    }
+    if {$order eq "dip"} {
+        # a leakage floor lowers gm/ID at the first points only
+        lset gm 0 [expr {[lindex $gm 0] * 0.5}]
+        lset gm 1 [expr {[lindex $gm 1] * 0.8}]
+    }
+    return [list $vgs $id $gm]
+}
+
+foreach order {plain dip} {
+    test tables-specific-$order "slope factor and specific current of an EKV curve ($order)" -body {
+        lassign [ekv_sweep 1.3 1e-7 0.025852 $order] vgs id gm
+        lassign [tables::specific_current $vgs $id $gm 0.025852] n ispec
+        list [near $n 1.3 0.01] [near $ispec 1e-7 0.02]
+    } -result {1 1}
+}
+
+test tables-specific-flat {a sweep that never leaves weak inversion is refused} -body {
+    set vgs {0 0.01 0.02}
+    set id {1e-12 2e-12 4e-12}
+    set gm [lmap current $id {expr {$current * 30}}]
+    tables::specific_current $vgs $id $gm 0.025852
+} -returnCodes error -match glob -result {the sweep never reaches moderate inversion*}
+
+test tables-sweep-garbled {a garbled sweep output stops the conversion} -setup {
+    set dir [scratch]
+    write_text [file join $dir sweep.dat] " v-sweep a b\n0 1 2\n0.1 1 x\n"
+} -body {
+    tables::read_sweep [file join $dir sweep.dat]
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {*sweep.dat line 3: 'x' is not a number}
+
+test tables-sweep-missing {a missing sweep output stops the conversion} -body {
+    tables::read_sweep /nonexistent/sweep.dat
+} -returnCodes error -result {sweep output /nonexistent/sweep.dat is missing}
+
+# the command refuses bad input before it writes anything
+foreach {name arguments message} {
+    device {-device nokit} {unknown device 'nokit'*}
+    corner {-corner tt,ff_cold} {unknown corner 'ff_cold'*}
+    jobs   {-j none} {jobs must be a whole number*}
+} {
+    test tables-command-$name "saaexpsizer tables $arguments stops and keeps the old table" -setup {
+        set dir [scratch]
+        file mkdir [file join $dir nfet_01v8_lvt]
+        write_text [file join $dir nfet_01v8_lvt tt.tsv] $previous
+    } -body {
+        set result [saaexpsizer tables {*}$arguments -o $dir]
+        list [dict get $result status] [string match "saaexpsizer: $message" [dict get $result stderr]] \
+            [expr {[read_text [file join $dir nfet_01v8_lvt tt.tsv]] eq $previous}] \
+            [file exists [file join $dir run]]
+    } -cleanup {
+        discard $dir
+    } -result {1 1 1 0}
+}
+
+test tables-command-dangling {an option without its value brings the usage} -body {
+    set result [saaexpsizer tables -device]
+    list [dict get $result status] [string match "usage: saaexpsizer *" [dict get $result stderr]]
+} -result {2 1}
+
+# the design's units must all be in the plan
+test tables-design-units {every unit of the design has its W in a table and its L on the grid} -body {
+    foreach part {design pseudoexp} {
+        source [file join $root lib $part.tcl]
+    }
+    set design [design::read [file join $root design pseudoexp.tcl] [pseudoexp::role_names] [pseudoexp::capacitor_names]]
+    set plan [dict get [tables::plan] devices]
+    set missing {}
+    dict for {role dev} [dict get $design devices] {
+        # gate capacitors of the delays are never sized from a table
+        set index [lsearch -exact $pseudoexp::roles $role]
+        if {[lindex $pseudoexp::roles $index+1] eq "VSS" && [lindex $pseudoexp::roles $index+3] eq "VSS"} {
+            continue
+        }
+        set model [dict get $dev model]
+        set spec [dict get $plan $model]
+        set w [tables::key [dict get $dev w]]
+        set l [dict get $dev l]
+        set lengths [dict get $spec lengths]
+        if {$w ni [lmap x [dict get $spec widths] {tables::key $x}]
+                || $l < [lindex $lengths 0] || $l > [lindex $lengths end]} {
+            lappend missing $role
+        }
+    }
+    set missing
+} -result {}
+
+# against the built tables and ngspice
+
+test tables-built {every table of the plan is built} -body {
+    set absent {}
+    foreach device [tables::devices] {
+        foreach corner [tables::corners] {
+            if {![file readable [tables::path $device $corner $built]]} {
+                lappend absent $device/$corner
+            }
+        }
+    }
+    set absent
+} -result {}
+
+# off the grid in V_GS, V_DS and L, for each polarity
+test tables-direct {an interpolated point against a direct ngspice run of the unit, within 1 %} -setup {
+    set dir [scratch]
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice]
+    write_text [file join $dir direct.sp] [join [list \
+        "* direct operating points of two units" \
+        ".lib $library tt" ".temp 27" \
+        "vdn dn 0 0.63" "vgn gn 0 0.537" \
+        "xn dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=7" \
+        "vdp dp 0 -0.5" "vgp gp 0 -0.62" \
+        "xp dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt w=10 l=9" \
+        ".control" "op" \
+        "print @m.xn.msky130_fd_pr__nfet_01v8_lvt\[id\] @m.xn.msky130_fd_pr__nfet_01v8_lvt\[gm\]" \
+        "print @m.xp.msky130_fd_pr__pfet_01v8_lvt\[id\] @m.xp.msky130_fd_pr__pfet_01v8_lvt\[gm\]" \
+        ".endc" ".end"] \n]\n
+} -body {
+    set result [run -directory $dir -limit 120 ngspice -b direct.sp]
+    set printed [dict create]
+    foreach {- name value} [regexp -all -line -inline {^@m\.(\S+)\s*=\s*(\S+)$} [dict get $result stdout]] {
+        dict set printed $name $value
+    }
+    set n_id [dict get $printed {xn.msky130_fd_pr__nfet_01v8_lvt[id]}]
+    set n_gm [dict get $printed {xn.msky130_fd_pr__nfet_01v8_lvt[gm]}]
+    set p_id [expr {abs([dict get $printed {xp.msky130_fd_pr__pfet_01v8_lvt[id]}])}]
+    set p_gm [expr {abs([dict get $printed {xp.msky130_fd_pr__pfet_01v8_lvt[gm]}])}]
+    set n [tables::at nfet_01v8_lvt tt 1 7 0.63 0.537 $built]
+    set p [tables::at pfet_01v8_lvt tt 10 9 0.5 0.62 $built]
+    set n_table_id [expr {[dict get $n id_w] * 1}]
+    set p_table_id [expr {[dict get $p id_w] * 10}]
+    list [near $n_table_id $n_id 0.01] [near [expr {$n_table_id * [dict get $n gm_id]}] $n_gm 0.01] \
+        [near $p_table_id $p_id 0.01] [near [expr {$p_table_id * [dict get $p gm_id]}] $p_gm 0.01]
+} -cleanup {
+    discard $dir
+} -result {1 1 1 1}
+
+# n by hand from the BSIM4 parameters of nfet_01v8_lvt, bin L 4 to 8 um and
+# W 1 to 1.65 um: n = 1 + NFACTOR C_dep / C_oxe + CIT / C_oxe, where
+# C_oxe = 3.9 eps0 / TOXE and C_dep = eps_si / X_dep with NDEP = 1.7e17 cm^-3
+# and a surface potential of 0.82 V, so X_dep = 79.0 nm, C_dep = 1.311 mF/m2.
+#   tt: TOXE 4.148 nm, C_oxe 8.325 mF/m2, NFACTOR 1.6893, n = 1.267
+#   ff: TOXE 3.997 nm, C_oxe 8.640 mF/m2, NFACTOR 1.5459, n = 1.236
+# 1/(n U_T) is 30.52 /V at tt and 27 C, and 23.59 /V at ff and 125 C
+foreach {corner limit} {tt 30.52 ff_hot 23.59} {
+    test tables-weak-$corner "gm/ID in deep weak inversion against 1/(n U_T) by hand at $corner" -body {
+        set vt [dict get [tables::at nfet_01v8_lvt $corner 1 6 0.45 0.3 $built] vt]
+        set values [tables::at nfet_01v8_lvt $corner 1 6 0.45 [expr {$vt - 0.2}] $built]
+        near [dict get $values gm_id] $limit 0.10
+    } -result 1
+}
+
+# V_T read off the table's own curve of W 1 um, L 6 um at tt and
+# V_DS = 0.05 V: the steepest step of I_D is from V_GS 0.72 V (502.4 nA)
+# to 0.74 V (544.4 nA), 2.099 uA/V at 0.73 V and 523.4 nA; the tangent meets
+# zero at 0.4806 V, and less V_DS/2 that gives V_T = 0.456 V. The model's
+# threshold lies below the extrapolated one, by about 15 mV here
+test tables-vt-hand {V_T of the table against a hand reading of the same curve} -body {
+    set low [dict get [tables::at nfet_01v8_lvt tt 1 6 0.05 0.72 $built] id_w]
+    set high [dict get [tables::at nfet_01v8_lvt tt 1 6 0.05 0.74 $built] id_w]
+    set slope [expr {($high - $low) / 0.02}]
+    set extrapolated [expr {0.73 - ($low + $high) / 2 / $slope - 0.025}]
+    set vt [dict get [tables::at nfet_01v8_lvt tt 1 6 0.05 0.73 $built] vt]
+    list [expr {abs($extrapolated - 0.456) < 0.001}] [expr {abs($vt - 0.456) < 0.025}]
+} -result {1 1}
+
+test tables-pmos-magnitudes {the PMOS table counts V_T, I_D and gm/ID positive} -body {
+    set values [tables::at pfet_01v8_lvt tt 10 10 0.45 0.7 $built]
+    list [expr {[dict get $values vt] > 0.2 && [dict get $values vt] < 0.8}] \
+        [expr {[dict get $values id_w] > 0}] [expr {[dict get $values gm_id] > 1}]
+} -result {1 1 1}
+
+test tables-nvt-points {nfet_03v3_nvt takes no L between its model sizes} -body {
+    tables::at nfet_03v3_nvt tt 0.42 0.7 0.45 0.5 $built
+} -returnCodes error -match glob -result {nfet_03v3_nvt has a model only at L = 0.5, 0.6, 0.8 um for W = 0.42 um, so L = 0.7 um is refused}
+
+cleanupTests
