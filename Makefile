@@ -5,9 +5,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SOURCES := bin/saaexpsizer $(wildcard lib/*.tcl) design/$(CELL).tcl
 
-.PHONY: all netlist layout tables tabledoc views test clean
+.PHONY: all netlist layout tables tabledoc predict views test clean
 
-all: netlist layout tables
+all: netlist layout tables predict
 
 netlist: build/views/$(CELL).spice
 
@@ -30,6 +30,12 @@ tables: build/tables/timing.txt
 
 build/tables/timing.txt: bin/saaexpsizer lib/tables.tcl sim/plan.tcl sim/sweep.ctl
 	bin/saaexpsizer tables
+
+# the cell's pin currents and nets predicted from the tables, read by the predict bench
+predict: build/predict/$(CELL).tsv
+
+build/predict/$(CELL).tsv: build/tables/timing.txt $(SOURCES)
+	bin/saaexpsizer predict $(CELL) -o $@
 
 # renews the committed doc/tables.md and its figures from the built tables
 tabledoc: tables

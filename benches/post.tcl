@@ -78,7 +78,37 @@ proc mismatch {dir} {
     return [list gain_err_db [measure::gain_error_db $current $iref]]
 }
 
-set benches {transfer wake supply mismatch}
+# every pin current and labelled net against `saaexpsizer predict`, at the
+# corner and supply of the run
+proc predict {dir} {
+    global root env
+    set data [measure::read_data [file join $dir predict.dat]]
+    set schedule [measure::read_schedule [file join $dir predict.sched] {iref vdd tx0 tpoint}]
+    dict with schedule {}
+    if {![info exists env(SIGNOFF_CORNER)]} {
+        measure::fail "SIGNOFF_CORNER is not set, so the prediction to compare with is unknown"
+    }
+    set path [file join $root build predict pseudoexp.tsv]
+    if {[info exists env(SAAEXPSIZER_PREDICTION)]} {
+        set path $env(SAAEXPSIZER_PREDICTION)
+    }
+    set names {i_vdd ivdd i_iexp iexp i_iout iout v_a a v_iref b v_fg fg v_pb pb v_d1 d1}
+    set points {-0.5 0 0.5}
+    set prediction [measure::read_prediction $path $env(SIGNOFF_CORNER) $vdd $points [dict keys $names]]
+    set times [measure::column $data time]
+    set lines {}
+    foreach x $points index {1 2 3} {
+        set t [expr {$tx0 + $index * $tpoint}]
+        dict for {name column} $names {
+            set simulated [measure::reading $times [measure::column $data $column] $t]
+            lappend lines current_err_pct [measure::prediction_error_pct $simulated \
+                [dict get $prediction $x $name] "$name at x = $x"]
+        }
+    }
+    return $lines
+}
+
+set benches {transfer wake supply mismatch predict}
 if {[llength $argv] < 1 || [llength $argv] > 2 || [lindex $argv 0] ni $benches} {
     puts stderr "usage: tclsh benches/post.tcl BENCH ?DIR?, BENCH one of: $benches"
     exit 2

@@ -35,8 +35,8 @@ there. Every row that misses stays an open item of sign-off, named by its
 key in the last column. A fix marked as drawn is in the layout but not
 yet shown to meet its rows. The following are not built yet:
 
-* the sizing tool with its prediction and the unit test of its predicted
-  sigma (release1:sizing, dblinear:spec:prediction)
+* the sizing tool and the unit test of its predicted sigma
+  (release1:sizing)
 * the level-driven end of the bank-gate pull-down and the 0.1 mV check of
   the reset (release1:sizing)
 * the pin-voltage sweep for the datasheet (release1:views)
@@ -127,12 +127,12 @@ listed as minor.
        -10.6 % at SS, 1.35 V and +0.84 dB at FF, 1.5 V and x = -0.5.
      - Copies run at their reference's V_DS where the budget needs it, and
        the rest is predicted from tables with a V_DS axis, output
-       conductance included, at both supplies. The tables hold eleven V_DS
-       values from 0.05 V to 1.8 V with gds/I_D; the prediction that uses
-       them is not written yet (open item dblinear:spec:prediction).
+       conductance included, at both supplies. ``saaexpsizer predict``
+       solves the cell with every device at its own V_DS on the tables.
      - Transfer bench ``benches/transfer.sp`` at 3 corners and 2 supplies
        (open items dblinear:spec:squarer and dblinear:spec:exponential).
-       Predict bench (not written yet, open item dblinear:spec:prediction).
+       Predict bench ``benches/predict.sp`` (open item
+       dblinear:spec:prediction).
    * - 7 Old trim broke the squarer at FF
      - moderate
      - The residual of the C1/C2 slope trim was budgeted at the TT overdrive.
@@ -150,8 +150,8 @@ listed as minor.
        never scaled.
      - ``tests/tables.test``: one point off the grid in V_GS, V_DS and L
        against a direct ngspice run of the unit, for each polarity, and the
-       refusal of a W that no table holds. Predict bench (not written yet,
-       open item dblinear:spec:prediction).
+       refusal of a W that no table holds. Predict bench
+       ``benches/predict.sp`` (open item dblinear:spec:prediction).
    * - 9 Prediction row not measurable after extraction
      - moderate
      - Sign-off renumbers the extracted devices, and a deck cannot read the
@@ -159,8 +159,9 @@ listed as minor.
      - The row compares the pin currents (VDD, IEXP, IOUT) and the labelled
        nets A, B, the floating gate and the two PMOS gate nets. Branch
        currents are compared on the schematic only.
-     - Predict bench and its branch check on the schematic (not written yet,
-       open item dblinear:spec:prediction).
+     - Predict bench ``benches/predict.sp`` on the extracted netlist (open
+       item dblinear:spec:prediction). Branch test on the schematic in
+       ``tests/predict.test``, whose misses are listed in ``tests/all.tcl``.
    * - 10 Build steps read outputs of a later step
      - moderate
      - On a clean checkout the extracted wiring of C_P did not exist, and
@@ -350,9 +351,9 @@ listed as minor.
        by SWG (nfet_01v8, W = 0.42 um, L = 0.15 um), driven by the delayed
        release RSTDB, so SWR is off with its source at V_A and a V_SG near
        -0.75 V. The active supply rises from 36 uA to 46 uA, and the reset
-       at 55 uA stays the binding case. Drawn in this release. The
-       prediction of the leakage of every off switch waits on open item
-       dblinear:spec:prediction.
+       at 55 uA stays the binding case. Drawn in this release.
+       ``saaexpsizer predict`` carries the leakage of every off switch from
+       the tables, which hold V_GS down to -1.2 V.
      - Transfer bench ``benches/transfer.sp`` at FF, 125 C (open items
        dblinear:spec:squarer and dblinear:spec:exponential). The crossings
        FS at 125 C and FF at 125 C with high capacitors of

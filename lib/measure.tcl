@@ -252,3 +252,63 @@ proc measure::drift_pct {times values first second} {
     positive $before "I_EXP at the start of the window"
     return [expr {100.0 * abs($after - $before) / $before}]
 }
+
+# deviation of a simulated figure from its prediction, in percent of the
+# prediction
+proc measure::prediction_error_pct {simulated predicted what} {
+    if {!($predicted > 0)} {
+        fail "$what: the prediction is $predicted, not a positive value"
+    }
+    return [expr {100.0 * ($simulated / $predicted - 1)}]
+}
+
+# the rows of `saaexpsizer predict` for one corner and supply: a dict
+# x -> observable -> value, for the points asked
+proc measure::read_prediction {path corner vdd points observables} {
+    if {![file isfile $path]} {
+        fail "no prediction file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    set header {}
+    set result [dict create]
+    set row 0
+    foreach line $lines {
+        incr row
+        if {[string match #* $line] || $line eq ""} continue
+        set fields [split $line \t]
+        if {![llength $header]} {
+            set header $fields
+            foreach name [concat corner vdd x $observables] {
+                if {$name ni $header} {
+                    fail "$path: no column $name"
+                }
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            fail "$path line $row: [llength $fields] fields where the header names [llength $header]"
+        }
+        set record [dict create]
+        foreach name $header field $fields {
+            dict set record $name $field
+        }
+        if {[dict get $record corner] ne $corner} continue
+        if {abs([number [dict get $record vdd] "$path line $row, vdd"] - $vdd) > 1e-6} continue
+        set x [number [dict get $record x] "$path line $row, x"]
+        foreach point $points {
+            if {abs($x - $point) < 1e-9} {
+                foreach name $observables {
+                    dict set result $point $name [number [dict get $record $name] "$path line $row, $name"]
+                }
+            }
+        }
+    }
+    foreach point $points {
+        if {![dict exists $result $point]} {
+            fail "$path: no prediction for $corner at $vdd V and x = $point"
+        }
+    }
+    return $result
+}

@@ -12,7 +12,7 @@ namespace eval tabledoc {
 
     # the unit drawn where the design has no bias unit of the device
     variable fallback {
-        nfet_03v3_nvt {1 0.5 "The OTA is not sized yet, so its followers have no unit. The curve is drawn at W = 1 um and L = 0.5 um, the shortest length that the model holds at that width."}
+        nfet_03v3_nvt {1 0.5 "The OTA is not sized yet, so its followers have no unit. The curve is drawn at W = 1 um and L = 0.5 um, the shortest length of the table."}
         nfet_01v8 {0.42 0.15 "The device serves as a switch and in the logic only, so no unit of it carries a bias current. The curve is drawn at the size of the switches, W = 0.42 um and L = 0.15 um, with 0.05 V across it."}
     }
 }
@@ -270,7 +270,14 @@ proc tabledoc::write {dir outdir designfile} {
         }
     }
 
+    set sweeps {}
+    foreach device [tables::devices] {
+        set spec [tables::device_plan $device]
+        lappend sweeps "| $device | [join [dict get $spec widths] {, }] | [join [dict get $spec lengths] {, }] | [join [dict get $spec vds] {, }] | [join [dict get $spec vgs] {, }] |"
+    }
+
     set text [string map [list \
+        @SWEEPS@ [join $sweeps \n] \
         @TIMING@ $timing \
         @SECTIONS@ [join $sections "\n\n"] \
         @SPECIFIC@ [join $specific_rows \n]] [template]]
@@ -291,7 +298,11 @@ The sizing tool sizes from tables of each device at each corner, taken by ngspic
 
 ## Sweeps
 
-Each table holds, for every unit W and every L of its grid, a sweep of V_GS in steps of 20 mV at each V_DS of the plan, with the source and the bulk tied together. The V_DS values are 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2, 1.5 and 1.8 V, and for nfet_03v3_nvt also 2.5 and 3.3 V. V_GS runs from 0 to 1.8 V, and for nfet_03v3_nvt from -0.4 to 3.3 V.
+Each table holds, for every unit W and every L of its grid, a sweep of V_GS at each V_DS of the plan, with the source and the bulk tied together. The sweeps of the 1.8 V devices start at a negative V_GS, so that the leakage of a switch whose gate sits at a rail below its source is in the table.
+
+| device | W (um) | L (um) | V_DS (V) | V_GS from, to, step (V) |
+|---|---|---|---|---|
+@SWEEPS@
 
 | corner | process | temperature |
 |---|---|---|
@@ -303,7 +314,7 @@ Each table holds, for every unit W and every L of its grid, a sweep of V_GS in s
 
 The models are binned in W and in L, so a unit taken at another W than its own can miss by several percent. Every table is therefore taken at the unit widths of the design and at the kit's bin widths, and a lookup at any other W is refused, never scaled. The L grid holds every bin edge that it spans, so that an interpolation in L never crosses from one bin into the next.
 
-nfet_03v3_nvt has models only at fixed sizes: L of 0.5 um and 0.6 um at W of 0.42 um, 0.7 um and 1 um, and L of 0.8 um at W = 0.42 um. An instance at L = 0.7 um or 0.9 um stops ngspice with "could not find a valid modelname". Its tables hold exactly these units, and its lookup refuses every L between them.
+The sweeps use the continuous models of the kit's combined library (`libs.tech/combined/sky130.lib.spice`), which sign-off includes in every bench. The binned library under `libs.tech/ngspice` gives the same curves at tt but not at the other corners. With tables from it, the prediction of V_B missed the predict bench by 1.5 % at ss_cold and by 2.2 % at ff_hot, and its nfet_03v3_nvt has models at L = 0.5, 0.6 and 0.8 um only. The continuous nfet_03v3_nvt covers L from 0.5 um to 0.9 um.
 
 ## Columns
 
@@ -320,7 +331,7 @@ nfet_03v3_nvt has models only at fixed sizes: L of 0.5 um and 0.6 um at W of 0.4
 
 Voltages, currents, V_T and V_DSAT of the PMOS devices are given in magnitude, so V_GS - V_T is the overdrive for both polarities.
 
-V_T is the threshold voltage that the BSIM4 model computes at each bias point (its instance value `vth`). It includes the body effect, which is zero here because the bulk is tied to the source, and the drain-induced lowering at the row's V_DS. It is not extrapolated from the I-V curve. For nfet_01v8_lvt at W = 1 um, L = 6 um, tt and V_DS = 0.05 V it lies 15 mV below the 0.456 V at which the tangent at the steepest point of I_D against V_GS meets zero, less V_DS/2.
+V_T is the threshold voltage that the BSIM4 model computes at each bias point (its instance value `vth`). It includes the body effect, which is zero here because the bulk is tied to the source, and the drain-induced lowering at the row's V_DS. It is not extrapolated from the I-V curve. For nfet_01v8_lvt at W = 1 um, L = 6 um, tt and V_DS = 0.05 V it lies 15 mV below the 0.455 V at which the tangent at the steepest point of I_D against V_GS meets zero, less V_DS/2.
 
 The inversion coefficient follows the EKV form gm n U_T / I_D = 2 / (1 + sqrt(1 + 4 IC)). For each unit, the slope factor n is 1 / (U_T max gm/I_D) on the sweep nearest V_DS = 0.9 V, and the specific current I_SPEC is the current at which gm n U_T / I_D falls to 2 / (1 + sqrt 5), where IC = 1. Each table file lists n and I_SPEC of its units in its comment lines.
 

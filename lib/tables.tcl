@@ -31,7 +31,7 @@ proc tables::plan {} {
         set text [read $handle]
         close $handle
         $reader eval $text
-        foreach name {corners devices point_bins} {
+        foreach name {corners devices} {
             dict set plan $name [$reader eval [list set $name]]
         }
     } message]
@@ -74,25 +74,17 @@ proc tables::key {value} {
 # every unit that a sweep holds, as W and L in um
 proc tables::units {device} {
     set spec [device_plan $device]
-    set bins [dict get [plan] point_bins]
     set units {}
     foreach w [dict get $spec widths] {
         foreach l [dict get $spec lengths] {
-            if {[dict exists $bins $device]} {
-                set allowed {}
-                foreach {bin_w bin_ls} [dict get $bins $device] {
-                    if {[key $bin_w] eq [key $w]} {
-                        set allowed $bin_ls
-                    }
-                }
-                if {[lsearch -exact [lmap x $allowed {key $x}] [key $l]] < 0} {
-                    continue
-                }
-            }
             lappend units [list [key $w] [key $l]]
         }
     }
     return $units
+}
+
+proc tables::library {} {
+    return [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 }
 
 proc tables::thermal_voltage {corner} {
@@ -310,7 +302,9 @@ proc tables::generate {devices corners jobs outdir} {
     if {![info exists ::env(PDK_ROOT)]} {
         fail "PDK_ROOT is not set"
     }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice]
+    # the continuous models of the combined library are the ones that
+    # sign-off simulates with, so the tables take them too
+    set library [library]
     if {![file readable $library]} {
         fail "no model library at $library"
     }
@@ -496,8 +490,7 @@ proc tables::load {device corner {dir ""}} {
     }
     dict set loaded $name [dict create path $path widths [lsort -real $widths] \
         lengths [dict map {w ls} $lengths {lsort -real $ls}] vds [lsort -real $first_vds] \
-        vgs $first_vgs vgs_step $step units $units \
-        lpoints [dict get [device_plan $device] lpoints]]
+        vgs $first_vgs vgs_step $step units $units]
     return $name
 }
 
@@ -593,9 +586,6 @@ proc tables::check_point {device corner w l vds vgs table} {
     set w [key $w]
     set lengths [dict get [dict get $table lengths] $w]
     check_range L $l $lengths um $device
-    if {[dict get $table lpoints] && [lsearch -exact $lengths [key $l]] < 0} {
-        fail "$device has a model only at L = [join $lengths {, }] um for W = $w um, so L = $l um is refused"
-    }
     check_range V_DS $vds [dict get $table vds] V $device
     if {$vgs ne ""} {
         set vgs_grid [dict get $table vgs]
@@ -616,6 +606,14 @@ proc tables::at {device corner w l vds vgs {dir ""}} {
         dict set result $column [at_column $device $corner $table $w $lengths $l $vds $vgs $column]
     }
     return $result
+}
+
+# I_D/W alone, for solvers that call it many times
+proc tables::current {device corner w l vds vgs {dir ""}} {
+    set table [describe $device $corner $dir]
+    check_point $device $corner $w $l $vds $vgs $table
+    set w [key $w]
+    return [at_column $device $corner $table $w [dict get [dict get $table lengths] $w] $l $vds $vgs id_w]
 }
 
 proc tables::at_column {device corner table w lengths l vds vgs column} {

@@ -12,33 +12,29 @@ set corners {
     fs_hot  {fs 125}
 }
 
-# V_DS at which each V_GS sweep is taken, in magnitude
-set vds_1v8 {0.05 0.1 0.2 0.3 0.45 0.6 0.75 0.9 1.2 1.5 1.8}
-set vds_3v3 {0.05 0.1 0.2 0.3 0.45 0.6 0.75 0.9 1.2 1.5 1.8 2.5 3.3}
+# V_DS at which each V_GS sweep is taken, in magnitude; the sweeps of the
+# 1.8 V devices start at -1.2 V so that the leakage of an off switch with
+# its gate at a rail is in the table
+set vds_1v8 {0.01 0.02 0.05 0.1 0.2 0.3 0.45 0.6 0.75 0.9 1.2 1.5 1.8}
+set vds_3v3 {0.01 0.02 0.05 0.1 0.2 0.3 0.45 0.6 0.75 0.9 1.2 1.5 1.8 2.5 3.3}
 
 # unit widths are those of the design and the kit's bin widths; the L grid
 # holds every bin edge that it spans, so that no interpolation crosses a bin
-# of the model.  nfet_03v3_nvt has point bins only, so its lookup takes no
-# L between grid points
+# of the model
 set devices [dict create \
-    nfet_01v8_lvt [dict create polarity n vgs {0 1.8 0.02} vds $vds_1v8 lpoints 0 \
+    nfet_01v8_lvt [dict create polarity n vgs {-1.2 1.8 0.02} vds $vds_1v8 \
         widths {0.42 0.9 1 3 5 7} \
-        lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4 5 6 8 10}] \
-    pfet_01v8_lvt [dict create polarity p vgs {0 1.8 0.02} vds $vds_1v8 lpoints 0 \
+        lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4 5 6 8 10 12 16 20}] \
+    pfet_01v8_lvt [dict create polarity p vgs {-1.2 1.8 0.02} vds $vds_1v8 \
         widths {0.42 1 2 3 5 7 9.2 10} \
         lengths {0.35 0.5 0.75 1 1.5 2 3 4 5 6 8 9.2 10 12}] \
-    nfet_03v3_nvt [dict create polarity n vgs {-0.4 3.3 0.02} vds $vds_3v3 lpoints 1 \
+    nfet_03v3_nvt [dict create polarity n vgs {-0.4 3.3 0.02} vds $vds_3v3 \
         widths {0.42 0.7 1} \
-        lengths {0.5 0.6 0.8}] \
-    pfet_01v8 [dict create polarity p vgs {0 1.8 0.02} vds $vds_1v8 lpoints 0 \
+        lengths {0.5 0.6 0.7 0.8 0.9}] \
+    pfet_01v8 [dict create polarity p vgs {-1.2 1.8 0.02} vds $vds_1v8 \
         widths {0.84 5} \
         lengths {0.15 0.18 0.25 0.35 0.5 1 2 4}] \
-    nfet_01v8 [dict create polarity n vgs {0 1.8 0.02} vds $vds_1v8 lpoints 0 \
+    nfet_01v8 [dict create polarity n vgs {-1.2 1.8 0.02} vds $vds_1v8 \
         widths {0.42} \
         lengths {0.15 0.18 0.25 0.5 1 2 4}] \
 ]
-
-# nfet_03v3_nvt has a model only at these sizes (W, list of L)
-set point_bins {
-    nfet_03v3_nvt {0.42 {0.5 0.6 0.8} 0.7 {0.5 0.6} 1 {0.5 0.6}}
-}

@@ -269,4 +269,121 @@ test measure-post-unknown-bench {the post of an unknown bench stops with its usa
     list [dict get $result status] [string match *usage* [dict get $result stderr]]
 } -result {2 1}
 
+# a predict run: every signal constant, each 10 % above its prediction
+# except I_OUT, which is 20 % below at x = +0.5 only
+proc predict_folder {dir} {
+    set names {ivdd iexp iout a b fg pb d1}
+    set predicted {ivdd 40e-6 iexp 10e-6 iout 2.5e-6 a 0.65 b 0.87 fg 0.76 pb 0.68 d1 0.87}
+    set rows {}
+    for {set k 0} {$k <= 620} {incr k} {
+        set t [expr {$k * 10e-9}]
+        set row [list $t]
+        foreach name $names {
+            set value [expr {1.1 * [dict get $predicted $name]}]
+            if {$name eq "iout" && $t > 5.25e-6} {
+                set value [expr {0.8 * [dict get $predicted $name]}]
+            }
+            lappend row $value
+        }
+        lappend rows $row
+    }
+    write_data [file join $dir predict.dat] [concat time $names] $rows
+    write_text [file join $dir predict.sched] "iref 1E-05 vdd 1.5 tx0 3.2E-06 tpoint 1E-06\n"
+    set lines [list "# prediction written for the test" \
+        [join {corner vdd x i_vdd i_iexp i_iout v_a v_iref v_fg v_pb v_d1 k1 va0} \t]]
+    foreach corner {ss_cold tt} {
+        foreach x {-0.5 0 0.5} {
+            set fields [list $corner 1.5 $x]
+            foreach name $names {
+                lappend fields [dict get $predicted $name]
+            }
+            lappend lines [join [concat $fields 0.5 0.87] \t]
+        }
+    }
+    write_text [file join $dir prediction.tsv] "[join $lines \n]\n"
+}
+
+proc run_predict_post {dir corner} {
+    global post
+    set ::env(SAAEXPSIZER_PREDICTION) [file join $dir prediction.tsv]
+    if {$corner ne ""} {
+        set ::env(SIGNOFF_CORNER) $corner
+    }
+    try {
+        return [run [info nameofexecutable] $post predict $dir]
+    } finally {
+        unset -nocomplain ::env(SAAEXPSIZER_PREDICTION) ::env(SIGNOFF_CORNER)
+    }
+}
+
+test measure-prediction-error {the prediction error is the deviation in percent of the prediction, by hand} -body {
+    list [near [measure::prediction_error_pct 11e-6 10e-6 i] 10.0 1e-9] \
+        [near [measure::prediction_error_pct 9e-6 10e-6 i] -10.0 1e-9]
+} -result {1 1}
+
+test measure-prediction-zero {a prediction that is not positive fails} -body {
+    measure::prediction_error_pct 1e-6 0 "i_iout at x = 0"
+} -returnCodes error -result {i_iout at x = 0: the prediction is 0, not a positive value}
+
+test measure-post-predict {the predict post prints eight figures at each x, in order and with their sense} -setup {
+    set dir [scratch]
+    predict_folder $dir
+} -body {
+    set result [run_predict_post $dir tt]
+    set values [lmap {- value} [regexp -all -inline -line {^current_err_pct = (\S+)$} [dict get $result stdout]] {set value}]
+    set problems {}
+    foreach value $values index [lsearch -all $values *] {
+        set expected [expr {$index == 18 ? -20.0 : 10.0}]
+        if {![near $value $expected 1e-3]} {
+            lappend problems "figure $index: $value"
+        }
+    }
+    list [dict get $result status] [llength $values] $problems
+} -cleanup {
+    discard $dir
+} -result {0 24 {}}
+
+test measure-post-predict-corner {a corner without prediction rows fails and prints no figure} -setup {
+    set dir [scratch]
+    predict_folder $dir
+} -body {
+    set result [run_predict_post $dir ff_hot]
+    list [dict get $result status] [dict get $result stdout] [dict get $result stderr]
+} -cleanup {
+    discard $dir
+} -match glob -result {1 {} {post predict: *no prediction for ff_hot at 1.5 V and x = -0.5*}}
+
+test measure-post-predict-unset {a run without SIGNOFF_CORNER fails and prints no figure} -setup {
+    set dir [scratch]
+    predict_folder $dir
+} -body {
+    set result [run_predict_post $dir ""]
+    list [dict get $result status] [dict get $result stdout] [dict get $result stderr]
+} -cleanup {
+    discard $dir
+} -match glob -result {1 {} {post predict: SIGNOFF_CORNER is not set*}}
+
+test measure-post-predict-garbled {a garbled prediction line fails and prints no figure} -setup {
+    set dir [scratch]
+    predict_folder $dir
+    set path [file join $dir prediction.tsv]
+    write_text $path [string map {"\t0.87\t0.76" "\t0.87x\t0.76"} [read_text $path]]
+} -body {
+    set result [run_predict_post $dir tt]
+    list [dict get $result status] [dict get $result stdout] [dict get $result stderr]
+} -cleanup {
+    discard $dir
+} -match glob -result {1 {} {post predict: *v_iref: '0.87x' is not a number*}}
+
+test measure-post-predict-missing {a missing prediction file fails and prints no figure} -setup {
+    set dir [scratch]
+    predict_folder $dir
+    file delete [file join $dir prediction.tsv]
+} -body {
+    set result [run_predict_post $dir tt]
+    list [dict get $result status] [dict get $result stdout] [dict get $result stderr]
+} -cleanup {
+    discard $dir
+} -match glob -result {1 {} {post predict: no prediction file*}}
+
 cleanupTests

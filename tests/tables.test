@@ -14,7 +14,7 @@ proc near {value expected tolerance} {
 
 test tables-grid-point {a grid point reads back its own row} -body {
     set values [tables::at nfet_01v8_lvt tt 1 8 0.45 0.5 $sample]
-    list [near [dict get $values id_w] 9.47904e-08 1e-5] [near [dict get $values gm_id] 17.7065 1e-5]
+    list [near [dict get $values id_w] 9.47758e-08 1e-5] [near [dict get $values gm_id] 17.7072 1e-5]
 } -result {1 1}
 
 test tables-inverse {vgs_for and at agree, and gmid_for reads gm/ID there} -body {
@@ -233,7 +233,7 @@ test tables-built {every table of the plan is built} -body {
 # off the grid in V_GS, V_DS and L, for each polarity
 test tables-direct {an interpolated point against a direct ngspice run of the unit, within 1 %} -setup {
     set dir [scratch]
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice]
+    set library [tables::library]
     write_text [file join $dir direct.sp] [join [list \
         "* direct operating points of two units" \
         ".lib $library tt" ".temp 27" \
@@ -265,14 +265,17 @@ test tables-direct {an interpolated point against a direct ngspice run of the un
     discard $dir
 } -result {1 1 1 1}
 
-# n by hand from the BSIM4 parameters of nfet_01v8_lvt, bin L 4 to 8 um and
-# W 1 to 1.65 um: n = 1 + NFACTOR C_dep / C_oxe + CIT / C_oxe, where
-# C_oxe = 3.9 eps0 / TOXE and C_dep = eps_si / X_dep with NDEP = 1.7e17 cm^-3
-# and a surface potential of 0.82 V, so X_dep = 79.0 nm, C_dep = 1.311 mF/m2.
-#   tt: TOXE 4.148 nm, C_oxe 8.325 mF/m2, NFACTOR 1.6893, n = 1.267
-#   ff: TOXE 3.997 nm, C_oxe 8.640 mF/m2, NFACTOR 1.5459, n = 1.236
-# 1/(n U_T) is 30.52 /V at tt and 27 C, and 23.59 /V at ff and 125 C
-foreach {corner limit} {tt 30.52 ff_hot 23.59} {
+# n by hand from the BSIM4 parameters of the continuous nfet_01v8_lvt
+# model, bin L 4 to 8 um and W 1 to 3 um (binned in metres):
+# n = 1 + NFACTOR C_dep / C_oxe + CIT / C_oxe, with
+# NFACTOR = 1.16632 + 4.9579e-7 / W_eff and CIT = 2.63e-6 + 6.98676e-12 / W_eff,
+# W_eff = W - 2 (26 nm + the corner's active CD). C_oxe = 3.9 eps0 / 4.148 nm
+# = 8.325 mF/m2, and C_dep = eps_si / X_dep with NDEP = 1.7e17 cm^-3 and a
+# surface potential of 0.82 V, so X_dep = 79.0 nm and C_dep = 1.311 mF/m2.
+#   tt: W_eff 0.948 um, NFACTOR 1.6893, CIT 1.0e-5, n = 1.267
+#   ff: W_eff 0.993 um, NFACTOR 1.6656, CIT 9.67e-6, n = 1.264
+# 1/(n U_T) is 30.52 /V at tt and 27 C, and 23.07 /V at ff and 125 C
+foreach {corner limit} {tt 30.52 ff_hot 23.07} {
     test tables-weak-$corner "gm/ID in deep weak inversion against 1/(n U_T) by hand at $corner" -body {
         set vt [dict get [tables::at nfet_01v8_lvt $corner 1 6 0.45 0.3 $built] vt]
         set values [tables::at nfet_01v8_lvt $corner 1 6 0.45 [expr {$vt - 0.2}] $built]
@@ -281,9 +284,9 @@ foreach {corner limit} {tt 30.52 ff_hot 23.59} {
 }
 
 # V_T read off the table's own curve of W 1 um, L 6 um at tt and
-# V_DS = 0.05 V: the steepest step of I_D is from V_GS 0.72 V (502.4 nA)
-# to 0.74 V (544.4 nA), 2.099 uA/V at 0.73 V and 523.4 nA; the tangent meets
-# zero at 0.4806 V, and less V_DS/2 that gives V_T = 0.456 V. The model's
+# V_DS = 0.05 V: the steepest step of I_D is from V_GS 0.72 V (501.6 nA)
+# to 0.74 V (543.5 nA), 2.092 uA/V at 0.73 V and 522.6 nA; the tangent meets
+# zero at 0.4803 V, and less V_DS/2 that gives V_T = 0.455 V. The model's
 # threshold lies below the extrapolated one, by about 15 mV here
 test tables-vt-hand {V_T of the table against a hand reading of the same curve} -body {
     set low [dict get [tables::at nfet_01v8_lvt tt 1 6 0.05 0.72 $built] id_w]
@@ -291,7 +294,7 @@ test tables-vt-hand {V_T of the table against a hand reading of the same curve} 
     set slope [expr {($high - $low) / 0.02}]
     set extrapolated [expr {0.73 - ($low + $high) / 2 / $slope - 0.025}]
     set vt [dict get [tables::at nfet_01v8_lvt tt 1 6 0.05 0.73 $built] vt]
-    list [expr {abs($extrapolated - 0.456) < 0.001}] [expr {abs($vt - 0.456) < 0.025}]
+    list [expr {abs($extrapolated - 0.455) < 0.001}] [expr {abs($vt - 0.455) < 0.025}]
 } -result {1 1}
 
 test tables-pmos-magnitudes {the PMOS table counts V_T, I_D and gm/ID positive} -body {
@@ -300,8 +303,9 @@ test tables-pmos-magnitudes {the PMOS table counts V_T, I_D and gm/ID positive} 
         [expr {[dict get $values id_w] > 0}] [expr {[dict get $values gm_id] > 1}]
 } -result {1 1 1}
 
-test tables-nvt-points {nfet_03v3_nvt takes no L between its model sizes} -body {
-    tables::at nfet_03v3_nvt tt 0.42 0.7 0.45 0.5 $built
-} -returnCodes error -match glob -result {nfet_03v3_nvt has a model only at L = 0.5, 0.6, 0.8 um for W = 0.42 um, so L = 0.7 um is refused}
+test tables-nvt-range {nfet_03v3_nvt interpolates from L = 0.5 um to 0.9 um and refuses a longer L} -body {
+    list [expr {[dict get [tables::at nfet_03v3_nvt tt 0.42 0.75 0.45 0.5 $built] id_w] > 0}] \
+        [catch {tables::at nfet_03v3_nvt tt 0.42 0.901 0.45 0.5 $built} message] $message
+} -result {1 1 {L = 0.901 um lies outside the nfet_03v3_nvt table (0.5 to 0.9 um); the table is never extrapolated}}
 
 cleanupTests

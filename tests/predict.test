@@ -1,0 +1,195 @@
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+foreach part {util design pseudoexp tables predict measure} {
+    source [file join $root lib $part.tcl]
+}
+
+set cases [file join $root tests cases]
+set previous "previous prediction, to be kept\n"
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+proc design_of {path} {
+    design::read $path [pseudoexp::role_names] [pseudoexp::capacitor_names]
+}
+
+# hand figures
+
+# one MIM unit of 20 um by 20 um at the nominal corner of the continuous
+# model: C_A (W + dW) (L + dW) = 2.00 fF/um2 x 20.15 um x 20.15 um = 812.05 fF
+test predict-mim-unit {the MIM unit against its hand value} -body {
+    near [predict::mim nom 20 20] 812.05e-15 0.001
+} -result 1
+
+# k1 = C1 / (C1 + C2 + C_P) by hand from the design file: C1 = 4 units and
+# C2 = 3 units of 812.05 fF, C_P = 2/3 C_ox W L of the 16 MF units
+# (8.325 fF/um2 x 8 um2 x 16 x 2/3 = 710.4 fF) and 107 fF of wiring, so
+# k1 = 3248.2 / (3248.2 + 2436.1 + 817.4) = 0.4996
+test predict-k1-hand {k1 of the prediction against the hand value from the capacitors} -body {
+    set rows [predict::corner [design_of [file join $root design pseudoexp.tcl]] tt 1.5 {0}]
+    near [dict get [lindex $rows 0] k1] 0.4996 0.02
+} -result 1
+
+# square law with matched NMOS and ideal mirrors: the reset gives MF the
+# overdrive b of MB, and after release MF carries 2 I_O + I_OUT + x I_O at
+# an overdrive of b + k1 (a - b). With u = a / b that is
+# 4 (1 - k1 + k1 u)^2 = 2 + x + u^2 and I_OUT = I_O u^2. At x = +0.5 and
+# k1 = 0.4996: u = 0.74964, I_OUT = 5.6196 uA ((1 + x)^2 / 4 would give
+# 5.625 uA). The design point holds the NMOS array at an inversion
+# coefficient of 20 to 35, and 1.35 V puts the V_DS of MPS next to that of
+# MPB, so the mirrors add little
+test predict-square-law {I_OUT in strong inversion against square law by hand} -body {
+    set rows [predict::corner [design_of [file join $cases square_law.tcl]] tt 1.35 {0.5}]
+    set current [dict get [lindex $rows 0] i_iout]
+    list [near $current 5.6196e-6 0.02] [format %.4g $current]
+} -match glob -result {1 *}
+
+# the solver and the command
+
+test predict-iteration-limit {running out of Newton iterations is an error, not a result} -setup {
+    set saved $predict::iteration_limit
+    set predict::iteration_limit 2
+} -body {
+    predict::corner [design_of [file join $root design pseudoexp.tcl]] tt 1.5 {0}
+} -cleanup {
+    set predict::iteration_limit $saved
+} -returnCodes error -result {tt, 1.5 V, reset: no convergence within 2 Newton iterations}
+
+test predict-headroom {a supply below the range stops with the path that lacks headroom} -setup {
+    set dir [scratch]
+    write_text [file join $dir out.tsv] $previous
+} -body {
+    set result [saaexpsizer predict pseudoexp -corner ss_cold -vdd 1.1 -o [file join $dir out.tsv]]
+    list [dict get $result status] \
+        [string match "saaexpsizer: ss_cold, 1.1 V, reset: path VDD, MH, MPB, MBC lacks headroom (MBC has V_DS * V against V_DSAT * V)*" [dict get $result stderr]] \
+        [expr {[read_text [file join $dir out.tsv]] eq $previous}]
+} -cleanup {
+    discard $dir
+} -result {1 1 1}
+
+foreach {name setting message} {
+    missing-table  tables {no table *}
+    garbled-design garbled_brace.tcl {*garbled_brace.tcl*}
+    kit-nokit      kit_nokit.tcl {*nokit*}
+} {
+    test predict-$name "predict stops on a $name and keeps the old prediction" -setup {
+        set dir [scratch]
+        write_text [file join $dir out.tsv] $previous
+        set options {}
+        if {$setting eq "tables"} {
+            file mkdir [file join $dir empty]
+            set ::env(SAAEXPSIZER_TABLES) [file join $dir empty]
+        } else {
+            set options [list -design [file join $cases $setting]]
+        }
+    } -body {
+        set result [saaexpsizer {*}$options predict pseudoexp -corner tt -vdd 1.5 -o [file join $dir out.tsv]]
+        list [dict get $result status] [string match "saaexpsizer: $message" [dict get $result stderr]] \
+            [expr {[read_text [file join $dir out.tsv]] eq $previous}] \
+            [file exists [file join $dir out-branches.tsv]]
+    } -cleanup {
+        unset -nocomplain ::env(SAAEXPSIZER_TABLES)
+        discard $dir
+    } -result {1 1 1 0}
+}
+
+test predict-corner-unknown {a corner that the prediction does not know is refused} -body {
+    set result [saaexpsizer predict pseudoexp -corner ff_cold -o /nonexistent/out.tsv]
+    list [dict get $result status] [dict get $result stderr]
+} -result {1 {saaexpsizer: unknown corner 'ff_cold' (the prediction knows tt, ss_cold, ff_hot)
+}}
+
+test predict-supply-garbled {a supply that is no voltage is refused} -body {
+    set result [saaexpsizer predict pseudoexp -vdd 1.5V -o /nonexistent/out.tsv]
+    list [dict get $result status] [dict get $result stderr]
+} -result {1 {saaexpsizer: supply '1.5V' is not a voltage from 0 to 1.8 V
+}}
+
+# every inner branch of the schematic against the prediction at tt and
+# 1.5 V, after the specified wake-up; a branch off by more than 5 % fails
+# and is listed among the known misses of tests/all.tcl
+
+proc schematic_branches {dir} {
+    global root
+    set library [tables::library]
+    set body [split [read_text [file join $root benches predict.sp]] \n]
+    set start [lsearch -glob $body ".param ten=*"]
+    set control [lsearch -exact $body ".control"]
+    set saves {}
+    set units {}
+    foreach line [spice_lines [file join $root cells pseudoexp.spice]] {
+        if {![regexp {^X(\S+)\s.*sky130_fd_pr__([np]fet\S*)\s} $line - name model]} continue
+        set vector "@m.xdut.x[string tolower $name].msky130_fd_pr__$model\[id\]"
+        lappend saves $vector
+        lappend units [list $name $vector]
+    }
+    set deck [list "* branch currents of the schematic, after one wake-up" \
+        ".lib $library tt" ".temp 27" ".include [file join $root cells pseudoexp.spice]" \
+        ".option method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-18" \
+        ".param vdd=1.5 iref=1e-5" {*}[lrange $body $start [expr {$control - 1}]]]
+    lappend deck ".save [join $saves { }]" ".control" "set num_threads=1" \
+        "tran 1n \$&c_tstop 0 5n" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata branches.dat [join $saves { }]" ".endc" ".end"
+    write_text [file join $dir branches.sp] "[join $deck \n]\n"
+    set result [run -directory $dir -limit 200 ngspice -b branches.sp]
+    if {[dict get $result status]} {
+        error "ngspice failed: [lrange [split [dict get $result stdout] \n] end-5 end]"
+    }
+    set data [measure::read_data [file join $dir branches.dat]]
+    set times [measure::column $data time]
+
+    # the unit currents of each role, summed and divided by its string depth
+    set result [dict create]
+    foreach x {-0.5 0 0.5} index {1 2 3} {
+        set t [expr {200e-9 + 1e-6 + 2e-6 + $index * 1e-6}]
+        foreach unit $units {
+            lassign $unit name vector
+            regexp {^(.*)_\d+$} $name - role
+            set depth [expr {[dict exists $pseudoexp::series $role] ? [dict get $pseudoexp::series $role] : 1}]
+            set current [expr {abs([measure::reading $times [measure::column $data $vector] $t]) / $depth}]
+            dict set result $x $role [expr {([dict exists $result $x $role] ? [dict get $result $x $role] : 0.0) + $current}]
+        }
+    }
+    return $result
+}
+
+set branch_dir [scratch]
+if {[catch {schematic_branches $branch_dir} simulated]} {
+    set simulated_error $simulated
+    set simulated {}
+}
+if {[catch {predict::corner [design_of [file join $root design pseudoexp.tcl]] tt 1.5 {-0.5 0 0.5}} predicted]} {
+    set predicted_error $predicted
+    set predicted {}
+}
+discard $branch_dir
+
+# the two halves of the transmission gate SI1 count as one branch, because
+# the tables hold no body effect and so split I_IN between them wrongly;
+# a point where the branch carries under 1 % of I_O is not compared
+foreach role {MA MB MF MAC MAX MBH MBC MPB MPS MPR MP1 MPA MH SWG SI1} {
+    test predict-branch-$role "branch $role of the schematic within 5 % of the prediction at tt, 1.5 V" -body {
+        if {[info exists simulated_error]} { error "schematic run: $simulated_error" }
+        if {[info exists predicted_error]} { error "prediction: $predicted_error" }
+        set report {}
+        foreach row $predicted {
+            set x [dict get $row x]
+            if {$role eq "SI1"} {
+                set expected [expr {abs([dict get $row branch SI1N] + [dict get $row branch SI1P])}]
+                set actual [expr {[dict get $simulated $x SI1N] + [dict get $simulated $x SI1P]}]
+            } else {
+                set expected [expr {abs([dict get $row branch $role])}]
+                set actual [dict get $simulated $x $role]
+            }
+            if {$expected < 1e-7} continue
+            set error [expr {100 * ($actual / $expected - 1)}]
+            if {abs($error) > 5} {
+                lappend report [format "x = %s: %+.1f %%" $x $error]
+            }
+        }
+        set report
+    } -result {}
+}
+
+cleanupTests

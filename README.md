@@ -21,11 +21,15 @@ Before each active window the cell is reset at x = +1. While RST is high, SR1 ti
 
 Every size is written once, in `design/pseudoexp.tcl`. The tool `bin/saaexpsizer` reads that file and writes the netlist `cells/pseudoexp.spice` and a Magic script that draws the whole cell with the kit's device generators, routes it in metal 1 and metal 2, and places the MIM capacitors over the devices. Magic writes the GDS under `build/` and the LEF. The netlist and the LEF are committed, and `make views` renews them.
 
-The report "First sign-off run of pseudoexp" gives the checks, the area and the floating-gate wiring of the first layout, the report "Characterisation of pseudoexp" gives every figure of the specification with the run that made it, the manual "gm/ID and V_T tables" describes the device tables, and the table "Design review" lists each finding of the architecture's review with what covers it. All four are under `doc/`.
+The report "First sign-off run of pseudoexp" gives the checks, the area and the floating-gate wiring of the first layout, the report "Characterisation of pseudoexp" gives every figure of the specification with the run that made it, the manuals "gm/ID and V_T tables" and "Prediction of pseudoexp" describe the device tables and the prediction, and the table "Design review" lists each finding of the architecture's review with what covers it. All five are under `doc/`.
 
 ## Tables
 
-`saaexpsizer tables` runs the hand-written control script `sim/sweep.ctl` once for each device and corner, in its own folder and with one ngspice thread, and writes `build/tables/DEVICE/CORNER.tsv` with I_D/W, gm/I_D, gds/I_D, V_T, V_DSAT, the gate capacitances and the inversion coefficient over a V_GS sweep at several V_DS for every unit W and L of `sim/plan.tcl`. The devices are nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, pfet_01v8 and nfet_01v8, and the corners tt, ss_cold and ff_hot of the specification with sf and fs at -40 C and 125 C. `-device`, `-corner` (comma-separated lists), `-j` (runs at once, the number of processors by default) and `-o` narrow a run. `lib/tables.tcl` interpolates the tables and answers the inverse questions of sizing, and refuses every point outside them. `doc/tables.md` describes the tables and shows where the design's units operate. It and its figures under `doc/tables/` are written by `saaexpsizer tabledoc` from built tables, so `make tabledoc` renews them.
+`saaexpsizer tables` runs the hand-written control script `sim/sweep.ctl` once for each device and corner, in its own folder and with one ngspice thread, on the continuous models of the kit's combined library that sign-off also simulates with, and writes `build/tables/DEVICE/CORNER.tsv` with I_D/W, gm/I_D, gds/I_D, V_T, V_DSAT, the gate capacitances and the inversion coefficient over a V_GS sweep at several V_DS for every unit W and L of `sim/plan.tcl`. The devices are nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, pfet_01v8 and nfet_01v8, and the corners tt, ss_cold and ff_hot of the specification with sf and fs at -40 C and 125 C. `-device`, `-corner` (comma-separated lists), `-j` (runs at once, the number of processors by default) and `-o` narrow a run. `lib/tables.tcl` interpolates the tables and answers the inverse questions of sizing, and refuses every point outside them. `doc/tables.md` describes the tables and shows where the design's units operate. It and its figures under `doc/tables/` are written by `saaexpsizer tabledoc` from built tables, so `make tabledoc` renews them.
+
+## Prediction
+
+`saaexpsizer predict pseudoexp` solves the cell's DC equations on the tables, for the reset and then the active state at x = -0.5, 0 and +0.5, at each corner of the specification and each supply. It writes the pin currents and the voltages of A, IREF, FG, PB and D1 to `build/predict/pseudoexp.tsv` (every branch current beside it) and prints them. `-corner` and `-vdd` narrow it, and `-o` names the file. A loop without headroom stops with the path that lacks it. The manual "Prediction of pseudoexp" under `doc/` gives the equations and the comparison with the predict bench.
 
 ## Testbenches
 
@@ -37,6 +41,7 @@ The four benches under `benches/` are plain ngspice decks that sign-off runs on 
 | `wake.sp` | settling, droop |
 | `supply.sp` | supply_enabled, supply_powerdown |
 | `mismatch.sp` | gain_mismatch |
+| `predict.sp` | prediction, against `build/predict/pseudoexp.tsv` |
 
 Runs outside CI:
 
@@ -47,8 +52,9 @@ Runs outside CI:
 
 ## Use
 
-    make          # netlist, layout script, GDS and LEF, and the tables under build/
+    make          # netlist, layout script, GDS and LEF, tables and prediction under build/
     make tables   # the gm/ID tables alone
+    make predict  # the prediction, from the tables
     make test     # unit tests, ending in one line 'N passed, N failed'
     make views    # renew the committed cells/pseudoexp.spice and lef/pseudoexp.lef
 
