@@ -38,7 +38,7 @@ The solver tests stop on a supply of 1.1 V at ss_cold with the path that lacks h
 
 ## Predicted against simulated
 
-The figures below come from `signoff sim signoff/dblinear.toml predict -j 6` on the extracted netlist of the present layout, run on 24 December 2026 with this prediction. The predict bench wakes the cell from power-down (EN at 200 ns, RST falling 1 us later), holds x = 0 for 2 us, then x = -0.5, 0 and +0.5 for 1 us each, and reads each figure as its mean over the last 100 ns. The simulated value in the tables is the prediction times 1 + current_err_pct / 100. The tables were typed out by `tclsh doc/prediction_table.tcl build/predict/pseudoexp.tsv VALUES.CSV` from that run.
+The figures below come from `signoff sim signoff/dblinear.toml predict -j 6` on the extracted netlist of the present layout, run on 24 December 2026 with this prediction. The predict bench wakes the cell from power-down (EN at 200 ns, RST falling 1 us later), holds x = 0 for 2 us, then x = -0.5, 0 and +0.5 for 1 us each, and reads each figure as its mean over the last 100 ns. The simulated value in the tables is the prediction times 1 + current_err_pct / 100. The tables were typed out by `tclsh doc/prediction_table.tcl build/predict/pseudoexp.tsv VALUES.CSV` from that run. The whole `signoff run` of `.ci/run` on a fresh clone of the same commit gave the same figures to the last digit shown.
 
 #### tt vdd=1.35
 

@@ -5,7 +5,15 @@ The sizing tool sizes from tables of each device at each corner, taken by ngspic
 
 ## Sweeps
 
-Each table holds, for every unit W and every L of its grid, a sweep of V_GS in steps of 20 mV at each V_DS of the plan, with the source and the bulk tied together. The V_DS values are 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2, 1.5 and 1.8 V, and for nfet_03v3_nvt also 2.5 and 3.3 V. V_GS runs from 0 to 1.8 V, and for nfet_03v3_nvt from -0.4 to 3.3 V.
+Each table holds, for every unit W and every L of its grid, a sweep of V_GS at each V_DS of the plan, with the source and the bulk tied together. The sweeps of the 1.8 V devices start at a negative V_GS, so that the leakage of a switch whose gate sits at a rail below its source is in the table.
+
+| device | W (um) | L (um) | V_DS (V) | V_GS from, to, step (V) |
+|---|---|---|---|---|
+| nfet_01v8_lvt | 0.42, 0.9, 1, 3, 5, 7 | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20 | 0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2, 1.5, 1.8 | -1.2, 1.8, 0.02 |
+| pfet_01v8_lvt | 0.42, 1, 2, 3, 5, 7, 9.2, 10 | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 5, 6, 8, 9.2, 10, 12 | 0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2, 1.5, 1.8 | -1.2, 1.8, 0.02 |
+| nfet_03v3_nvt | 0.42, 0.7, 1 | 0.5, 0.6, 0.7, 0.8, 0.9 | 0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2, 1.5, 1.8, 2.5, 3.3 | -0.4, 3.3, 0.02 |
+| pfet_01v8 | 0.84, 5 | 0.15, 0.18, 0.25, 0.35, 0.5, 1, 2, 4 | 0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2, 1.5, 1.8 | -1.2, 1.8, 0.02 |
+| nfet_01v8 | 0.42 | 0.15, 0.18, 0.25, 0.5, 1, 2, 4 | 0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2, 1.5, 1.8 | -1.2, 1.8, 0.02 |
 
 | corner | process | temperature |
 |---|---|---|
@@ -17,7 +25,7 @@ Each table holds, for every unit W and every L of its grid, a sweep of V_GS in s
 
 The models are binned in W and in L, so a unit taken at another W than its own can miss by several percent. Every table is therefore taken at the unit widths of the design and at the kit's bin widths, and a lookup at any other W is refused, never scaled. The L grid holds every bin edge that it spans, so that an interpolation in L never crosses from one bin into the next.
 
-nfet_03v3_nvt has models only at fixed sizes: L of 0.5 um and 0.6 um at W of 0.42 um, 0.7 um and 1 um, and L of 0.8 um at W = 0.42 um. An instance at L = 0.7 um or 0.9 um stops ngspice with "could not find a valid modelname". Its tables hold exactly these units, and its lookup refuses every L between them.
+The sweeps use the continuous models of the kit's combined library (`libs.tech/combined/sky130.lib.spice`), which sign-off includes in every bench. The binned library under `libs.tech/ngspice` gives the same curves at tt but not at the other corners. With tables from it, the prediction of V_B missed the predict bench by 1.5 % at ss_cold and by 2.2 % at ff_hot, and its nfet_03v3_nvt has models at L = 0.5, 0.6 and 0.8 um only. The continuous nfet_03v3_nvt covers L from 0.5 um to 0.9 um.
 
 ## Columns
 
@@ -34,7 +42,7 @@ nfet_03v3_nvt has models only at fixed sizes: L of 0.5 um and 0.6 um at W of 0.4
 
 Voltages, currents, V_T and V_DSAT of the PMOS devices are given in magnitude, so V_GS - V_T is the overdrive for both polarities.
 
-V_T is the threshold voltage that the BSIM4 model computes at each bias point (its instance value `vth`). It includes the body effect, which is zero here because the bulk is tied to the source, and the drain-induced lowering at the row's V_DS. It is not extrapolated from the I-V curve. For nfet_01v8_lvt at W = 1 um, L = 6 um, tt and V_DS = 0.05 V it lies 15 mV below the 0.456 V at which the tangent at the steepest point of I_D against V_GS meets zero, less V_DS/2.
+V_T is the threshold voltage that the BSIM4 model computes at each bias point (its instance value `vth`). It includes the body effect, which is zero here because the bulk is tied to the source, and the drain-induced lowering at the row's V_DS. It is not extrapolated from the I-V curve. For nfet_01v8_lvt at W = 1 um, L = 6 um, tt and V_DS = 0.05 V it lies 15 mV below the 0.455 V at which the tangent at the steepest point of I_D against V_GS meets zero, less V_DS/2.
 
 The inversion coefficient follows the EKV form gm n U_T / I_D = 2 / (1 + sqrt(1 + 4 IC)). For each unit, the slope factor n is 1 / (U_T max gm/I_D) on the sweep nearest V_DS = 0.9 V, and the specific current I_SPEC is the current at which gm n U_T / I_D falls to 2 / (1 + sqrt 5), where IC = 1. Each table file lists n and I_SPEC of its units in its comment lines.
 
@@ -52,20 +60,20 @@ Each figure shows gm/I_D against I_D/W at the three corners of the specification
 
 | role | W (um) | L (um) | x | I_D per unit (uA) | I_D/W (A/um) | gm/I_D tt | gm/I_D ss_cold | gm/I_D ff_hot | IC at tt |
 |---|---|---|---|---|---|---|---|---|---|
-| MA | 1 | 8 | -0.5 | 0.156 | 1.56e-07 | 15.4 | 16.9 | 13.7 | 2.21 |
-| MA | 1 | 8 | +0.5 | 1.41 | 1.41e-06 | 5.91 | 6.67 | 5.12 | 19.9 |
-| MB | 1 | 8 | -0.5 | 2.5 | 2.5e-06 | 4.37 | 5.03 | 3.56 | 35.3 |
-| MB | 1 | 8 | +0.5 | 2.5 | 2.5e-06 | 4.37 | 5.03 | 3.56 | 35.3 |
-| MAC | 1 | 8 | -0.5 | 0.156 | 1.56e-07 | 15.4 | 16.9 | 13.7 | 2.21 |
-| MAC | 1 | 8 | +0.5 | 1.41 | 1.41e-06 | 5.91 | 6.67 | 5.12 | 19.9 |
-| MAX | 1 | 8 | -0.5 | 0.156 | 1.56e-07 | 15.4 | 16.9 | 13.7 | 2.21 |
-| MAX | 1 | 8 | +0.5 | 1.41 | 1.41e-06 | 5.91 | 6.67 | 5.12 | 19.9 |
-| MBC | 1 | 8 | -0.5 | 1.25 | 1.25e-06 | 6.28 | 7.06 | 5.48 | 17.6 |
-| MBC | 1 | 8 | +0.5 | 1.25 | 1.25e-06 | 6.28 | 7.06 | 5.48 | 17.6 |
-| MF | 1 | 8 | -0.5 | 0.977 | 9.77e-07 | 7.11 | 7.94 | 6.28 | 13.8 |
-| MF | 1 | 8 | +0.5 | 1.91 | 1.91e-06 | 5.04 | 5.74 | 4.26 | 27 |
-| MBH | 0.9 | 8 | -0.5 | 2.25 | 2.5e-06 | 4.36 | 5.01 | 3.57 | 35.5 |
-| MBH | 0.9 | 8 | +0.5 | 2.25 | 2.5e-06 | 4.36 | 5.01 | 3.57 | 35.5 |
+| MA | 1 | 8 | -0.5 | 0.156 | 1.56e-07 | 15.4 | 17.5 | 13.3 | 2.22 |
+| MA | 1 | 8 | +0.5 | 1.41 | 1.41e-06 | 5.91 | 6.97 | 4.92 | 20 |
+| MB | 1 | 8 | -0.5 | 2.5 | 2.5e-06 | 4.37 | 5.24 | 3.39 | 35.5 |
+| MB | 1 | 8 | +0.5 | 2.5 | 2.5e-06 | 4.37 | 5.24 | 3.39 | 35.5 |
+| MAC | 1 | 8 | -0.5 | 0.156 | 1.56e-07 | 15.4 | 17.5 | 13.3 | 2.22 |
+| MAC | 1 | 8 | +0.5 | 1.41 | 1.41e-06 | 5.91 | 6.97 | 4.92 | 20 |
+| MAX | 1 | 8 | -0.5 | 0.156 | 1.56e-07 | 15.4 | 17.5 | 13.3 | 2.22 |
+| MAX | 1 | 8 | +0.5 | 1.41 | 1.41e-06 | 5.91 | 6.97 | 4.92 | 20 |
+| MBC | 1 | 8 | -0.5 | 1.25 | 1.25e-06 | 6.28 | 7.39 | 5.27 | 17.8 |
+| MBC | 1 | 8 | +0.5 | 1.25 | 1.25e-06 | 6.28 | 7.39 | 5.27 | 17.8 |
+| MF | 1 | 8 | -0.5 | 0.977 | 9.77e-07 | 7.11 | 8.32 | 6.04 | 13.9 |
+| MF | 1 | 8 | +0.5 | 1.91 | 1.91e-06 | 5.04 | 5.99 | 4.09 | 27.2 |
+| MBH | 0.9 | 8 | -0.5 | 2.25 | 2.5e-06 | 4.36 | 5.21 | 3.39 | 35.7 |
+| MBH | 0.9 | 8 | +0.5 | 2.25 | 2.5e-06 | 4.36 | 5.21 | 3.39 | 35.7 |
 
 ### pfet_01v8_lvt
 
@@ -73,22 +81,22 @@ Each figure shows gm/I_D against I_D/W at the three corners of the specification
 
 | role | W (um) | L (um) | x | I_D per unit (uA) | I_D/W (A/um) | gm/I_D tt | gm/I_D ss_cold | gm/I_D ff_hot | IC at tt |
 |---|---|---|---|---|---|---|---|---|---|
-| MPB | 10 | 10 | -0.5 | 2.5 | 2.5e-07 | 6.23 | 7.8 | 4.87 | 38 |
-| MPB | 10 | 10 | +0.5 | 2.5 | 2.5e-07 | 6.23 | 7.8 | 4.87 | 38 |
-| MPS | 10 | 10 | -0.5 | 2.5 | 2.5e-07 | 6.23 | 7.8 | 4.87 | 38 |
-| MPS | 10 | 10 | +0.5 | 2.5 | 2.5e-07 | 6.23 | 7.8 | 4.87 | 38 |
-| MPR | 10 | 10 | -0.5 | 2.5 | 2.5e-07 | 6.23 | 7.8 | 4.87 | 38 |
-| MPR | 10 | 10 | +0.5 | 2.5 | 2.5e-07 | 6.23 | 7.8 | 4.87 | 38 |
-| MP1 | 9.2 | 9.2 | -0.5 | 0.125 | 1.36e-08 | 15.3 | 18.7 | 12.7 | 1.9 |
-| MP1 | 9.2 | 9.2 | +0.5 | 1.12 | 1.22e-07 | 8.35 | 10.5 | 6.58 | 17.1 |
-| MPA | 9.2 | 9.2 | -0.5 | 0.125 | 1.36e-08 | 15.3 | 18.7 | 12.7 | 1.9 |
-| MPA | 9.2 | 9.2 | +0.5 | 1.12 | 1.22e-07 | 8.35 | 10.5 | 6.58 | 17.1 |
+| MPB | 10 | 10 | -0.5 | 2.5 | 2.5e-07 | 6.23 | 7.74 | 4.97 | 40.5 |
+| MPB | 10 | 10 | +0.5 | 2.5 | 2.5e-07 | 6.23 | 7.74 | 4.97 | 40.5 |
+| MPS | 10 | 10 | -0.5 | 2.5 | 2.5e-07 | 6.23 | 7.74 | 4.97 | 40.5 |
+| MPS | 10 | 10 | +0.5 | 2.5 | 2.5e-07 | 6.23 | 7.74 | 4.97 | 40.5 |
+| MPR | 10 | 10 | -0.5 | 2.5 | 2.5e-07 | 6.23 | 7.74 | 4.97 | 40.5 |
+| MPR | 10 | 10 | +0.5 | 2.5 | 2.5e-07 | 6.23 | 7.74 | 4.97 | 40.5 |
+| MP1 | 9.2 | 9.2 | -0.5 | 0.125 | 1.36e-08 | 15.3 | 18.8 | 12.9 | 2.02 |
+| MP1 | 9.2 | 9.2 | +0.5 | 1.12 | 1.22e-07 | 8.35 | 10.5 | 6.73 | 18.2 |
+| MPA | 9.2 | 9.2 | -0.5 | 0.125 | 1.36e-08 | 15.3 | 18.8 | 12.9 | 2.02 |
+| MPA | 9.2 | 9.2 | +0.5 | 1.12 | 1.22e-07 | 8.35 | 10.5 | 6.73 | 18.2 |
 
 ### nfet_03v3_nvt
 
 ![gm/I_D of nfet_03v3_nvt](tables/nfet_03v3_nvt.svg)
 
-The OTA is not sized yet, so its followers have no unit. The curve is drawn at W = 1 um and L = 0.5 um, the shortest length that the model holds at that width.
+The OTA is not sized yet, so its followers have no unit. The curve is drawn at W = 1 um and L = 0.5 um, the shortest length of the table.
 
 
 ### pfet_01v8
@@ -97,8 +105,8 @@ The OTA is not sized yet, so its followers have no unit. The curve is drawn at W
 
 | role | W (um) | L (um) | x | I_D per unit (uA) | I_D/W (A/um) | gm/I_D tt | gm/I_D ss_cold | gm/I_D ff_hot | IC at tt |
 |---|---|---|---|---|---|---|---|---|---|
-| MH | 5 | 0.35 | -0.5 | 6.04 | 1.21e-06 | 7.04 | 7.73 | 5.99 | 126 |
-| MH | 5 | 0.35 | +0.5 | 7.71 | 1.54e-06 | 5.85 | 6.31 | 5.07 | 160 |
+| MH | 5 | 0.35 | -0.5 | 6.04 | 1.21e-06 | 6.99 | 8.46 | 5.68 | 130 |
+| MH | 5 | 0.35 | +0.5 | 7.71 | 1.54e-06 | 5.79 | 6.95 | 4.75 | 166 |
 
 ### nfet_01v8
 
@@ -111,12 +119,12 @@ Slope factor and specific current of the design's units at tt, V_DS = 0.9 V:
 
 | device | W (um) | L (um) | n | I_SPEC of the unit (uA) | I_SPEC per square (uA) |
 |---|---|---|---|---|---|
-| nfet_01v8_lvt | 1 | 8 | 1.269 | 0.0708 | 0.567 |
-| nfet_01v8_lvt | 0.9 | 8 | 1.269 | 0.0634 | 0.564 |
-| pfet_01v8_lvt | 10 | 10 | 1.419 | 0.0658 | 0.0658 |
-| pfet_01v8_lvt | 9.2 | 9.2 | 1.419 | 0.0658 | 0.0658 |
-| pfet_01v8 | 5 | 0.35 | 1.293 | 0.0481 | 0.00337 |
+| nfet_01v8_lvt | 1 | 8 | 1.268 | 0.0704 | 0.563 |
+| nfet_01v8_lvt | 0.9 | 8 | 1.268 | 0.063 | 0.56 |
+| pfet_01v8_lvt | 10 | 10 | 1.408 | 0.0618 | 0.0618 |
+| pfet_01v8_lvt | 9.2 | 9.2 | 1.408 | 0.0618 | 0.0618 |
+| pfet_01v8 | 5 | 0.35 | 1.289 | 0.0463 | 0.00324 |
 
 ## Run time
 
-The tables from which this document was last written were made in one run of `saaexpsizer tables`: 35 table runs with 2 jobs on 2 processors in 338 s, under .ci/run.
+The tables from which this document was last written were made in one run of `saaexpsizer tables`: 35 table runs with 2 jobs on 2 processors in 122 s, under .ci/run.
