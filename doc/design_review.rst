@@ -15,30 +15,34 @@ netlist and on its schematic, with the project's own benches. Entries 21 to 23
 came from a review of the corrections that those measurements brought to the
 architecture.
 
-In this release the cell is still drawn from one design file whose sizes are
-chosen by hand, because the sizing tool is not built yet (open item
-release1:sizing). The gm/ID and V_T tables from which it will size are built
-by ``saaexpsizer tables`` and tested in ``tests/tables.test``. The sign-off run checks the
-cell with DRC, LVS, extraction and LEF generation, and runs the transfer,
-wake, supply and mismatch benches on the extracted netlist at TT (27 C),
+In this release the cell is drawn from the design file
+``design/pseudoexp.tcl``, which ``saaexpsizer size pseudoexp`` writes from
+the design point ``design/pseudoexp.point``. The tool sizes from the gm/ID
+and V_T tables built by ``saaexpsizer tables`` and tested in
+``tests/tables.test``. Its method and results are given in the report
+"Sizing of pseudoexp", and it is tested in ``tests/size.test`` and
+``tests/sigma.test``. The sign-off run checks the cell with DRC, LVS,
+extraction and LEF generation, and runs the transfer, wake, supply and
+mismatch benches on the extracted netlist at TT (27 C),
 SS (-40 C) and FF (125 C), each at VDD = 1.35 V and 1.5 V. Every bench starts
 from power-down with the specified wake-up. The measurements are Tcl code in
 ``lib/measure.tcl``, run after each deck by ``benches/post.tcl`` and tested in
 ``tests/measure.test``. The crossings run outside CI from
-``signoff/crossings.toml``. The figures of every bench are in the report
-"Characterisation of pseudoexp".
+``signoff/crossings.toml``. The report "Characterisation of pseudoexp" gives
+the bench figures of the earlier cell, whose sizes were chosen by hand.
 
-The hand-sized cell does not finish its wake-up inside 1 us, so finding 20
-stays unresolved, and the squarer, exponential and mismatch rows miss in the
-sign-off run of that report. The settling and supply_enabled rows are met
-there. Every row that misses stays an open item of sign-off, named by its
-key in the last column. A fix marked as drawn is in the layout but not
-yet shown to meet its rows. The following are not built yet:
+Unless a row names another run, the figures of the sized cell come from one
+sign-off run on its extracted netlist (``signoff run signoff/dblinear.toml``)
+at every corner and both supplies. That run met the squarer, exponential,
+settling, droop, gain_mismatch, supply_enabled and supply_powerdown rows,
+and the faults coupling_cap_small and sigma_ratio were caught by their rows.
+The prediction and area rows miss there. Every row that misses stays an
+open item of sign-off, named by its key in the last column. A fix marked as
+drawn is in the layout, and its cover states whether its rows are met. The
+following are not built yet:
 
-* the sizing tool and the unit test of its predicted sigma
-  (release1:sizing)
-* the level-driven end of the bank-gate pull-down and the 0.1 mV check of
-  the reset (release1:sizing)
+* the 0.1 mV check of the reset in the sizing tool and the level-driven end
+  of the bank-gate pull-down
 * the pin-voltage sweep for the datasheet (release1:views)
 * the OTA benches (release1:ota_sizing)
 * the guard-ring check and its fault (release1:fault:guard_ring)
@@ -68,10 +72,10 @@ listed as minor.
        settling, met). It prints ``fg_offset_mv``, the offset of the
        floating gate from the mean of A and IREF 10 us after release, for
        information and without a row. Transfer bench
-       ``benches/transfer.sp``, which steps x after one wake-up (open items
-       dblinear:spec:squarer and dblinear:spec:exponential). Fault
-       ``coupling_cap_small`` with C1 30 % small, which must fail
-       spec:squarer.
+       ``benches/transfer.sp``, which steps x after one wake-up (rows
+       squarer and exponential, met in the sign-off run of the sized cell).
+       Fault ``coupling_cap_small`` with C1 30 % small, which must fail
+       spec:squarer and does so in that run.
    * - 2 Mismatch budget left out the copies
      - serious
      - With MBC as one 4 um2 unit and 64 um2 PMOS units the sigma of I_EXP
@@ -80,13 +84,16 @@ listed as minor.
        (10.89 mV um).
      - MBC runs at I_O/2 from 8 units, drawn in this release. The budget is
        rebuilt from the kit's figures with every copy (the architecture,
-       section Mismatch budget). Sizing against the device-by-device sum is
-       not built yet (open item release1:sizing).
+       section Mismatch budget). ``saaexpsizer size`` checks the sized cell
+       against the sum over every device with the weights of finding 18.
+       They give a sigma of 0.995 % (0.086 dB) at x = 0. With the predicted
+       mean of -0.119 dB the mean plus 3 sigma is 0.377 dB against 0.55 dB,
+       which is the 0.6 dB of the row less a margin of 0.05 dB.
      - Mismatch bench ``benches/mismatch.sp``, 30 fixed-seed samples at TT
-       in CI, 3 sigma about the mean (open item
-       dblinear:spec:gain_mismatch). Unit test of the predicted sigma against
-       a short Monte Carlo (not written yet, open item release1:sizing). A
-       300-sample run of the same bench outside CI for the characterisation
+       in CI, 3 sigma about the mean (row gain_mismatch, met in the sign-off
+       run of the sized cell). ``tests/sigma.test``, which holds the sigma
+       predicted from the weights within 25 % of a 60-sample Monte Carlo of
+       the schematic. A 300-sample run of the same bench outside CI for the characterisation
        report.
    * - 3 I_O bank could not start inside the reset
      - serious
@@ -106,9 +113,13 @@ listed as minor.
        their own.
      - A pfet_01v8 header MH feeds both PMOS banks and is off in power-down
        (about 2 pA). The outputs are NMOS sinks, which leak from their loads.
-       Drawn in this release.
+       The power-down pull-ups and pull-downs, the EN and RST inverters and
+       DLEP are 0.5 um long instead of 0.15 um, because at 0.15 um each of
+       these gates leaked up to 66 nA at 125 C in power-down. Drawn in this
+       release.
      - Supply bench ``benches/supply.sp``, ``idd_off_na`` at FF, 125 C and
-       both supplies (open item dblinear:spec:supply_powerdown).
+       both supplies (row supply_powerdown, met in the sign-off run of the
+       sized cell). The worst case there is 119.9 nA at ff_hot and 1.5 V.
    * - 5 PMOS diode nodes too slow for settling
      - serious
      - With 64 um2 units the MP1 node held 3.2 pF, and the Sigma copy reached
@@ -130,17 +141,20 @@ listed as minor.
        conductance included, at both supplies. ``saaexpsizer predict``
        solves the cell with every device at its own V_DS on the tables.
      - Transfer bench ``benches/transfer.sp`` at 3 corners and 2 supplies
-       (open items dblinear:spec:squarer and dblinear:spec:exponential).
-       Predict bench ``benches/predict.sp`` (open item
-       dblinear:spec:prediction).
+       (rows squarer and exponential, met in the sign-off run of the sized
+       cell). The worst squarer there is -4.41 % at ff_hot and 1.5 V, and
+       the worst exponential -0.584 dB at ff_hot and 1.35 V. Predict bench
+       ``benches/predict.sp`` (open item dblinear:spec:prediction), which
+       reads I_OUT at x = -0.5 and 0 up to 6.3 % below the prediction at
+       ff_hot and 1.35 V.
    * - 7 Old trim broke the squarer at FF
      - moderate
      - The residual of the C1/C2 slope trim was budgeted at the TT overdrive.
        At FF, 125 C (V_OV = 0.53 V) it left +3.2 mV at x = 0, a squarer of
        -5.4 %.
      - The x = +1 reset needs no trim, and none is drawn in this release.
-     - Transfer bench ``benches/transfer.sp`` at FF (open item
-       dblinear:spec:squarer).
+     - Transfer bench ``benches/transfer.sp`` at FF (row squarer, met in
+       the sign-off run of the sized cell).
    * - 8 Tables without a W axis
      - moderate
      - The models are binned in W. I_D/W from W = 5 um applied to a 0.707 um
@@ -214,7 +228,8 @@ listed as minor.
      - The budget uses both figures (the architecture, section Systematic
        error budget).
      - No check of its own. The transfer bench ``benches/transfer.sp``
-       measures both ends of x (open item dblinear:spec:exponential).
+       measures both ends of x (row exponential, met in the sign-off run of
+       the sized cell).
    * - 12 Reset to B held node A at an unstable balance
      - serious
      - With the gate tied to B, MF is a fixed 4 I_O sink and node A sees
@@ -234,23 +249,25 @@ listed as minor.
        +0.65 dB at TT and +0.47 dB at FF at x = -0.5. Moderate inversion adds
        +0.39 dB to +0.51 dB of the same sign as the series error.
      - The constant copy MBH is set near 0.45 I_O, which gives +0.09, -0.04
-       and -0.24 dB at x = -0.5 in the same model. In this release its size
-       is chosen by hand, and the choice from the predicted curve waits on
-       open item release1:sizing. The Sigma ratio stays 2.
+       and -0.24 dB at x = -0.5 in the same model. ``saaexpsizer size``
+       draws it as 2 units of 0.9 um by 7.3 um and tunes their length on the
+       predicted exponential curve over every corner and crossing. The Sigma
+       ratio stays 2.
      - Transfer bench ``benches/transfer.sp`` at every corner and supply
-       (open item dblinear:spec:exponential). Fault ``sigma_ratio`` with MAX
-       cut from 2 to 1.6 times MA, which must fail spec:exponential.
+       (row exponential, met in the sign-off run of the sized cell). Fault
+       ``sigma_ratio`` with MAX cut from 2 to 1.6 times MA, which must fail
+       spec:exponential and does so in that run.
    * - 14 Mismatch weights left out what the reset stores
      - serious
      - Paired runs at TT and x = 0 gave weights of -1.1, -1.5 and -1.25 for
        MPS, MPR and MPA against the plan's 2, 1.5 and 0.25. With MP1 and MPA
        units of 30 um2 to 50 um2 the 3-sigma was 0.65 dB to 0.73 dB.
-     - The tool computes each device's weight from paired runs and sizes
-       against their sum (open item release1:sizing). The weights and the
+     - ``saaexpsizer size`` computes the weight of every group from paired
+       transients and checks the cell against their sum. The weights and the
        85 um2 units of MP1 and MPA found here are replaced by finding 18.
-     - Mismatch bench ``benches/mismatch.sp`` (open item
-       dblinear:spec:gain_mismatch). Unit test of the predicted sigma (not
-       written yet, open item release1:sizing). Settling of the drawn units
+     - Mismatch bench ``benches/mismatch.sp`` (row gain_mismatch, met in
+       the sign-off run of the sized cell). The predicted sigma is tested in
+       ``tests/sigma.test``. Settling of the drawn units
        by the wake bench ``benches/wake.sp`` (row settling, met).
    * - 15 Output compliance too wide
      - moderate
@@ -262,8 +279,9 @@ listed as minor.
        datasheet gives the error against pin voltage.
      - Transfer bench ``benches/transfer.sp``, in which a controlled source
        holds IOUT at MA's drain (net D1) and IEXP is loaded by a
-       pfet_01v8_lvt diode of 2 x 5 um / 1 um on a separate supply (open items
-       dblinear:spec:squarer and dblinear:spec:exponential). Pin-voltage
+       pfet_01v8_lvt diode of 2 x 5 um / 1 um on a separate supply (rows
+       squarer and exponential, met in the sign-off run of the sized cell).
+       Pin-voltage
        sweep for the datasheet outside CI (not written yet, open item
        release1:views).
    * - 16a Header MH leaked at short L
@@ -271,8 +289,8 @@ listed as minor.
      - MH at L = 0.15 um leaks 1.28 uA at FF, 125 C, against 14 pA at
        L = 0.35 um.
      - MH has L of at least 0.35 um. Drawn in this release.
-     - Supply bench ``benches/supply.sp`` at FF (open item
-       dblinear:spec:supply_powerdown).
+     - Supply bench ``benches/supply.sp`` at FF (row supply_powerdown, met
+       in the sign-off run of the sized cell).
    * - 16b MPR's drain switch carries DC
      - minor
      - While closed the switch carries I_O, against the plan's rule that no
@@ -330,13 +348,16 @@ listed as minor.
        MP1 and MPA and 100 um2 units elsewhere, the first layout took
        12170 um2 against 4000 um2 for a 3-sigma of 0.22 dB against 0.6 dB.
      - The budget is rebuilt from the new weights (the architecture, section
-       Mismatch budget), and the tool recomputes them for every candidate.
-       The tool is not built yet (open item release1:sizing), and the sizes
-       of this release are chosen by hand.
-     - Mismatch bench ``benches/mismatch.sp`` (open item
-       dblinear:spec:gain_mismatch). Unit test of the predicted sigma against
-       a 60-sample Monte Carlo within 25 % (not written yet, open item
-       release1:sizing).
+       Mismatch budget). ``saaexpsizer size`` recomputes them with paired
+       transients on the schematic of the sized cell at tt, 1.5 V and
+       x = 0, as the change of I_EXP for +1 mV on the gate of every unit of
+       a group: MB -0.440 %, MF -0.454 %, MAX +0.447 %, MBH +0.216 %,
+       MBC +0.229 %, MPB +0.364 %, MPS -0.707 %, MPR +0.345 %, MA +0.014 %,
+       MAC 0.000 %, MP1 -0.054 % and MPA +0.052 %.
+     - Mismatch bench ``benches/mismatch.sp`` (row gain_mismatch, met in
+       the sign-off run of the sized cell) and ``tests/sigma.test``. The
+       area row stays open at 12163 um2, of which 1767 um2 are gate and
+       2705 um2 MIM (open item dblinear:spec:area).
    * - 19 MPR's drain switch leaked into node A at 125 C
      - serious
      - After release MPR pulled the source of its drain switch up to VH, so
@@ -354,8 +375,8 @@ listed as minor.
        at 55 uA stays the binding case. Drawn in this release.
        ``saaexpsizer predict`` carries the leakage of every off switch from
        the tables, which hold V_GS down to -1.2 V.
-     - Transfer bench ``benches/transfer.sp`` at FF, 125 C (open items
-       dblinear:spec:squarer and dblinear:spec:exponential). The crossings
+     - Transfer bench ``benches/transfer.sp`` at FF, 125 C (rows squarer and
+       exponential, met in the sign-off run of the sized cell). The crossings
        FS at 125 C and FF at 125 C with high capacitors of
        ``signoff/crossings.toml`` outside CI (open item release1:crossings). Supply bench
        ``benches/supply.sp`` for the active supply (row supply_enabled, met).
@@ -367,18 +388,22 @@ listed as minor.
        gate ended after about 100 ns, PB then slewed on the bank gates, and
        node A was still 40 mV below V_B when RST fell. A bench that starts
        from an operating point with EN high does not show this.
-     - Every bench starts from power-down with the specified wake-up.
-       Smaller PMOS units are to cut the gate capacitance of the bank, the
-       sizing is to check that the gate settles within 0.1 mV before RST
-       falls at every corner and crossing, and the pull-down is to end on
-       the level of PB where a delay cannot serve every corner. None of these
-       last three is built (open item release1:sizing), and the wake-up of the
-       hand-sized cell does not finish inside 1 us.
+     - Every bench starts from power-down with the specified wake-up. The
+       PMOS bank units (MPB, MPS, MPR) are 7 um by 5 um instead of 10 um by
+       10 um, which cuts the gate capacitance of the bank. The larger units
+       also left MPR without headroom in the reset at fs_hot and 1.35 V,
+       with a predicted V_DS of 0.356 V against a V_DSAT of 0.367 V. CDE is
+       halved to W = 6 um, because the smaller bank gate overshot under the
+       longer pull-down of the full CDE and the reset drew over 60 uA. With
+       these sizes the transfer rows hold after the specified 1 us reset at
+       every corner and supply of the specification. The pull-down still
+       ends on the EN delay. Its end on the level of PB is not built, and
+       the sizing tool does not compute the check that the gate settles
+       within 0.1 mV before RST falls.
      - Transfer, wake and supply benches from power-down at every corner and
-       supply (open items dblinear:spec:squarer and dblinear:spec:exponential, rows
-       settling and supply_enabled met). The 0.1 mV
-       check of the reset in the sizing (not written yet, open item
-       release1:sizing).
+       supply, which measure the result (rows squarer, exponential,
+       settling and supply_enabled, met in the sign-off run of the sized
+       cell).
    * - 21 IOUT pin voltage of the measurement hid squarer error
      - serious
      - The first benches held IOUT at 0.55 V, while MA's drain sits between
@@ -389,8 +414,8 @@ listed as minor.
      - IOUT is held at the voltage of D1 at every corner, supply and x, and
        the V_DS of MAC is part of the squarer budget (the architecture,
        section Systematic error budget).
-     - Transfer bench ``benches/transfer.sp`` with IOUT following D1 (open
-       item dblinear:spec:squarer).
+     - Transfer bench ``benches/transfer.sp`` with IOUT following D1 (row
+       squarer, met in the sign-off run of the sized cell).
    * - 22 C1 near 2 pF broke the k1 allowance
      - serious with the first layout's MF
      - With C_P = 0.8 pF and C1 = 2 pF, C_P/C_T is 0.20, and the MIM corners
@@ -400,19 +425,31 @@ listed as minor.
      - The rule for C1 includes the k1 term and holds C_P/C_T at 0.12 or
        less, which at C1 = 2 pF keeps MF's gate under about 70 um2. The
        charge injection of SR1 (0.19 mV at C1 = 2 pF) stays within its
-       allowance. The rule belongs to the sizing, which is not built yet
-       (open item release1:sizing).
+       allowance. ``saaexpsizer size`` draws C1 as four units of 19.4 um by
+       19.4 um for k1 = 0.4855 at tt, a value set by the spread of the
+       squarer between fs_hot and ss_cold_lowc. C2 stays at three units of
+       20 um by 20 um, because MF's gate was not shrunk. With C1 = 3.058 pF,
+       C2 = 2.436 pF and C_P = 0.814 pF, C_P/C_T is 0.129, and the rule of
+       0.12 is not met. k1 moves to 0.4913 with every MIM capacitor 11.5 %
+       high and to 0.4767 with every one 11.5 % low.
      - The crossing FF at 125 C with high capacitors of
-       ``signoff/crossings.toml`` outside CI (open item release1:crossings). The k1 figure of the sizing
-       report at both MIM corners (not written yet, open item
-       release1:sizing).
+       ``signoff/crossings.toml`` outside CI (open item release1:crossings).
+       One run of ``signoff sim signoff/crossings.toml transfer wake`` on
+       the extracted netlist of the sized cell at the six crossings and
+       1.35 V met settling and droop. The squarer read -8.2 % at
+       ss_cold_lowc and -5.1 % at sf_cold, and the exponential reached
+       -0.741 dB at ss_cold_lowc. The k1 figures at both MIM corners are
+       in the report "Sizing of pseudoexp".
    * - 23 Optimal-area figure ignored the fixed unit counts
      - minor
      - Areas in proportion to each group's weight cannot be drawn, because
        MF, MB, MAX and MBC share one NMOS unit in the ratio 16:4:8:8 and the
        PMOS bank one unit in the ratio 2:8:4. With the counts held, a sigma
        of 1.8 % needs about 236 um2 of gate, not 180 um2.
-     - The tool optimises the two unit areas with the counts held (open
-       item release1:sizing). No row changes, because the MIM array sets the
-       area.
-     - The sizing report (not written yet, open item release1:sizing).
+     - ``saaexpsizer size`` finds the smallest two unit areas with the
+       counts held. The budget needs NMOS units of at least 2.55 um2 and
+       PMOS bank units of at least 11.79 um2. The drawn 8 um2 and 35 um2 are
+       set by the inversion level, the headroom and the output conductance,
+       not by mismatch.
+     - ``tests/size.test``, which checks the smallest unit areas against a
+       hand calculation, and the report "Sizing of pseudoexp".

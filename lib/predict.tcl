@@ -7,6 +7,16 @@ namespace eval predict {
         ss_cold {tables ss_cold caps high}
         ff_hot  {tables ff_hot  caps low}
     }
+
+    # the crossings of the specification's ranges, at 1.35 V
+    variable crossings {
+        sf_cold      {tables sf_cold caps nom}
+        sf_hot       {tables sf_hot  caps nom}
+        fs_cold      {tables fs_cold caps nom}
+        fs_hot       {tables fs_hot  caps nom}
+        ff_hot_highc {tables ff_hot  caps high}
+        ss_cold_lowc {tables ss_cold caps low}
+    }
     variable supplies {1.35 1.5}
     variable points {-0.5 0 0.5}
 
@@ -288,7 +298,8 @@ proc predict::check_headroom {devices corner voltages where} {
 # one corner and supply: the reset, then the active state at each x
 proc predict::corner {design corner vdd points} {
     variable corners
-    set spec [dict get $corners $corner]
+    variable crossings
+    set spec [dict get [dict merge $corners $crossings] $corner]
     set table_corner [dict get $spec tables]
     set devices [devices $design]
     set iref [dict get $design params iref]
@@ -354,7 +365,7 @@ proc predict::corner {design corner vdd points} {
             i_iout [dict get $branch MAC] \
             v_a [dict get $active A] v_iref [dict get $active IREF] v_fg [dict get $active FG] \
             v_pb [dict get $active PB] v_d1 [dict get $active D1] \
-            k1 $k1 va0 $va0 branch $branch]
+            k1 $k1 va0 $va0 branch $branch v_iexp [dict get $active IEXP] voltages $active reset $reset]
         lappend rows $row
     }
     return $rows

@@ -7,11 +7,11 @@ cd [file dirname $here]
 # and counted as failed but leave the exit status alone
 set known_misses {
     predict-square-law {the kit's nfet_01v8_lvt curve at an inversion coefficient of 20 to 35 leaves square law: at x = +0.5 the prediction gives I_OUT = 5.745 uA against 5.620 uA by hand, 2.2 % apart}
-    predict-branch-MA {after the specified 1 us wake-up the reset of the hand-sized cell has not finished, so the I_OUT branches of the schematic read 8 % to 14 % above the settled prediction; on the schematic at tt and 1.5 V with RST held 4 us, every pin figure of the predict bench came within 3.1 % of the prediction}
-    predict-branch-MAC {the unfinished 1 us reset, as for predict-branch-MA}
-    predict-branch-MAX {the unfinished 1 us reset, as for predict-branch-MA}
-    predict-branch-MP1 {the unfinished 1 us reset, as for predict-branch-MA}
-    predict-branch-MPA {the unfinished 1 us reset, as for predict-branch-MA}
+    predict-branch-MA {at x = -0.5, where MA runs at an inversion coefficient near 2, the schematic reads I_OUT 6.2 % above the prediction after the specified wake-up and 4.5 % above it with RST held 4 us (predict bench, tt, 1.5 V), so most of the miss is the prediction's and the rest the reset}
+    predict-branch-MAC {6.2 % at x = -0.5, as for predict-branch-MA}
+    predict-branch-MAX {6.3 % at x = -0.5, as for predict-branch-MA}
+    predict-branch-MP1 {8.2 % at x = -0.5, as for predict-branch-MA, with the V_DS of MP1 as well}
+    predict-branch-MPA {8.2 % at x = -0.5, as for predict-branch-MA, with the V_DS of MPA as well}
 }
 
 # each file runs in its own tclsh, so that a crash or a hang counts against it

@@ -22,12 +22,13 @@ test predict-mim-unit {the MIM unit against its hand value} -body {
     near [predict::mim nom 20 20] 812.05e-15 0.001
 } -result 1
 
-# k1 = C1 / (C1 + C2 + C_P) by hand from the design file: C1 = 4 units and
+# k1 = C1 / (C1 + C2 + C_P) by hand from the design file of the first layout
+# (the square-law case): C1 = 4 units and
 # C2 = 3 units of 812.05 fF, C_P = 2/3 C_ox W L of the 16 MF units
 # (8.325 fF/um2 x 8 um2 x 16 x 2/3 = 710.4 fF) and 107 fF of wiring, so
 # k1 = 3248.2 / (3248.2 + 2436.1 + 817.4) = 0.4996
 test predict-k1-hand {k1 of the prediction against the hand value from the capacitors} -body {
-    set rows [predict::corner [design_of [file join $root design pseudoexp.tcl]] tt 1.5 {0}]
+    set rows [predict::corner [design_of [file join $cases square_law.tcl]] tt 1.5 {0}]
     near [dict get [lindex $rows 0] k1] 0.4996 0.02
 } -result 1
 

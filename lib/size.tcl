@@ -1,0 +1,847 @@
+# sizing of pseudoexp from the tables, the prediction and paired transients
+
+namespace eval size {
+    # mismatch of the kit as a V_T shift, mV um
+    variable avt {nfet_01v8_lvt 5.456 pfet_01v8_lvt 10.89}
+
+    # groups whose gate offsets the paired transients measure
+    variable groups {MA MB MF MAC MAX MBH MBC MPB MPS MPR MP1 MPA}
+    variable nmos_groups {MA MB MF MAC MAX MBC}
+    variable pmos_groups {MPB MPS MPR}
+
+
+    # MBH length is tuned on this grid and range, um
+    variable mbh_range {5 12 0.05}
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc size::fail {message} {
+    return -code error -errorcode SAAEXPSIZER $message
+}
+
+# the design-point file, read in an interpreter that knows only its commands
+proc size::read_point {path} {
+    variable point
+    if {![file isfile $path]} {
+        fail "design point $path: no such file"
+    }
+    set point [dict create fixed {} candidates {}]
+    set reader [interp create -safe]
+    foreach command [$reader eval {info commands}] {
+        $reader hide $command
+    }
+    foreach command {kit iref supply margin wiring counts capacitors candidates fixed} {
+        $reader alias $command size::point_$command
+    }
+    set status [catch {$reader eval [util::read_file $path]} message options]
+    interp delete $reader
+    if {$status} {
+        fail "design point $path: $message"
+    }
+    foreach key {kit iref supply margin wiring counts capacitors fixed} {
+        if {![dict exists $point $key]} {
+            fail "design point $path: no $key"
+        }
+    }
+    foreach key {nmos_unit pmos_bank mirror_unit k1} {
+        if {![dict exists $point candidates $key]} {
+            fail "design point $path: no candidates $key"
+        }
+    }
+    foreach key {squarer exponential gain} {
+        if {![dict exists $point margin $key]} {
+            fail "design point $path: no margin $key"
+        }
+    }
+    return $point
+}
+
+proc size::number {value what} {
+    if {![string is double -strict $value]} {
+        error "$what: '$value' is not a number"
+    }
+    return $value
+}
+
+proc size::point_kit {name} {
+    variable point
+    dict set point kit $name
+}
+
+proc size::point_iref {value} {
+    variable point
+    dict set point iref [number $value iref]
+}
+
+proc size::point_supply {args} {
+    variable point
+    if {![llength $args]} {
+        error "supply: no voltage"
+    }
+    dict set point supply [lmap value $args {number $value supply}]
+}
+
+proc size::point_margin {name value} {
+    variable point
+    if {$name ni {squarer exponential gain}} {
+        error "margin: unknown row '$name' (squarer, exponential, gain)"
+    }
+    if {[number $value "margin $name"] < 0} {
+        error "margin $name: a margin is not negative"
+    }
+    dict set point margin $name $value
+}
+
+proc size::point_wiring {value} {
+    variable point
+    dict set point wiring [number $value wiring]
+}
+
+proc size::point_counts {args} {
+    variable point
+    if {[llength $args] % 2} {
+        error "counts: roles and counts come in pairs"
+    }
+    foreach {role count} $args {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "counts: $role needs a whole number of units, got '$count'"
+        }
+    }
+    dict set point counts $args
+}
+
+# the largest C_P/C_T that the k1 allowance admits, and the unit counts of
+# C1 and C2
+proc size::point_capacitors {ratio c1_units c2_units} {
+    variable point
+    if {[number $ratio "capacitors ratio"] <= 0 || $ratio >= 1} {
+        error "capacitors: the ratio C_P/C_T must lie between 0 and 1, got $ratio"
+    }
+    foreach units [list $c1_units $c2_units] {
+        if {![string is integer -strict $units] || $units < 1} {
+            error "capacitors: '$units' is not a whole number of units"
+        }
+    }
+    dict set point capacitors [list $ratio $c1_units $c2_units]
+}
+
+proc size::point_candidates {name args} {
+    variable point
+    if {$name ni {nmos_unit pmos_bank mirror_unit k1}} {
+        error "candidates: unknown set '$name' (nmos_unit, pmos_bank, mirror_unit, k1)"
+    }
+    if {![llength $args]} {
+        error "candidates $name: none given"
+    }
+    foreach candidate $args {
+        foreach value $candidate {
+            number $value "candidates $name"
+        }
+        if {$name ne "k1" && [llength $candidate] != 2} {
+            error "candidates $name: '$candidate' is not a pair of W and L"
+        }
+    }
+    dict set point candidates $name $args
+}
+
+proc size::point_fixed {text} {
+    variable point
+    dict set point fixed $text
+}
+
+# the text of a design file for one candidate
+proc size::design_text {point choice command} {
+    dict with choice {}
+    set counts [dict get $point counts]
+    lassign $nmos_unit nw nl
+    lassign $pmos_bank pw pl
+    lassign $mirror_unit mw ml
+    lassign [dict get $point capacitors] ratio c1_units c2_units
+    set lines [list "# pseudoexp design, generated by $command; do not edit, change the design point instead" ""]
+    lappend lines "kit [dict get $point kit]" ""
+    lappend lines "param iref [dict get $point iref]" "param vdd_min [tcl::mathfunc::min {*}[dict get $point supply]]"
+    lappend lines "param cp_gate_ff [format %.0f $cp_gate_ff]" "param cp_wiring_ff [dict get $point wiring]" ""
+    lappend lines "# matched NMOS array, one unit device"
+    foreach role {MA MB MF MAC MAX MBC} {
+        lappend lines [format "device %-4s nfet_01v8_lvt w %s l %s units %d" $role $nw $nl [dict get $counts $role]]
+    }
+    lappend lines "" "# constant copy, its length tuned on the predicted curve"
+    lappend lines [format "device %-4s nfet_01v8_lvt w %s l %s units %d" MBH $mbh_w $mbh_l [dict get $counts MBH]]
+    lappend lines "" "# PMOS banks"
+    foreach role {MPB MPS MPR} {
+        lappend lines [format "device %-4s pfet_01v8_lvt w %s l %s units %d" $role $pw $pl [dict get $counts $role]]
+    }
+    foreach role {MP1 MPA} {
+        lappend lines [format "device %-4s pfet_01v8_lvt w %s l %s units %d" $role $mw $ml [dict get $counts $role]]
+    }
+    lappend lines "" "# switches, header and logic, as the design point gives them"
+    foreach line [split [string trim [dict get $point fixed]] \n] {
+        lappend lines [string trim $line]
+    }
+    lappend lines "" "# coupling capacitors, C1 from A and C2 from B to the floating gate"
+    lappend lines "capacitor C1 w $c1_side l $c1_side units $c1_units"
+    lappend lines "capacitor C2 w $c2_side l $c2_side units $c2_units"
+    return "[join $lines \n]\n"
+}
+
+proc size::design_of {text} {
+    set path [file join [exec mktemp -d /tmp/saaexpsizer-size.XXXXXX] pseudoexp.tcl]
+    util::write_file $path $text
+    set design [design::read $path [pseudoexp::role_names] [pseudoexp::capacitor_names]]
+    file delete -force [file dirname $path]
+    return $design
+}
+
+# C1 and C2 for a k1 target: C_T is the smallest that keeps C_P/C_T at the
+# ratio of the design point, and k1 = (C1 + C_GD) / C_T at tt, with the gate
+# of MF at the reset point of the design; returns the two square unit sides
+proc size::capacitor_sides {point design k1} {
+    set mf [dict get $design devices MF]
+    set units_w [expr {[dict get $mf units] * [dict get $mf w]}]
+    set rows [predict::corner $design tt 1.5 {0}]
+    set va0 [dict get [lindex $rows 0] va0]
+    set gate [tables::at nfet_01v8_lvt tt [dict get $mf w] [dict get $mf l] $va0 $va0]
+    set cgg [expr {$units_w * [dict get $gate cgg_w]}]
+    set cgd [expr {$units_w * [dict get $gate cgd_w]}]
+    lassign [dict get $point capacitors] ratio c1_units c2_units
+    set cp [expr {$cgg + [dict get $point wiring] * 1e-15}]
+    set total [expr {$cp / $ratio}]
+    set c1 [expr {$k1 * $total - $cgd}]
+    set c2 [expr {$total - $c1 - $cp}]
+    if {$c2 <= 0} {
+        fail [format "k1 = %s leaves no room for C2 at C_P/C_T = %s" $k1 $ratio]
+    }
+    set sides {}
+    foreach value [list [expr {$c1 / $c1_units}] [expr {$c2 / $c2_units}]] {
+        # C = C_A (s + dW)^2 at the nominal corner, s on a 0.02 um grid
+        set low 2.0
+        set high 30.0
+        for {set i 0} {$i < 60} {incr i} {
+            set middle [expr {($low + $high) / 2}]
+            if {[predict::mim nom $middle $middle] < $value} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        if {$low > 29.99} {
+            fail [format "a unit of %.0f fF is beyond the 30 um side of the MIM generator" [expr {$value * 1e15}]]
+        }
+        lappend sides [expr {round($low * 50) / 50.0}]
+    }
+    return [list {*}$sides [expr {$cgg * 1e15}]]
+}
+
+# predicted transfer figures of one design at one corner and supply
+proc size::evaluate {design corner vdd} {
+    set points {}
+    for {set k 0} {$k <= 10} {incr k} {
+        lappend points [expr {-0.5 + $k * 0.1}]
+    }
+    set rows [predict::corner $design $corner $vdd $points]
+    set result {}
+    foreach row $rows {
+        lappend result [list [dict get $row x] [dict get $row i_iexp] [dict get $row i_iout] \
+            [dict get $row v_iref] [dict get $row v_iexp] [dict get $row branch MBH]]
+    }
+    return $result
+}
+
+# figures of every case, one worker process each, `jobs` at a time
+proc size::cases {point} {
+    set cases {}
+    foreach corner [dict keys $predict::corners] {
+        foreach vdd [dict get $point supply] {
+            lappend cases $corner $vdd
+        }
+    }
+    # the crossings at the lowest supply, as the specification's ranges allow
+    set lowest [tcl::mathfunc::min {*}[dict get $point supply]]
+    foreach corner [dict keys $predict::crossings] {
+        lappend cases $corner $lowest
+    }
+    return $cases
+}
+
+proc size::evaluate_all {text jobs cases} {
+    variable root
+    set dir [exec mktemp -d /tmp/saaexpsizer-size.XXXXXX]
+    set path [file join $dir design.tcl]
+    util::write_file $path $text
+    set commands {}
+    foreach {corner vdd} $cases {
+        lappend commands [list $corner $vdd] [list [info nameofexecutable] [file join $root lib size.tcl] \
+            evaluate $path $corner $vdd]
+    }
+    set outputs [pool $commands $jobs]
+    file delete -force $dir
+    set result [dict create]
+    dict for {key output} $outputs {
+        lassign $output status text
+        if {$status ne ""} {
+            dict set result $key [list error [string trim $text]]
+        } else {
+            dict set result $key [list ok [string trim $text]]
+        }
+    }
+    return $result
+}
+
+# run commands with at most `jobs` at once; returns key -> {status output}
+proc size::pool {commands jobs} {
+    variable running
+    variable done
+    variable buffer
+    set running 0
+    set done {}
+    set results [dict create]
+    set queue $commands
+    while {[llength $queue] || $running} {
+        while {$running < $jobs && [llength $queue]} {
+            set queue [lassign $queue key command]
+            set pipe [open |[concat $command [list 2>@1]] r]
+            fconfigure $pipe -blocking 0
+            set buffer($pipe) ""
+            fileevent $pipe readable [list size::reap $pipe $key]
+            incr running
+        }
+        vwait size::done
+        foreach {key status output} $done {
+            dict set results $key [list $status $output]
+        }
+        set done {}
+    }
+    return $results
+}
+
+proc size::reap {pipe key} {
+    variable running
+    variable done
+    variable buffer
+    append buffer($pipe) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status ""
+    if {[catch {close $pipe}]} {
+        set status failed
+    }
+    incr running -1
+    lappend done $key $status $buffer($pipe)
+    unset buffer($pipe)
+}
+
+proc size::exp_error {current iref x} {
+    return [expr {20 * log10($current / ($iref * exp($x)))}]
+}
+
+# the MBH length that centres the exponential error over every case; I_EXP
+# is taken with I_MBH changed at the solved V_B and V_IEXP
+proc size::tune_mbh {figures mbh_w mbh_units iref} {
+    variable mbh_range
+    lassign $mbh_range low high step
+    set best {}
+    for {set l $low} {$l <= $high + 1e-9} {set l [expr {$l + $step}]} {
+        set l [expr {round($l * 100) / 100.0}]
+        set worst_low 1e9
+        set worst_high -1e9
+        dict for {key entry} $figures {
+            lassign $key corner vdd
+            set table_corner [dict get [dict merge $predict::corners $predict::crossings] $corner tables]
+            foreach point [lindex $entry 1] {
+                lassign $point x iexp iout vb viexp imbh
+                set new [expr {$mbh_units * $mbh_w * [tables::current nfet_01v8_lvt $table_corner $mbh_w $l $viexp $vb]}]
+                set error [exp_error [expr {$iexp - $imbh + $new}] $iref $x]
+                set worst_low [expr {min($worst_low, $error)}]
+                set worst_high [expr {max($worst_high, $error)}]
+            }
+        }
+        set spread [expr {max(abs($worst_low), abs($worst_high))}]
+        if {![llength $best] || $spread < [lindex $best 1]} {
+            set best [list $l $spread $worst_low $worst_high]
+        }
+    }
+    return $best
+}
+
+# worst squarer and exponential figures of a set of case figures
+proc size::worst {figures iref} {
+    set squarer {}
+    set exponential {}
+    dict for {key entry} $figures {
+        foreach point [lindex $entry 1] {
+            lassign $point x iexp iout
+            set error [exp_error $iexp $iref $x]
+            if {![llength $exponential] || abs($error) > abs([lindex $exponential 0])} {
+                set exponential [list $error $key $x]
+            }
+            if {abs($x - 0.5) < 1e-9} {
+                set value [expr {100 * ($iout / (0.25 * $iref * 2.25) - 1)}]
+                if {![llength $squarer] || abs($value) > abs([lindex $squarer 0])} {
+                    set squarer [list $value $key]
+                }
+            }
+        }
+    }
+    return [list $squarer $exponential]
+}
+
+# the best of several scored candidates: every one that meets its limits,
+# then the smallest area, with areas within 1 % taken as equal and the
+# larger margin deciding; none meeting gives the smallest shortfall
+proc size::pick {scored} {
+    set best {}
+    foreach entry $scored {
+        lassign $entry name meets area shortfall
+        if {![llength $best]} {
+            set best $entry
+            continue
+        }
+        lassign $best best_name best_meets best_area best_shortfall
+        if {$meets && !$best_meets} {
+            set best $entry
+        } elseif {$meets == $best_meets} {
+            set equal [expr {abs($area - $best_area) <= 0.01 * min($area, $best_area)}]
+            if {$meets && !$equal && $area < $best_area} {
+                set best $entry
+            } elseif {$meets && $equal && $shortfall < $best_shortfall} {
+                set best $entry
+            } elseif {!$meets && $shortfall < $best_shortfall} {
+                set best $entry
+            }
+        }
+    }
+    return $best
+}
+
+# gate offsets of every group by paired transients at tt, x = 0: a 1 mV
+# source in the gate lead of every unit of the group
+proc size::weights {design jobs} {
+    variable groups
+    variable root
+    set dir [exec mktemp -d /tmp/saaexpsizer-weights.XXXXXX]
+    netlist::write pseudoexp $design [file join $dir cell.spice]
+    set cell [split [util::read_file [file join $dir cell.spice]] \n]
+    set body [split [util::read_file [file join $root benches mismatch.sp]] \n]
+    set start [lsearch -glob $body ".param ten=*"]
+    set commands {}
+    foreach group [concat nominal $groups] {
+        set netlist {}
+        set sources {}
+        foreach line $cell {
+            if {$group ne "nominal" && [regexp "^X(${group}_\\d+) (\\S+) (\\S+) (.*)$" $line - name drain gate rest]} {
+                lappend netlist "X$name $drain ${name}_GATE $rest"
+                lappend sources "V${name}_OFFSET ${name}_GATE $gate 1m"
+                continue
+            }
+            if {[string match ".ends*" $line]} {
+                lappend netlist {*}$sources
+            }
+            lappend netlist $line
+        }
+        set run [file join $dir $group]
+        file mkdir $run
+        util::write_file [file join $run cell.spice] [join $netlist \n]
+        set deck [list "* gate offset of $group" ".lib [tables::library] tt" ".temp 27" \
+            ".option method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-18" \
+            ".param vdd=1.5 iref=[dict get $design params iref]" ".include cell.spice" \
+            {*}[lrange $body $start end]]
+        util::write_file [file join $run deck.sp] "[join $deck \n]\n"
+        lappend commands $group [list sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1} sh $run]
+    }
+    set outputs [pool $commands $jobs]
+    set currents [dict create]
+    foreach group [concat nominal $groups] {
+        lassign [dict get $outputs $group] status output
+        set run [file join $dir $group]
+        if {$status ne ""} {
+            set log [file join $run ngspice.log]
+            file delete -force $dir
+            fail "paired transient of $group failed"
+        }
+        set data [measure::read_data [file join $run mismatch.dat]]
+        set schedule [measure::read_schedule [file join $run mismatch.sched] {iref tend}]
+        dict set currents $group [measure::reading [measure::column $data time] [measure::column $data iexp] [dict get $schedule tend]]
+    }
+    file delete -force $dir
+    set nominal [dict get $currents nominal]
+    set result [dict create]
+    foreach group $groups {
+        dict set result $group [expr {100 * ([dict get $currents $group] / $nominal - 1)}]
+    }
+    return [list $nominal $result]
+}
+
+# sigma of I_EXP in percent from the weights and the unit areas
+proc size::sigma {design weights} {
+    variable avt
+    set total 0.0
+    dict for {group weight} $weights {
+        set dev [dict get $design devices $group]
+        set unit_sigma [expr {[dict get $avt [dict get $dev model]] / sqrt([dict get $dev w] * [dict get $dev l])}]
+        set group_sigma [expr {$unit_sigma / sqrt([dict get $dev units])}]
+        set total [expr {$total + ($weight * $group_sigma) ** 2}]
+    }
+    return [expr {sqrt($total)}]
+}
+
+# smallest NMOS and PMOS unit areas for a sigma budget, the counts held
+proc size::unit_areas {design weights budget} {
+    variable avt
+    variable nmos_groups
+    variable pmos_groups
+    set fixed 0.0
+    set sums {n 0.0 p 0.0}
+    set counts {n 0 p 0}
+    dict for {group weight} $weights {
+        set dev [dict get $design devices $group]
+        set units [dict get $dev units]
+        set a [dict get $avt [dict get $dev model]]
+        if {$group in $nmos_groups} {
+            dict set sums n [expr {[dict get $sums n] + ($weight * $a) ** 2 / $units}]
+            dict incr counts n $units
+        } elseif {$group in $pmos_groups} {
+            dict set sums p [expr {[dict get $sums p] + ($weight * $a) ** 2 / $units}]
+            dict incr counts p $units
+        } else {
+            set fixed [expr {$fixed + ($weight * $a) ** 2 / ($units * [dict get $dev w] * [dict get $dev l])}]
+        }
+    }
+    set room [expr {$budget ** 2 - $fixed}]
+    if {$room <= 0} {
+        fail [format "the groups of fixed size already take a sigma of %.2f %% against a budget of %.2f %%" sqrt($fixed) $budget]
+    }
+    set root_n [expr {sqrt([dict get $sums n] * [dict get $counts n])}]
+    set root_p [expr {sqrt([dict get $sums p] * [dict get $counts p])}]
+    set a_n [expr {sqrt([dict get $sums n] / [dict get $counts n]) * ($root_n + $root_p) / $room}]
+    set a_p [expr {sqrt([dict get $sums p] / [dict get $counts p]) * ($root_n + $root_p) / $room}]
+    return [list $a_n $a_p]
+}
+
+# gate area of the bias units, um2
+proc size::gate_area {design} {
+    set area 0.0
+    foreach role {MA MB MF MAC MAX MBH MBC MPB MPS MPR MP1 MPA} {
+        set dev [dict get $design devices $role]
+        set area [expr {$area + [dict get $dev units] * [dict get $dev w] * [dict get $dev l]}]
+    }
+    return $area
+}
+
+# headroom of every path device at one corner and supply, V_DS - V_DSAT
+proc size::headroom {design corner vdd} {
+    set rows [predict::corner $design $corner $vdd {-0.5 0.5}]
+    set devices [predict::devices $design]
+    set table_corner [dict get [dict merge $predict::corners $predict::crossings] $corner tables]
+    set report {}
+    foreach {path roles} $predict::paths {
+        foreach role $roles {
+            foreach item $devices {
+                if {[dict get $item role] eq $role} { set device $item }
+            }
+            set least {}
+            foreach row $rows {
+                foreach state [list [dict get $row reset] [dict get $row voltages]] {
+                    dict with device {}
+                    set sign [predict::polarity $model]
+                    set vgs [expr {$sign * ([predict::voltage $g $state] - [predict::voltage $s $state])}]
+                    set vds [expr {$sign * ([predict::voltage $d $state] - [predict::voltage $s $state])}]
+                    set vdsat [dict get [tables::at $model $table_corner $w $l $vds $vgs] vdsat]
+                    if {![llength $least] || $vds - $vdsat < [lindex $least 0]} {
+                        set least [list [expr {$vds - $vdsat}] $vds $vdsat]
+                    }
+                }
+            }
+            lappend report [list $path $role {*}$least]
+        }
+    }
+    return $report
+}
+
+# the whole sizing: candidates, MBH, mismatch, headroom; returns the report
+# lines and the design text, and writes nothing
+proc size::run {point jobs command} {
+    set iref [dict get $point iref]
+    set margin [dict get $point margin]
+    set squarer_limit [expr {5.0 - [dict get $margin squarer]}]
+    set exponential_limit [expr {0.75 - [dict get $margin exponential]}]
+    set report {}
+    set scored {}
+    set texts [dict create]
+    set index 0
+    foreach nmos [dict get $point candidates nmos_unit] {
+        foreach pmos [dict get $point candidates pmos_bank] {
+            foreach mirror [dict get $point candidates mirror_unit] {
+                foreach k1 [dict get $point candidates k1] {
+                    incr index
+                    set name "candidate $index (NMOS unit $nmos, PMOS unit $pmos, MP1 and MPA $mirror, k1 $k1)"
+                    set choice [dict create nmos_unit $nmos pmos_bank $pmos mirror_unit $mirror \
+                        mbh_w 0.9 mbh_l [lindex $nmos 1] c1_side 20 c2_side 20 cp_gate_ff 0]
+                    if {[catch {
+                        set design [design_of [design_text $point $choice $command]]
+                        lassign [capacitor_sides $point $design $k1] side side2 cgg
+                        dict set choice c1_side $side
+                        dict set choice c2_side $side2
+                        dict set choice cp_gate_ff $cgg
+                        set text [design_text $point $choice $command]
+                        set figures [evaluate_all $text $jobs [cases $point]]
+                        set errors {}
+                        dict for {key entry} $figures {
+                            if {[lindex $entry 0] eq "error"} {
+                                lappend errors [lindex $entry 1]
+                            }
+                        }
+                        if {[llength $errors]} {
+                            error [lindex $errors 0]
+                        }
+                        lassign [tune_mbh $figures 0.9 [dict get $point counts MBH] $iref] mbh_l
+                        dict set choice mbh_l $mbh_l
+                        set text [design_text $point $choice $command]
+                        set figures [evaluate_all $text $jobs [cases $point]]
+                        dict for {key entry} $figures {
+                            if {[lindex $entry 0] eq "error"} {
+                                error [lindex $entry 1]
+                            }
+                        }
+                        lassign [worst $figures $iref] squarer exponential
+                        set area [gate_area [design_of $text]]
+                    } message]} {
+                        lappend report "$name: no solution, $message"
+                        lappend scored [list $index 0 1e9 1e9]
+                        continue
+                    }
+                    set short [expr {max(abs([lindex $squarer 0]) - $squarer_limit,
+                        (abs([lindex $exponential 0]) - $exponential_limit) * 5.0 / 0.75)}]
+                    set meets [expr {$short <= 0}]
+                    lappend report [format "%s: MBH L %s um, C1 and C2 sides %s um and %s um, worst squarer %+.2f %% at %s, worst exponential %+.3f dB at %s x = %s, gate area %.0f um2%s" \
+                        $name $mbh_l [dict get $choice c1_side] [dict get $choice c2_side] [lindex $squarer 0] [lindex $squarer 1] \
+                        [lindex $exponential 0] [lindex $exponential 1] [lindex $exponential 2] $area \
+                        [expr {$meets ? "" : ", misses"}]]
+                    lappend scored [list $index $meets $area $short]
+                    dict set texts $index [list $text $squarer $exponential $name $figures]
+                }
+            }
+        }
+    }
+    lassign [pick $scored] best meets area shortfall
+    if {![dict exists $texts $best]} {
+        fail "no candidate has a solution:\n  [join $report "\n  "]"
+    }
+    lassign [dict get $texts $best] text squarer exponential name figures
+    if {!$meets} {
+        fail [format "no candidate meets the margins asked for (squarer within %.2f %%, exponential within %.3f dB); the best, %s, reaches a squarer of %+.2f %% at %s and an exponential of %+.3f dB at %s:\n  %s" \
+            $squarer_limit $exponential_limit $name [lindex $squarer 0] [lindex $squarer 1] \
+            [lindex $exponential 0] [lindex $exponential 1] [join $report "\n  "]]
+    }
+    lappend report "chosen: $name"
+    set table [list "| corner | VDD (V) | squarer at x = +0.5 (%) | exponential, least (dB) | exponential, greatest (dB) |" "|---|---|---|---|---|"]
+    foreach {corner vdd} [cases $point] {
+        set entry [dict get $figures [list $corner $vdd]]
+        set errors {}
+        foreach point [lindex $entry 1] {
+            lassign $point x iexp iout
+            lappend errors [exp_error $iexp $iref $x]
+            if {abs($x - 0.5) < 1e-9} {
+                set value [expr {100 * ($iout / (0.25 * $iref * 2.25) - 1)}]
+            }
+        }
+        lappend table [format "| %s | %s | %+.2f | %+.3f | %+.3f |" $corner $vdd $value \
+            [tcl::mathfunc::min {*}$errors] [tcl::mathfunc::max {*}$errors]]
+    }
+    return [list $text $report $table]
+}
+
+# process, temperature and the resistor and capacitor settings of every
+# case, as sign-off includes them
+namespace eval size {
+    variable settings {
+        tt           {tt  27 nom  nom}
+        ss_cold      {ss -40 high high}
+        ff_hot       {ff 125 low  low}
+        sf_cold      {sf -40 nom  nom}
+        sf_hot       {sf 125 nom  nom}
+        fs_cold      {fs -40 nom  nom}
+        fs_hot       {fs 125 nom  nom}
+        ff_hot_highc {ff 125 high high}
+        ss_cold_lowc {ss -40 low  low}
+    }
+}
+
+proc size::header {corner} {
+    variable settings
+    lassign [dict get $settings $corner] process temp res cap
+    set base [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set rescap [string map {nom typical} "res_${res}__cap_$cap"]
+    set lines [list ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param process_mc_factor=1" ".param mismatch_factor=1"]
+    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
+            continuous/parameters_cap_$cap.spice continuous/models_global.spice continuous/models_fet.spice \
+            continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
+            continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
+            rescap/$rescap.spice rescap/${rescap}__lin.spice] {
+        lappend lines ".include [file join $base $file]"
+    }
+    lappend lines ".temp $temp"
+    return $lines
+}
+
+# the stored gate voltage against its final value: the reset is held 4 us,
+# and V_FG at 1 us after EN, when RST falls in the specified wake-up, is
+# compared with V_FG at the end of the long reset
+proc size::wake_check {design cases jobs} {
+    variable root
+    set dir [exec mktemp -d /tmp/saaexpsizer-wake.XXXXXX]
+    netlist::write pseudoexp $design [file join $dir cell.spice]
+    set body [split [util::read_file [file join $root benches mismatch.sp]] \n]
+    set start [lsearch -glob $body ".param ten=*"]
+    set control [lsearch -exact $body ".control"]
+    set commands {}
+    foreach {corner vdd} $cases {
+        set run [file join $dir $corner-$vdd]
+        file mkdir $run
+        set deck [list "* reset held 4 us at $corner, $vdd V" {*}[header $corner] \
+            ".option method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-18" \
+            ".param vdd=$vdd iref=[dict get $design params iref]" ".include ../cell.spice" \
+            {*}[string map {"trel={ten+1u}" "trel={ten+4u}"} [lrange $body $start [expr {$control - 1}]]] \
+            ".control" "set num_threads=1" "tran 1n 4.3u 0 5n" "let fg = v(xdut.fg)" \
+            "set wr_singlescale" "set wr_vecnames" "wrdata wake.dat fg" ".endc" ".end"]
+        util::write_file [file join $run deck.sp] "[join $deck \n]\n"
+        lappend commands [list $corner $vdd] [list sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1} sh $run]
+    }
+    set outputs [pool $commands $jobs]
+    set result {}
+    foreach {corner vdd} $cases {
+        lassign [dict get $outputs [list $corner $vdd]] status
+        set run [file join $dir $corner-$vdd]
+        if {$status ne ""} {
+            file delete -force $dir
+            fail "the wake-up check at $corner, $vdd V failed in ngspice"
+        }
+        set data [measure::read_data [file join $run wake.dat]]
+        set times [measure::column $data time]
+        set fg [measure::column $data fg]
+        # EN rises at 200 ns in the bench
+        set early [measure::value_at $times $fg 1.2e-6]
+        set final [measure::value_at $times $fg 4.2e-6]
+        lappend result $corner $vdd [expr {1e3 * ($early - $final)}]
+    }
+    file delete -force $dir
+    return $result
+}
+
+# the checks of the chosen design, as report lines; a mean plus 3 sigma over
+# the limit less its margin is an error
+proc size::finish {point design jobs report table} {
+    variable nmos_groups
+    variable pmos_groups
+    set lines [list "# Sizing report of pseudoexp" "" "## Candidates" ""]
+    foreach line $report {
+        lappend lines "- $line"
+    }
+    lappend lines "" "## Predicted transfer figures of the chosen candidate" "" {*}$table
+
+    # mismatch
+    lassign [weights $design $jobs] nominal weights
+    set sigma [sigma $design $weights]
+    set sigma_db [expr {20 * log10(1 + $sigma / 100)}]
+    set rows [predict::corner $design tt 1.5 {0}]
+    set mean [expr {20 * log10([dict get [lindex $rows 0] i_iexp] / [dict get $design params iref])}]
+    set total [expr {abs($mean) + 3 * $sigma_db}]
+    set limit [expr {0.6 - [dict get $point margin gain]}]
+    lappend lines "" "## Mismatch" "" "| group | change of I_EXP for +1 mV in its gate (%) |" "|---|---|"
+    dict for {group weight} $weights {
+        lappend lines [format "| %s | %+.3f |" $group $weight]
+    }
+    set budget [expr {100 * (10 ** (($limit - abs($mean)) / 3 / 20) - 1)}]
+    lassign [unit_areas $design $weights $budget] a_n a_p
+    lappend lines "" [format "The weights give a sigma of I_EXP of %.3f %% (%.4f dB) with the chosen units. The prediction puts the mean gain error at x = 0 at %+.3f dB (tt, 1.5 V), so the mean plus 3 sigma is %.3f dB against %.3f dB (the limit of 0.6 dB less the margin). With the unit counts held, that budget is met by NMOS units of at least %.2f um2 and PMOS bank units of at least %.2f um2." \
+        $sigma $sigma_db $mean $total $limit $a_n $a_p]
+    if {$total > $limit} {
+        fail [format "row gain_mismatch: the mean plus 3 sigma is %.3f dB, over the %.3f dB asked for" $total $limit]
+    }
+
+    # headroom at ss_cold and the lowest supply
+    set vdd [tcl::mathfunc::min {*}[dict get $point supply]]
+    lappend lines "" "## Headroom at ss_cold, $vdd V" "" "| path | device | V_DS (V) | V_DSAT (V) | margin (V) |" "|---|---|---|---|---|"
+    foreach entry [headroom $design ss_cold $vdd] {
+        lassign $entry path role margin vds vdsat
+        lappend lines [format "| %s | %s | %.3f | %.3f | %+.3f |" $path $role $vds $vdsat $margin]
+    }
+
+    # floating gate
+    set mf [dict get $design devices MF]
+    set c1 [expr {[dict get $design capacitors C1 units] * [predict::mim nom [dict get $design capacitors C1 w] [dict get $design capacitors C1 l]]}]
+    set c2 [expr {[dict get $design capacitors C2 units] * [predict::mim nom [dict get $design capacitors C2 w] [dict get $design capacitors C2 l]]}]
+    set cp [expr {([dict get $design params cp_gate_ff] + [dict get $design params cp_wiring_ff]) * 1e-15}]
+    set ct [expr {$c1 + $c2 + $cp}]
+    set k1 [dict get [lindex $rows 0] k1]
+    set k1_high [expr {$c1 * 1.115 / ($c1 * 1.115 + $c2 * 1.115 + $cp)}]
+    set k1_low [expr {$c1 * 0.885 / ($c1 * 0.885 + $c2 * 0.885 + $cp)}]
+    lappend lines "" "## Floating gate" "" [format "C1 = %.3f pF and C2 = %.3f pF at the nominal MIM corner, C_P = %.3f pF (gate of MF from the tables and %s fF of wiring), C_P/C_T = %.3f. k1 = %.4f at tt; with every C_i 11.5 %% high or low it moves to %.4f and %.4f." \
+        [expr {$c1 * 1e12}] [expr {$c2 * 1e12}] [expr {$cp * 1e12}] [dict get $design params cp_wiring_ff] [expr {$cp / $ct}] $k1 $k1_high $k1_low]
+    # droop from the leakage of SR1 at ff_hot, over the 100 us of the row
+    set mf_weight [dict get $weights MF]
+    lappend lines "" "## Droop at ff_hot" "" "| VDD (V) | x | leakage out of FG (pA) | change of V_FG in 100 us (mV) | change of I_EXP (%) |" "|---|---|---|---|---|"
+    foreach vdd [dict get $point supply] {
+        foreach row [predict::corner $design ff_hot $vdd {-0.5 0 0.5}] {
+            set leak [expr {[dict get $row branch SR1N] + [dict get $row branch SR1P]}]
+            set change [expr {-$leak * 100e-6 / $ct * 1e3}]
+            lappend lines [format "| %s | %+.1f | %.1f | %+.3f | %+.3f |" $vdd [dict get $row x] \
+                [expr {$leak * 1e12}] $change [expr {$mf_weight * $change}]]
+        }
+    }
+
+    # charge injection of SR1: half the channel charge of each device goes
+    # to the floating gate when it opens, taken from the tables' cgg at the
+    # on state, at tt and the reset point
+    set va0 [dict get [lindex $rows 0] va0]
+    set vdd_high [tcl::mathfunc::max {*}[dict get $point supply]]
+    set charge 0.0
+    foreach role {SR1N SR1P} {
+        set dev [dict get $design devices $role]
+        set model [dict get $dev model]
+        set vgs [expr {[string index $model 0] eq "n" ? $vdd_high - $va0 : $va0}]
+        set values [tables::at $model tt [dict get $dev w] [dict get $dev l] 0.01 $vgs]
+        set q [expr {[dict get $dev w] * [dict get $values cgg_w] * max(0.0, $vgs - [dict get $values vt])}]
+        set charge [expr {$charge + ([string index $model 0] eq "n" ? -$q : $q) / 2}]
+    }
+    lappend lines "" "## Charge injection of SR1" "" [format "Half the channel charge of SR1N and SR1P, from the gate capacitance of the tables at tt, %s V and the reset point, moves the floating gate by %+.3f mV at release. The allowance of the architecture is 0.4 mV." \
+        $vdd_high [expr {1e3 * $charge / $ct}]]
+
+    # the reset against its final value at every case
+    lappend lines "" "## Wake-up" "" "V_FG 1 us after EN, when RST falls in the specified wake-up, against V_FG after a reset held 4 us, on the schematic:" "" "| corner | VDD (V) | V_FG short of its final value (mV) |" "|---|---|---|"
+    set worst {}
+    foreach {corner vdd error} [wake_check $design [cases $point] $jobs] {
+        lappend lines [format "| %s | %s | %+.3f |" $corner $vdd $error]
+        if {![llength $worst] || abs($error) > abs([lindex $worst 0])} {
+            set worst [list $error $corner $vdd]
+        }
+    }
+    lassign $worst error corner vdd
+    if {abs($error) <= 0.1} {
+        lappend lines "" [format "The reset settles within 0.1 mV before RST falls at every case (worst %+.3f mV at %s, %s V), so the pull-down of PB may end on its EN delay." $error $corner $vdd]
+    } else {
+        lappend lines "" [format "The reset misses the 0.1 mV before RST falls (worst %+.3f mV at %s, %s V). The pull-down of PB still ends on its EN delay; a level-driven end is not built." $error $corner $vdd]
+    }
+    return $lines
+}
+
+# a worker: the figures of one design at one corner and supply
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    foreach part {util design pseudoexp tables predict measure} {
+        source [file join $size::root lib $part.tcl]
+    }
+    if {[lindex $argv 0] ne "evaluate" || [llength $argv] != 4} {
+        puts stderr "usage: size.tcl evaluate DESIGN CORNER VDD"
+        exit 2
+    }
+    lassign $argv - path corner vdd
+    if {[catch {
+        set design [design::read $path [pseudoexp::role_names] [pseudoexp::capacitor_names]]
+        puts [size::evaluate $design $corner $vdd]
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,38 @@
+# writes the design-point files of tests/cases/ for tests/size.test, each a
+# copy of design/pseudoexp.point with one candidate and one change
+# usage: tclsh tests/cases/make_point_cases.tcl ?DIR?
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+set target [expr {$argc ? [lindex $argv 0] : $here}]
+
+set handle [open [file join $root design pseudoexp.point] r]
+set text [read $handle]
+close $handle
+
+# one candidate of each set keeps the sizing short
+set single {
+    {^candidates nmos_unit .*$} {candidates nmos_unit {1 8}}
+    {^candidates pmos_bank .*$} {candidates pmos_bank {7 5}}
+    {^candidates mirror_unit .*$} {candidates mirror_unit {9.2 9.2}}
+    {^candidates k1 .*$} {candidates k1 0.485}
+}
+
+set cases {
+    point_low_supply {{^supply .*$} {supply 1.0}}
+    point_margin     {{^margin squarer .*$} {margin squarer 4.95}}
+    point_garbled    {{^fixed \{$} {fixed \{ \{}}
+    point_no_margin  {{^margin exponential .*$} {}}
+}
+
+foreach {name changes} $cases {
+    set case $text
+    foreach {pattern replacement} [concat $single $changes] {
+        if {[regsub -line $pattern $case $replacement case] != 1} {
+            error "'$pattern' is not in design/pseudoexp.point exactly once"
+        }
+    }
+    set handle [open [file join $target $name.point] w]
+    puts -nonewline $handle "# written by tests/cases/make_point_cases.tcl from design/pseudoexp.point\n$case"
+    close $handle
+}

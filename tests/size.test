@@ -1,0 +1,100 @@
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+foreach part {util design pseudoexp netlist tables predict measure size} {
+    source [file join $root lib $part.tcl]
+}
+
+set cases [file join $root tests cases]
+set previous "previous output, to be kept\n"
+
+proc jobs {} {
+    if {[catch {exec nproc} count]} {
+        return 1
+    }
+    return $count
+}
+
+# the pick among scored candidates {name meets area shortfall}, both orders
+foreach {name scored expected} {
+    smaller-area  {{a 1 900 -1} {b 1 700 -0.5}} b
+    meets-first   {{a 0 500 0.2} {b 1 1700 -0.1}} b
+    least-short   {{a 0 500 0.9} {b 0 900 0.3}} b
+    equal-area    {{a 1 1000 -0.1} {b 1 1005 -0.4}} b
+} {
+    test size-pick-$name "the pick ($name) is the same in both orders" -body {
+        list [lindex [size::pick $scored] 0] [lindex [size::pick [lreverse $scored]] 0]
+    } -result [list $expected $expected]
+}
+
+# the smallest unit areas by hand: NMOS groups MB (weight 0.4 %/mV, 4 units)
+# and MF (0.5, 16), PMOS group MPS (0.6, 8), nothing else; with A_VT of
+# 5.456 and 10.89 mV um, S_n = 29.77 (0.16/4 + 0.25/16) = 1.6561,
+# S_p = 118.59 x 0.36 / 8 = 5.3366, N_n = 20, N_p = 8, budget 1 %:
+# a_n = sqrt(S_n / N_n) (sqrt(S_n N_n) + sqrt(S_p N_p)) = 0.28776 x
+# (5.7552 + 6.5340) = 3.5365 um2 and a_p = 0.81675 x 12.2892 = 10.037 um2
+test size-unit-areas {the smallest unit areas against the hand values} -body {
+    set design [dict create devices [dict create \
+        MB {model nfet_01v8_lvt w 1 l 8 units 4} \
+        MF {model nfet_01v8_lvt w 1 l 8 units 16} \
+        MPS {model pfet_01v8_lvt w 7 l 5 units 8}]]
+    lassign [size::unit_areas $design {MB 0.4 MF 0.5 MPS 0.6} 1.0] a_n a_p
+    list [expr {abs($a_n - 3.5365) < 0.01}] [expr {abs($a_p - 10.037) < 0.03}]
+} -result {1 1}
+
+test size-point-garbled {a garbled design point stops with its name} -body {
+    size::read_point [file join $cases point_garbled.point]
+} -returnCodes error -match glob -result {design point */point_garbled.point: *}
+
+test size-point-incomplete {a design point without a margin stops} -body {
+    size::read_point [file join $cases point_no_margin.point]
+} -returnCodes error -match glob -result {design point */point_no_margin.point: no margin exponential}
+
+proc size_command {dir args} {
+    write_text [file join $dir design.tcl] $::previous
+    write_text [file join $dir report.md] $::previous
+    set result [saaexpsizer size pseudoexp {*}$args -o [file join $dir design.tcl] \
+        -report [file join $dir report.md] -j [jobs]]
+    list [dict get $result status] [dict get $result stderr] \
+        [expr {[read_text [file join $dir design.tcl]] eq $::previous}] \
+        [expr {[read_text [file join $dir report.md]] eq $::previous}]
+}
+
+test size-command-garbled {the command keeps its old outputs on a garbled design point} -setup {
+    set dir [scratch]
+} -body {
+    lassign [size_command $dir -point [file join $cases point_garbled.point]] status stderr design report
+    list $status [string match "saaexpsizer: design point *" $stderr] $design $report
+} -cleanup {
+    discard $dir
+} -result {1 1 1 1}
+
+test size-missing-table {a missing table stops the sizing and keeps the old outputs} -setup {
+    set dir [scratch]
+    file mkdir [file join $dir empty]
+    set ::env(SAAEXPSIZER_TABLES) [file join $dir empty]
+} -body {
+    lassign [size_command $dir -point [file join $cases point_margin.point]] status stderr design report
+    list $status [string match "*no table *" $stderr] $design $report
+} -cleanup {
+    unset -nocomplain ::env(SAAEXPSIZER_TABLES)
+    discard $dir
+} -result {1 1 1 1}
+
+test size-no-headroom {a supply that leaves no headroom stops with the path} -setup {
+    set dir [scratch]
+} -body {
+    lassign [size_command $dir -point [file join $cases point_low_supply.point]] status stderr design report
+    list $status [regexp {path VDD, MH, [A-Za-z0-9 ,]+ lacks headroom \([A-Z0-9]+ has V_DS} $stderr] $design $report
+} -cleanup {
+    discard $dir
+} -result {1 1 1 1}
+
+test size-margin-unmet {a margin that no size meets stops with the row and the best figure} -setup {
+    set dir [scratch]
+} -body {
+    lassign [size_command $dir -point [file join $cases point_margin.point]] status stderr design report
+    list $status [regexp {no candidate meets the margins asked for \(squarer within 0.05 %,.*reaches a squarer of [-+][0-9.]+ % at} $stderr] $design $report
+} -cleanup {
+    discard $dir
+} -result {1 1 1 1}
+
+cleanupTests

@@ -19,7 +19,7 @@ Before each active window the cell is reset at x = +1. While RST is high, SR1 ti
 | IEXP | current output | I_EXP, sunk |
 | IOUT | current output | I_OUT, sunk |
 
-Every size is written once, in `design/pseudoexp.tcl`. The tool `bin/saaexpsizer` reads that file and writes the netlist `cells/pseudoexp.spice` and a Magic script that draws the whole cell with the kit's device generators, routes it in metal 1 and metal 2, and places the MIM capacitors over the devices. Magic writes the GDS under `build/` and the LEF. The netlist and the LEF are committed, and `make views` renews them.
+Every size is written once, in `design/pseudoexp.tcl`, which `saaexpsizer size pseudoexp` generates from the design point `design/pseudoexp.point`. The tool `bin/saaexpsizer` reads that file and writes the netlist `cells/pseudoexp.spice` and a Magic script that draws the whole cell with the kit's device generators, routes it in metal 1 and metal 2, and places the MIM capacitors over the devices. Magic writes the GDS under `build/` and the LEF. The netlist and the LEF are committed, and `make views` renews them.
 
 The report "First sign-off run of pseudoexp" gives the checks, the area and the floating-gate wiring of the first layout, the report "Characterisation of pseudoexp" gives every figure of the specification with the run that made it, the manuals "gm/ID and V_T tables" and "Prediction of pseudoexp" describe the device tables and the prediction, and the table "Design review" lists each finding of the architecture's review with what covers it. All five are under `doc/`.
 
@@ -30,6 +30,10 @@ The report "First sign-off run of pseudoexp" gives the checks, the area and the 
 ## Prediction
 
 `saaexpsizer predict pseudoexp` solves the cell's DC equations on the tables, for the reset and then the active state at x = -0.5, 0 and +0.5, at each corner of the specification and each supply. It writes the pin currents and the voltages of A, IREF, FG, PB and D1 to `build/predict/pseudoexp.tsv` (every branch current beside it) and prints them. `-corner` and `-vdd` narrow it, and `-o` names the file. A loop without headroom stops with the path that lacks it. The manual "Prediction of pseudoexp" under `doc/` gives the equations and the comparison with the predict bench.
+
+## Sizing
+
+`saaexpsizer size pseudoexp` writes `design/pseudoexp.tcl` from the design point `design/pseudoexp.point` (I_O, the supply range, the margins asked for, the unit counts, the candidate units and the switches, header and logic as they stand), the tables and the prediction. For every combination of candidate units it sizes C1 for the k1 asked for, solves the cell at every corner and supply and at the crossings, tunes the length of MBH on the predicted exponential curve and keeps the figures. It picks the smallest candidate that holds the squarer and exponential rows with the margins, then checks the mismatch row with weights from paired transients and reports the headroom at ss_cold and the lowest supply. The report goes to `build/sizing/pseudoexp.md`, and nothing is written when the sizing fails. It takes several minutes and is run by hand, not by `make`. The manual "Sizing of pseudoexp" under `doc/` gives the method and the result.
 
 ## Testbenches
 

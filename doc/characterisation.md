@@ -1,6 +1,6 @@
 # Characterisation of pseudoexp
 
-The cell measured here is the first layout with its hand-chosen sizes from `design/pseudoexp.tcl`, plus the steering switch SWG of this release. SWG is an nfet_01v8 of 0.42 um by 0.15 um that pulls MPR's drain RD to VSS once the delayed release RSTDB rises, so the MPR drain switch SWR is off with its source at V_A instead of leaking into node A. Every figure below comes from the extracted netlist that sign-off writes (parasitics "c"), unless a table says otherwise.
+The cell measured here is the first layout with its hand-chosen sizes, plus the steering switch SWG of that release. The design file has since been written by the sizing tool, and the report "Sizing of pseudoexp" gives the figures of the sized cell, so the figures below describe the first layout only. SWG is an nfet_01v8 of 0.42 um by 0.15 um that pulls MPR's drain RD to VSS once the delayed release RSTDB rises, so the MPR drain switch SWR is off with its source at V_A instead of leaking into node A. Every figure below comes from the extracted netlist that sign-off writes (parasitics "c"), unless a table says otherwise.
 
 ## Testbenches
 

@@ -28,100 +28,98 @@ The tables hold no body effect, because their bulk is tied to the source. The de
 | check | hand or second figure | prediction | result |
 |---|---|---|---|
 | MIM unit of 20 um by 20 um, nominal | 812.05 fF | 812.05 fF | within 0.1 % |
-| k1 at tt, 1.5 V, x = 0, from C1, C2 and 2/3 C_ox W L of MF | 0.4996 | 0.5006 | within 2 % |
-| I_OUT in strong inversion, tt, 1.35 V, x = +0.5, square law with k1 = 0.4996 | 5.620 uA | 5.745 uA | 2.2 % apart, a listed miss |
-| branches of the schematic at tt, 1.5 V after the specified wake-up | ngspice | | MB, MF, MBH, MBC, MPB, MPS, MPR, MH, SWG and SI1 within 5 %; MA, MAC, MAX, MP1 and MPA 8 % to 14 % high, listed misses |
+| k1 of the first layout at tt, 1.5 V, x = 0, from C1, C2 and 2/3 C_ox W L of MF | 0.4996 | 0.5006 | within 2 % |
+| I_OUT of the first layout in strong inversion, tt, 1.35 V, x = +0.5, square law with k1 = 0.4996 | 5.620 uA | 5.745 uA | 2.2 % apart, a listed miss |
+| branches of the schematic of the sized cell at tt, 1.5 V after the specified wake-up | ngspice | | MB, MF, MBH, MBC, MPB, MPS, MPR, MH, SWG and SI1 within 5 %; MA, MAC and MAX 6.2 % to 6.3 % and MP1 and MPA 8.2 % high at x = -0.5, listed misses |
 
-The square-law check misses because the kit's curve at an inversion coefficient of 20 to 35 is not square law. With the supply at 1.35 V the mirrors add about 0.1 % to it. The branch misses are the I_OUT branches, which read high because the 1 us reset of the hand-sized cell does not finish (see below).
+The square-law check misses because the kit's curve at an inversion coefficient of 20 to 35 is not square law. With the supply at 1.35 V the mirrors add about 0.1 % to it. The branch misses are the I_OUT branches at x = -0.5, where MA runs at an inversion coefficient near 2 (see below).
 
 The solver tests stop on a supply of 1.1 V at ss_cold with the path that lacks headroom, on a missing table, a garbled design file and the kit name nokit, and when the iteration bound is set to 2. Each leaves the previous prediction file in place.
 
 ## Predicted against simulated
 
-The figures below come from `signoff sim signoff/dblinear.toml predict -j 6` on the extracted netlist of the present layout, run on 24 December 2026 with this prediction. The predict bench wakes the cell from power-down (EN at 200 ns, RST falling 1 us later), holds x = 0 for 2 us, then x = -0.5, 0 and +0.5 for 1 us each, and reads each figure as its mean over the last 100 ns. The simulated value in the tables is the prediction times 1 + current_err_pct / 100. The tables were typed out by `tclsh doc/prediction_table.tcl build/predict/pseudoexp.tsv VALUES.CSV` from that run. The whole `signoff run` of `.ci/run` on a fresh clone of the same commit gave the same figures to the last digit shown.
+The figures below come from the whole `signoff run signoff/dblinear.toml` of the sized cell (report "Sizing of pseudoexp") on its extracted netlist, run on 24 December 2026 in this session with this prediction. The predict bench wakes the cell from power-down (EN at 200 ns, RST falling 1 us later), holds x = 0 for 2 us, then x = -0.5, 0 and +0.5 for 1 us each, and reads each figure as its mean over the last 100 ns. The simulated value in the tables is the prediction times 1 + current_err_pct / 100. The tables were typed out by `tclsh doc/prediction_table.tcl build/predict/pseudoexp.tsv VALUES.CSV` from that run.
 
 #### tt vdd=1.35
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 36.73 | 36.23 | -1.36 | 40.43 | 40.68 | +0.62 | 46.5 | 47.34 | +1.80 |
-| I_EXP (uA) | 6.067 | 6.373 | +5.04 | 9.804 | 10.7 | +9.18 | 15.94 | 17.42 | +9.33 |
-| I_OUT (uA) | 0.811 | 0.9632 | +18.77 | 2.68 | 3.13 | +16.78 | 5.745 | 6.487 | +12.92 |
-| V_A (V) | 0.5455 | 0.5582 | +2.32 | 0.6546 | 0.6735 | +2.89 | 0.7632 | 0.7847 | +2.82 |
-| V_IREF (V) | 0.8702 | 0.8703 | +0.01 | 0.8702 | 0.8702 | -0.01 | 0.8702 | 0.8701 | -0.01 |
-| V_FG (V) | 0.706 | 0.7031 | -0.42 | 0.7608 | 0.7613 | +0.07 | 0.8152 | 0.8175 | +0.28 |
-| V_PB (V) | 0.528 | 0.5289 | +0.17 | 0.5264 | 0.5255 | -0.17 | 0.5233 | 0.5217 | -0.30 |
-| V_D1 (V) | 0.8114 | 0.7946 | -2.07 | 0.7151 | 0.6957 | -2.71 | 0.6313 | 0.6113 | -3.17 |
+| I_VDD (uA) | 36.67 | 35.86 | -2.21 | 40.2 | 39.28 | -2.30 | 46.31 | 45.27 | -2.24 |
+| I_EXP (uA) | 6.249 | 6.189 | -0.97 | 9.829 | 9.664 | -1.68 | 16.02 | 15.74 | -1.77 |
+| I_OUT (uA) | 0.6971 | 0.6668 | -4.34 | 2.488 | 2.404 | -3.39 | 5.582 | 5.439 | -2.56 |
+| V_A (V) | 0.535 | 0.532 | -0.56 | 0.646 | 0.6422 | -0.59 | 0.7583 | 0.754 | -0.57 |
+| V_IREF (V) | 0.8702 | 0.8701 | -0.01 | 0.8702 | 0.8703 | +0.01 | 0.8702 | 0.8702 | +0.00 |
+| V_FG (V) | 0.7058 | 0.7019 | -0.56 | 0.7599 | 0.756 | -0.51 | 0.8144 | 0.8108 | -0.45 |
+| V_PB (V) | 0.5852 | 0.5854 | +0.04 | 0.5836 | 0.5833 | -0.05 | 0.5805 | 0.5799 | -0.11 |
+| V_D1 (V) | 0.8216 | 0.8185 | -0.38 | 0.7221 | 0.7215 | -0.08 | 0.6348 | 0.634 | -0.14 |
 
 #### tt vdd=1.5
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 37.03 | 36.4 | -1.72 | 40.75 | 40.8 | +0.13 | 46.86 | 47.44 | +1.24 |
-| I_EXP (uA) | 6.107 | 6.353 | +4.03 | 9.847 | 10.62 | +7.86 | 15.99 | 17.29 | +8.13 |
-| I_OUT (uA) | 0.8196 | 0.942 | +14.94 | 2.69 | 3.078 | +14.40 | 5.763 | 6.413 | +11.27 |
-| V_A (V) | 0.5453 | 0.5555 | +1.88 | 0.654 | 0.6703 | +2.50 | 0.7626 | 0.7814 | +2.47 |
-| V_IREF (V) | 0.8702 | 0.8703 | +0.01 | 0.8702 | 0.8701 | -0.01 | 0.8702 | 0.8701 | -0.01 |
-| V_FG (V) | 0.7077 | 0.7041 | -0.51 | 0.7622 | 0.762 | -0.03 | 0.8166 | 0.8181 | +0.18 |
-| V_PB (V) | 0.6811 | 0.6835 | +0.36 | 0.6798 | 0.6808 | +0.15 | 0.6779 | 0.6781 | +0.03 |
-| V_D1 (V) | 0.9648 | 0.9519 | -1.35 | 0.8693 | 0.8536 | -1.80 | 0.7867 | 0.77 | -2.11 |
+| I_VDD (uA) | 36.99 | 36.11 | -2.36 | 40.52 | 39.55 | -2.39 | 46.66 | 45.61 | -2.26 |
+| I_EXP (uA) | 6.287 | 6.232 | -0.88 | 9.864 | 9.724 | -1.42 | 16.06 | 15.83 | -1.42 |
+| I_OUT (uA) | 0.7034 | 0.6759 | -3.91 | 2.493 | 2.422 | -2.87 | 5.592 | 5.476 | -2.07 |
+| V_A (V) | 0.5346 | 0.5319 | -0.51 | 0.6452 | 0.642 | -0.51 | 0.7575 | 0.754 | -0.46 |
+| V_IREF (V) | 0.8702 | 0.8701 | -0.01 | 0.8702 | 0.8703 | +0.01 | 0.8702 | 0.8702 | +0.00 |
+| V_FG (V) | 0.7075 | 0.7033 | -0.60 | 0.7614 | 0.7573 | -0.54 | 0.8159 | 0.8122 | -0.46 |
+| V_PB (V) | 0.7385 | 0.7402 | +0.23 | 0.7373 | 0.7386 | +0.18 | 0.7354 | 0.7361 | +0.10 |
+| V_D1 (V) | 0.9752 | 0.9733 | -0.19 | 0.8763 | 0.8768 | +0.06 | 0.7903 | 0.7901 | -0.03 |
 
 #### ss_cold vdd=1.35
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 36.41 | 35.72 | -1.89 | 40.07 | 39.29 | -1.94 | 45.96 | 44.92 | -2.25 |
-| I_EXP (uA) | 6.126 | 5.983 | -2.34 | 9.844 | 9.54 | -3.09 | 15.82 | 15.25 | -3.63 |
-| I_OUT (uA) | 0.8777 | 0.789 | -10.10 | 2.736 | 2.57 | -6.09 | 5.722 | 5.421 | -5.26 |
-| V_A (V) | 0.6085 | 0.6021 | -1.05 | 0.7005 | 0.6948 | -0.81 | 0.7908 | 0.7841 | -0.85 |
-| V_IREF (V) | 0.8802 | 0.8816 | +0.16 | 0.8802 | 0.8814 | +0.14 | 0.8802 | 0.8814 | +0.14 |
-| V_FG (V) | 0.7393 | 0.7371 | -0.30 | 0.786 | 0.7845 | -0.20 | 0.8319 | 0.8302 | -0.20 |
-| V_PB (V) | 0.3767 | 0.375 | -0.46 | 0.3743 | 0.372 | -0.61 | 0.3704 | 0.3676 | -0.77 |
-| V_D1 (V) | 0.5981 | 0.5992 | +0.20 | 0.5223 | 0.5218 | -0.10 | 0.4559 | 0.4557 | -0.04 |
+| I_VDD (uA) | 36.44 | 35.78 | -1.81 | 39.96 | 39.2 | -1.90 | 45.9 | 44.99 | -1.97 |
+| I_EXP (uA) | 6.304 | 6.27 | -0.54 | 9.89 | 9.756 | -1.36 | 15.93 | 15.65 | -1.79 |
+| I_OUT (uA) | 0.7682 | 0.7332 | -4.56 | 2.561 | 2.476 | -3.33 | 5.58 | 5.419 | -2.89 |
+| V_A (V) | 0.6001 | 0.5976 | -0.42 | 0.6938 | 0.6911 | -0.39 | 0.7872 | 0.784 | -0.40 |
+| V_IREF (V) | 0.8802 | 0.8815 | +0.15 | 0.8802 | 0.8815 | +0.15 | 0.8802 | 0.8815 | +0.15 |
+| V_FG (V) | 0.7394 | 0.7373 | -0.28 | 0.7856 | 0.7839 | -0.22 | 0.8315 | 0.83 | -0.18 |
+| V_PB (V) | 0.4218 | 0.4197 | -0.49 | 0.4194 | 0.417 | -0.56 | 0.4155 | 0.4124 | -0.73 |
+| V_D1 (V) | 0.6055 | 0.6026 | -0.47 | 0.5273 | 0.5248 | -0.47 | 0.4584 | 0.4559 | -0.54 |
 
 #### ss_cold vdd=1.5
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 37.04 | 35.98 | -2.85 | 40.74 | 39.39 | -3.30 | 46.69 | 44.86 | -3.93 |
-| I_EXP (uA) | 6.204 | 5.898 | -4.93 | 9.94 | 9.281 | -6.63 | 15.94 | 14.79 | -7.25 |
-| I_OUT (uA) | 0.9029 | 0.7327 | -18.85 | 2.771 | 2.427 | -12.42 | 5.772 | 5.179 | -10.27 |
-| V_A (V) | 0.6092 | 0.5964 | -2.10 | 0.7007 | 0.688 | -1.80 | 0.7908 | 0.7764 | -1.83 |
-| V_IREF (V) | 0.8802 | 0.8816 | +0.16 | 0.8802 | 0.8814 | +0.14 | 0.8802 | 0.8814 | +0.14 |
-| V_FG (V) | 0.7421 | 0.7384 | -0.49 | 0.7885 | 0.7851 | -0.43 | 0.8342 | 0.8304 | -0.46 |
-| V_PB (V) | 0.5329 | 0.5337 | +0.15 | 0.5316 | 0.5319 | +0.06 | 0.5296 | 0.5294 | -0.04 |
-| V_D1 (V) | 0.7546 | 0.7637 | +1.21 | 0.6807 | 0.6873 | +0.98 | 0.6162 | 0.6232 | +1.13 |
+| I_VDD (uA) | 36.94 | 36.16 | -2.10 | 40.48 | 39.64 | -2.08 | 46.47 | 45.52 | -2.05 |
+| I_EXP (uA) | 6.366 | 6.337 | -0.45 | 9.959 | 9.868 | -0.91 | 16.02 | 15.82 | -1.26 |
+| I_OUT (uA) | 0.7837 | 0.7514 | -4.12 | 2.581 | 2.517 | -2.48 | 5.611 | 5.491 | -2.13 |
+| V_A (V) | 0.6002 | 0.5979 | -0.38 | 0.6935 | 0.6916 | -0.27 | 0.7867 | 0.7846 | -0.26 |
+| V_IREF (V) | 0.8802 | 0.8815 | +0.15 | 0.8802 | 0.8815 | +0.15 | 0.8802 | 0.8815 | +0.15 |
+| V_FG (V) | 0.7416 | 0.7391 | -0.34 | 0.7876 | 0.7855 | -0.25 | 0.8334 | 0.8317 | -0.20 |
+| V_PB (V) | 0.5788 | 0.5789 | +0.02 | 0.5776 | 0.5773 | -0.05 | 0.5755 | 0.5745 | -0.17 |
+| V_D1 (V) | 0.7625 | 0.7617 | -0.11 | 0.686 | 0.6849 | -0.17 | 0.619 | 0.6176 | -0.23 |
 
 #### ff_hot vdd=1.35
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 36.9 | 36.58 | -0.88 | 40.58 | 41.96 | +3.40 | 46.92 | 49.85 | +6.23 |
-| I_EXP (uA) | 5.925 | 6.775 | +14.34 | 9.628 | 11.96 | +24.26 | 16.03 | 19.92 | +24.26 |
-| I_OUT (uA) | 0.7058 | 1.143 | +61.97 | 2.56 | 3.734 | +45.89 | 5.76 | 7.71 | +33.86 |
-| V_A (V) | 0.4663 | 0.5068 | +8.68 | 0.5965 | 0.6511 | +9.15 | 0.7305 | 0.7941 | +8.71 |
-| V_IREF (V) | 0.861 | 0.8598 | -0.14 | 0.861 | 0.8601 | -0.10 | 0.861 | 0.86 | -0.11 |
-| V_FG (V) | 0.6647 | 0.6609 | -0.59 | 0.7293 | 0.733 | +0.50 | 0.7955 | 0.8042 | +1.10 |
-| V_PB (V) | 0.717 | 0.7225 | +0.77 | 0.7157 | 0.7179 | +0.30 | 0.7136 | 0.7142 | +0.09 |
-| V_D1 (V) | 1.078 | 1.03 | -4.41 | 0.9553 | 0.9075 | -5.00 | 0.848 | 0.7976 | -5.94 |
+| I_VDD (uA) | 36.84 | 35.7 | -3.10 | 40.31 | 38.9 | -3.50 | 46.68 | 45.16 | -3.27 |
+| I_EXP (uA) | 6.143 | 6.042 | -1.65 | 9.651 | 9.345 | -3.17 | 16.1 | 15.65 | -2.77 |
+| I_OUT (uA) | 0.6044 | 0.5664 | -6.29 | 2.362 | 2.216 | -6.16 | 5.584 | 5.369 | -3.85 |
+| V_A (V) | 0.4544 | 0.449 | -1.20 | 0.586 | 0.5775 | -1.46 | 0.7242 | 0.7157 | -1.19 |
+| V_IREF (V) | 0.861 | 0.8597 | -0.15 | 0.861 | 0.8601 | -0.11 | 0.861 | 0.86 | -0.12 |
+| V_FG (V) | 0.666 | 0.6586 | -1.11 | 0.7294 | 0.721 | -1.15 | 0.7955 | 0.7878 | -0.98 |
+| V_PB (V) | 0.7887 | 0.7928 | +0.52 | 0.7875 | 0.7911 | +0.45 | 0.7854 | 0.7882 | +0.36 |
+| V_D1 (V) | 1.089 | 1.083 | -0.50 | 0.9638 | 0.9699 | +0.63 | 0.8523 | 0.8555 | +0.37 |
 
 #### ff_hot vdd=1.5
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 37.14 | 36.65 | -1.34 | 40.79 | 41.83 | +2.57 | 47.12 | 49.63 | +5.33 |
-| I_EXP (uA) | 5.923 | 6.637 | +12.05 | 9.577 | 11.61 | +21.28 | 15.95 | 19.43 | +21.83 |
-| I_OUT (uA) | 0.6952 | 1.065 | +53.17 | 2.525 | 3.551 | +40.65 | 5.71 | 7.457 | +30.59 |
-| V_A (V) | 0.4642 | 0.4994 | +7.58 | 0.5937 | 0.6421 | +8.15 | 0.7277 | 0.7851 | +7.89 |
-| V_IREF (V) | 0.861 | 0.8598 | -0.14 | 0.861 | 0.8601 | -0.11 | 0.861 | 0.86 | -0.11 |
-| V_FG (V) | 0.666 | 0.6611 | -0.73 | 0.7302 | 0.7324 | +0.30 | 0.7964 | 0.8036 | +0.91 |
-| V_PB (V) | 0.8687 | 0.8749 | +0.72 | 0.8675 | 0.8709 | +0.39 | 0.8656 | 0.8679 | +0.27 |
-| V_D1 (V) | 1.232 | 1.189 | -3.42 | 1.109 | 1.068 | -3.77 | 1.002 | 0.9575 | -4.46 |
+| I_VDD (uA) | 37.05 | 35.88 | -3.15 | 40.49 | 39.08 | -3.47 | 46.85 | 45.37 | -3.15 |
+| I_EXP (uA) | 6.147 | 6.059 | -1.43 | 9.607 | 9.348 | -2.70 | 16.02 | 15.66 | -2.22 |
+| I_OUT (uA) | 0.596 | 0.5649 | -5.21 | 2.329 | 2.207 | -5.24 | 5.535 | 5.366 | -3.06 |
+| V_A (V) | 0.4524 | 0.4478 | -1.01 | 0.5833 | 0.5761 | -1.25 | 0.7214 | 0.7145 | -0.96 |
+| V_IREF (V) | 0.861 | 0.8597 | -0.15 | 0.861 | 0.8601 | -0.11 | 0.861 | 0.86 | -0.12 |
+| V_FG (V) | 0.6674 | 0.6598 | -1.15 | 0.7304 | 0.722 | -1.15 | 0.7966 | 0.7889 | -0.96 |
+| V_PB (V) | 0.9406 | 0.9453 | +0.50 | 0.9394 | 0.9438 | +0.47 | 0.9375 | 0.9415 | +0.42 |
+| V_D1 (V) | 1.243 | 1.237 | -0.47 | 1.118 | 1.124 | +0.51 | 1.006 | 1.009 | +0.29 |
 
 ## Where the two part
 
-The bank and bias figures agree. V_IREF, V_PB and V_FG are within 1.1 % at every corner, supply and x, and I_VDD within 3.9 % except at ff_hot and x = +0.5 (6.2 % at 1.35 V and 5.3 % at 1.5 V).
+Every voltage agrees within 1.5 %, I_VDD within 3.5 % and I_EXP within 3.2 % at every corner, supply and x. I_OUT is within 5 % at tt and ss_cold, but at ff_hot the extracted netlist reads it 5.2 % to 6.3 % below the prediction at x = -0.5 and 0, which keeps the prediction row open. The schematic does not show this offset. On the schematic at tt and 1.5 V, I_OUT read 6.2 %, 3.5 % and 1.9 % above the prediction at x = -0.5, 0 and +0.5 after the specified wake-up, and 4.5 %, 2.2 % and 0.9 % above it with RST held 4 us. The part at x = -0.5 that remains with the long reset is the prediction's own error where MA runs at an inversion coefficient near 2, and the extraction moves I_OUT down by a few percent at every corner. The cause of that shift has not been isolated. The charge injection of SR1 and the extracted coupling of the floating gate, both outside the prediction, are the likely candidates.
 
-I_OUT, I_EXP, V_A and V_D1 part by more than 2 %, by up to 62 %, 24 %, 9.2 % and 5.9 %, all at ff_hot and 1.35 V. The cause is the unfinished reset. After the specified 1 us the bank gate PB is still moving at FF and 125 C, so the stored V_A0 is wrong and V_A follows it. The same bench with RST held 4 us after EN (the deck with `trel={ten+4u}`, run the same way outside CI) brings every voltage within 1.6 %, I_EXP within 2.3 % and I_VDD within 3.5 % at every corner and supply. I_OUT then reads 1.3 % to 3.7 % low at x = 0 and +0.5, and 6.8 % to 8.0 % low at x = -0.5, where V_A lies 4 mV to 7 mV under the prediction. On the schematic at tt and 1.5 V, with the same 4 us reset, I_OUT read 1.9 % above the prediction at x = -0.5, so that remaining part comes with the extraction. Its cause has not been isolated. The charge injection of SR1 and the extracted coupling of the floating gate, both outside the prediction, are the likely candidates.
-
-The prediction row therefore stays open with the worst figure of the sign-off run, and the wake-up is repaired by the sizing.
+The hand-sized first layout parted much further, by up to 62 % in I_OUT at ff_hot and 1.35 V, because its 1 us reset did not finish. With RST held 4 us its voltages came within 1.6 % and I_EXP within 2.3 %, but I_OUT still read 6.8 % to 8.0 % low at x = -0.5 on the extracted netlist. The sizing removed the unfinished reset from the sign-off figures.
