@@ -273,7 +273,7 @@ proc size::evaluate_all {text jobs cases} {
         lappend commands [list $corner $vdd] [list [info nameofexecutable] [file join $root lib size.tcl] \
             evaluate $path $corner $vdd]
     }
-    set outputs [pool $commands $jobs]
+    set outputs [util::pool $commands $jobs]
     file delete -force $dir
     set result [dict create]
     dict for {key output} $outputs {
@@ -285,51 +285,6 @@ proc size::evaluate_all {text jobs cases} {
         }
     }
     return $result
-}
-
-# run commands with at most `jobs` at once; returns key -> {status output}
-proc size::pool {commands jobs} {
-    variable running
-    variable done
-    variable buffer
-    set running 0
-    set done {}
-    set results [dict create]
-    set queue $commands
-    while {[llength $queue] || $running} {
-        while {$running < $jobs && [llength $queue]} {
-            set queue [lassign $queue key command]
-            set pipe [open |[concat $command [list 2>@1]] r]
-            fconfigure $pipe -blocking 0
-            set buffer($pipe) ""
-            fileevent $pipe readable [list size::reap $pipe $key]
-            incr running
-        }
-        vwait size::done
-        foreach {key status output} $done {
-            dict set results $key [list $status $output]
-        }
-        set done {}
-    }
-    return $results
-}
-
-proc size::reap {pipe key} {
-    variable running
-    variable done
-    variable buffer
-    append buffer($pipe) [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set status ""
-    if {[catch {close $pipe}]} {
-        set status failed
-    }
-    incr running -1
-    lappend done $key $status $buffer($pipe)
-    unset buffer($pipe)
 }
 
 proc size::exp_error {current iref x} {
@@ -450,7 +405,7 @@ proc size::weights {design jobs} {
         util::write_file [file join $run deck.sp] "[join $deck \n]\n"
         lappend commands $group [list sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1} sh $run]
     }
-    set outputs [pool $commands $jobs]
+    set outputs [util::pool $commands $jobs]
     set currents [dict create]
     foreach group [concat nominal $groups] {
         lassign [dict get $outputs $group] status output
@@ -709,7 +664,7 @@ proc size::wake_check {design cases jobs} {
         util::write_file [file join $run deck.sp] "[join $deck \n]\n"
         lappend commands [list $corner $vdd] [list sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1} sh $run]
     }
-    set outputs [pool $commands $jobs]
+    set outputs [util::pool $commands $jobs]
     set result {}
     foreach {corner vdd} $cases {
         lassign [dict get $outputs [list $corner $vdd]] status

@@ -9,8 +9,6 @@ namespace eval tables {
     variable store
     array set store {}
     variable loaded {}
-    variable output
-    array set output {}
 }
 
 proc tables::fail {message} {
@@ -327,58 +325,34 @@ proc tables::generate {devices corners jobs outdir} {
     }
 
     set start [clock milliseconds]
-    set running 0
-    set finished {}
-    set failures {}
-    set total [llength $queue]
     set converter [list [info nameofexecutable] [file join $root lib tables.tcl]]
-    while {[llength $queue] || $running} {
-        while {$running < $jobs && [llength $queue]} {
-            set queue [lassign $queue job]
-            lassign $job device corner rundir
-            set path [file join $outdir $device $corner.tsv]
-            set script {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1 || { echo "ngspice failed, see $1/ngspice.log"; exit 1; }; shift; exec "$@"}
-            set command [list sh -c $script sh $rundir {*}$converter convert $device $corner $rundir $path]
-            set pipe [open |[concat $command [list 2>@1]] r]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list tables::reap $pipe $job]
-            incr running
+    set script {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1 || { echo "ngspice failed, see $1/ngspice.log"; exit 1; }; shift; exec "$@"}
+    set commands {}
+    foreach job $queue {
+        lassign $job device corner rundir
+        set path [file join $outdir $device $corner.tsv]
+        lappend commands [list $device $corner] \
+            [list sh -c $script sh $rundir {*}$converter convert $device $corner $rundir $path]
+    }
+    set results [util::pool $commands $jobs [list apply {{outdir key status output} {
+        if {$status eq ""} {
+            puts "wrote [file join $outdir [lindex $key 0] [lindex $key 1].tsv]"
         }
-        vwait tables::finished
-        foreach {job status output} $finished {
-            lassign $job device corner rundir
-            if {$status ne ""} {
-                lappend failures "$device at $corner: [string trim $output]"
-            } else {
-                puts "wrote [file join $outdir $device $corner.tsv]"
-            }
+    }} $outdir]]
+    set failures {}
+    dict for {key result} $results {
+        lassign $result status output
+        if {$status ne ""} {
+            lappend failures "[lindex $key 0] at [lindex $key 1]: [string trim $output]"
         }
-        set finished {}
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     if {[llength $failures]} {
-        fail "[llength $failures] of $total table runs failed:\n  [join $failures "\n  "]"
+        fail "[llength $failures] of [llength $queue] table runs failed:\n  [join $failures "\n  "]"
     }
     return $seconds
 }
 
-proc tables::reap {pipe job} {
-    variable running
-    variable finished
-    variable output
-    append output($pipe) [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set status ""
-    if {[catch {close $pipe} message]} {
-        set status failed
-    }
-    incr running -1
-    lappend finished $job $status $output($pipe)
-    unset output($pipe)
-}
 
 # reading a table
 
