@@ -41,8 +41,9 @@ open item of sign-off, named by its key in the last column. A fix marked as
 drawn is in the layout, and its cover states whether its rows are met. The
 following are not built yet:
 
-* the 0.1 mV check of the reset in the sizing tool and the level-driven end
-  of the bank-gate pull-down
+* a reset that settles within 0.1 mV before RST falls (the sizing tool
+  measures up to 2.0 mV at sf_hot and 1.35 V) and the level-driven end of
+  the bank-gate pull-down
 * the pin-voltage sweep for the datasheet (release1:views)
 * the OTA benches (release1:ota_sizing)
 * the guard-ring check and its fault (release1:fault:guard_ring)
@@ -397,9 +398,11 @@ listed as minor.
        longer pull-down of the full CDE and the reset drew over 60 uA. With
        these sizes the transfer rows hold after the specified 1 us reset at
        every corner and supply of the specification. The pull-down still
-       ends on the EN delay. Its end on the level of PB is not built, and
-       the sizing tool does not compute the check that the gate settles
-       within 0.1 mV before RST falls.
+       ends on the EN delay, and its end on the level of PB is not built.
+       The sizing tool compares the stored gate voltage 1 us after EN with
+       its value after a 4 us reset, on the schematic at every corner and
+       crossing. It is up to 2.0 mV short (sf_hot, 1.35 V) against the
+       0.1 mV asked, so this part of the fix is not met.
      - Transfer, wake and supply benches from power-down at every corner and
        supply, which measure the result (rows squarer, exponential,
        settling and supply_enabled, met in the sign-off run of the sized

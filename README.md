@@ -33,7 +33,7 @@ The report "First sign-off run of pseudoexp" gives the checks, the area and the 
 
 ## Sizing
 
-`saaexpsizer size pseudoexp` writes `design/pseudoexp.tcl` from the design point `design/pseudoexp.point` (I_O, the supply range, the margins asked for, the unit counts, the candidate units and the switches, header and logic as they stand), the tables and the prediction. For every combination of candidate units it sizes C1 for the k1 asked for, solves the cell at every corner and supply and at the crossings, tunes the length of MBH on the predicted exponential curve and keeps the figures. It picks the smallest candidate that holds the squarer and exponential rows with the margins, then checks the mismatch row with weights from paired transients and reports the headroom at ss_cold and the lowest supply. The report goes to `build/sizing/pseudoexp.md`, and nothing is written when the sizing fails. It takes several minutes and is run by hand, not by `make`. The manual "Sizing of pseudoexp" under `doc/` gives the method and the result.
+`saaexpsizer size pseudoexp` writes `design/pseudoexp.tcl` from the design point `design/pseudoexp.point` (I_O, the supply range, the margins asked for, the unit counts, the candidate units and the switches, header and logic as they stand), the tables and the prediction. For every combination of candidate units it sizes C1 for the k1 asked for, solves the cell at every corner and supply and at the crossings, tunes the length of MBH on the predicted exponential curve and keeps the figures. It picks the smallest candidate that holds the squarer and exponential rows with the margins, then checks the mismatch row with weights from paired transients, and reports the headroom at ss_cold and the lowest supply, the floating-gate capacitances, the droop, the charge injection of SR1 and how far the reset is from its final gate voltage when RST falls. The report goes to `build/sizing/pseudoexp.md`, and nothing is written when the sizing fails. It takes several minutes and is run by hand, not by `make`. The manual "Sizing of pseudoexp" under `doc/` gives the method and the result.
 
 ## Testbenches
 
