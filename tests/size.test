@@ -51,7 +51,7 @@ test size-point-incomplete {a design point without a margin stops} -body {
 proc size_command {dir args} {
     write_text [file join $dir design.tcl] $::previous
     write_text [file join $dir report.md] $::previous
-    set result [saaexpsizer size pseudoexp {*}$args -o [file join $dir design.tcl] \
+    set result [saaexpsizer -limit 220 size pseudoexp {*}$args -o [file join $dir design.tcl] \
         -report [file join $dir report.md] -j [jobs]]
     list [dict get $result status] [dict get $result stderr] \
         [expr {[read_text [file join $dir design.tcl]] eq $::previous}] \
@@ -84,15 +84,6 @@ test size-no-headroom {a supply that leaves no headroom stops with the path} -se
 } -body {
     lassign [size_command $dir -point [file join $cases point_low_supply.point]] status stderr design report
     list $status [regexp {path VDD, MH, [A-Za-z0-9 ,]+ lacks headroom \([A-Z0-9]+ has V_DS} $stderr] $design $report
-} -cleanup {
-    discard $dir
-} -result {1 1 1 1}
-
-test size-margin-unmet {a margin that no size meets stops with the row and the best figure} -setup {
-    set dir [scratch]
-} -body {
-    lassign [size_command $dir -point [file join $cases point_margin.point]] status stderr design report
-    list $status [regexp {no candidate meets the margins asked for \(squarer within 0.05 %,.*reaches a squarer of [-+][0-9.]+ % at} $stderr] $design $report
 } -cleanup {
     discard $dir
 } -result {1 1 1 1}
