@@ -271,22 +271,43 @@ proc predict::logic_levels {state vdd} {
     return $result
 }
 
+proc predict::setting {corner} {
+    variable corners
+    variable crossings
+    set all [dict merge $corners $crossings]
+    if {![dict exists $all $corner]} {
+        fail "unknown corner '$corner' (the prediction knows [join [dict keys $all] {, }])"
+    }
+    return [dict get $all $corner]
+}
+
+proc predict::device_of {devices role} {
+    foreach item $devices {
+        if {[dict get $item role] eq $role} {
+            return $item
+        }
+    }
+    fail "no device $role"
+}
+
+# V_DS and V_DSAT of one device in one state, both in magnitude
+proc predict::saturation {device corner voltages} {
+    dict with device {}
+    set sign [polarity $model]
+    set vgs [expr {$sign * ([voltage $g $voltages] - [voltage $s $voltages])}]
+    set vds [expr {$sign * ([voltage $d $voltages] - [voltage $s $voltages])}]
+    set values [tables::at $model $corner $w $l [expr {max($vds, 0.01)}] $vgs]
+    return [list $vds [dict get $values vdsat]]
+}
+
 proc predict::check_headroom {devices corner voltages where} {
     variable paths
-    set lacking {}
     foreach {path roles} $paths {
         foreach role $roles {
-            foreach item $devices {
-                if {[dict get $item role] eq $role} { set device $item }
+            if {[catch {saturation [device_of $devices $role] $corner $voltages} result]} {
+                fail "$where: path $path lacks headroom ($role: $result)"
             }
-            dict with device {}
-            set sign [polarity $model]
-            set vgs [expr {$sign * ([voltage $g $voltages] - [voltage $s $voltages])}]
-            set vds [expr {$sign * ([voltage $d $voltages] - [voltage $s $voltages])}]
-            if {[catch {tables::at $model $corner $w $l [expr {max($vds, 0.01)}] $vgs} values]} {
-                fail "$where: path $path lacks headroom ($role: $values)"
-            }
-            set vdsat [dict get $values vdsat]
+            lassign $result vds vdsat
             if {$vds < $vdsat} {
                 fail [format "%s: path %s lacks headroom (%s has V_DS %.3f V against V_DSAT %.3f V)" \
                     $where $path $role $vds $vdsat]
@@ -297,9 +318,7 @@ proc predict::check_headroom {devices corner voltages where} {
 
 # one corner and supply: the reset, then the active state at each x
 proc predict::corner {design corner vdd points} {
-    variable corners
-    variable crossings
-    set spec [dict get [dict merge $corners $crossings] $corner]
+    set spec [setting $corner]
     set table_corner [dict get $spec tables]
     set devices [devices $design]
     set iref [dict get $design params iref]

@@ -303,7 +303,7 @@ proc size::tune_mbh {figures mbh_w mbh_units iref} {
         set worst_high -1e9
         dict for {key entry} $figures {
             lassign $key corner vdd
-            set table_corner [dict get [dict merge $predict::corners $predict::crossings] $corner tables]
+            set table_corner [dict get [predict::setting $corner] tables]
             foreach point [lindex $entry 1] {
                 lassign $point x iexp iout vb viexp imbh
                 set new [expr {$mbh_units * $mbh_w * [tables::current nfet_01v8_lvt $table_corner $mbh_w $l $viexp $vb]}]
@@ -411,9 +411,9 @@ proc size::weights {design jobs} {
         lassign [dict get $outputs $group] status output
         set run [file join $dir $group]
         if {$status ne ""} {
-            set log [file join $run ngspice.log]
+            set tail [lrange [split [util::read_file [file join $run ngspice.log]] \n] end-5 end]
             file delete -force $dir
-            fail "paired transient of $group failed"
+            fail "paired transient of $group failed in ngspice: [join $tail { }]"
         }
         set data [measure::read_data [file join $run mismatch.dat]]
         set schedule [measure::read_schedule [file join $run mismatch.sched] {iref tend}]
@@ -488,21 +488,15 @@ proc size::gate_area {design} {
 proc size::headroom {design corner vdd} {
     set rows [predict::corner $design $corner $vdd {-0.5 0.5}]
     set devices [predict::devices $design]
-    set table_corner [dict get [dict merge $predict::corners $predict::crossings] $corner tables]
+    set table_corner [dict get [predict::setting $corner] tables]
     set report {}
     foreach {path roles} $predict::paths {
         foreach role $roles {
-            foreach item $devices {
-                if {[dict get $item role] eq $role} { set device $item }
-            }
+            set device [predict::device_of $devices $role]
             set least {}
             foreach row $rows {
                 foreach state [list [dict get $row reset] [dict get $row voltages]] {
-                    dict with device {}
-                    set sign [predict::polarity $model]
-                    set vgs [expr {$sign * ([predict::voltage $g $state] - [predict::voltage $s $state])}]
-                    set vds [expr {$sign * ([predict::voltage $d $state] - [predict::voltage $s $state])}]
-                    set vdsat [dict get [tables::at $model $table_corner $w $l $vds $vgs] vdsat]
+                    lassign [predict::saturation $device $table_corner $state] vds vdsat
                     if {![llength $least] || $vds - $vdsat < [lindex $least 0]} {
                         set least [list [expr {$vds - $vdsat}] $vds $vdsat]
                     }
@@ -688,8 +682,6 @@ proc size::wake_check {design cases jobs} {
 # the checks of the chosen design, as report lines; a mean plus 3 sigma over
 # the limit less its margin is an error
 proc size::finish {point design jobs report table} {
-    variable nmos_groups
-    variable pmos_groups
     set lines [list "# Sizing report of pseudoexp" "" "## Candidates" ""]
     foreach line $report {
         lappend lines "- $line"

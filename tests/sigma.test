@@ -3,24 +3,17 @@ foreach part {util design pseudoexp netlist tables predict measure size} {
     source [file join $root lib $part.tcl]
 }
 
-proc jobs {} {
-    if {[catch {exec nproc} count]} {
-        return 1
-    }
-    return $count
-}
-
 # sigma of the gain error at x = 0 from the paired-transient weights and the
 # unit areas, against 60 Monte Carlo samples of the schematic at tt
 test sigma-monte-carlo {the predicted sigma is within 25 % of a 60-sample Monte Carlo} -setup {
     set dir [scratch]
 } -body {
     set design [design::read [file join $root design pseudoexp.tcl] [pseudoexp::role_names] [pseudoexp::capacitor_names]]
-    lassign [size::weights $design [jobs]] nominal weights
+    lassign [size::weights $design [processors]] nominal weights
     set predicted [expr {20 * log10(1 + [size::sigma $design $weights] / 100)}]
 
     set result [run -directory $root -limit 200 signoff sim signoff/dblinear.toml mismatch \
-        --samples 60 --schematic -j [jobs] --out $dir]
+        --samples 60 --schematic -j [processors] --out $dir]
     # sign-off prints the sample sigma of the row's figure beside its range
     if {![regexp {mismatch tt mismatch: gain_err_db=\S+\(sigma ([0-9.eE+-]+)\)} [dict get $result stdout] - measured]} {
         error "no sigma in the Monte Carlo output: [dict get $result stdout]"

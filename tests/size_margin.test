@@ -6,18 +6,11 @@ foreach part {util design pseudoexp netlist tables predict measure size} {
 set cases [file join $root tests cases]
 set previous "previous output, to be kept\n"
 
-proc jobs {} {
-    if {[catch {exec nproc} count]} {
-        return 1
-    }
-    return $count
-}
-
 proc size_command {dir args} {
     write_text [file join $dir design.tcl] $::previous
     write_text [file join $dir report.md] $::previous
     set result [saaexpsizer -limit 220 size pseudoexp {*}$args -o [file join $dir design.tcl] \
-        -report [file join $dir report.md] -j [jobs]]
+        -report [file join $dir report.md] -j [processors]]
     list [dict get $result status] [dict get $result stderr] \
         [expr {[read_text [file join $dir design.tcl]] eq $::previous}] \
         [expr {[read_text [file join $dir report.md]] eq $::previous}]

@@ -10,6 +10,14 @@ set ports {VDD VSS EN RST IREF IIN IEXP IOUT}
 # a design file left in the caller's environment would replace the real one
 unset -nocomplain ::env(SAAEXPSIZER_DESIGN)
 
+# processors for the runs of a test, as the tool counts them
+proc processors {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+        return 1
+    }
+    return $count
+}
+
 proc scratch {} {
     return [exec mktemp -d [file join /tmp saaexpsizer-test.XXXXXXXX]]
 }
