@@ -395,7 +395,9 @@ listed as minor.
        also left MPR without headroom in the reset at fs_hot and 1.35 V,
        with a predicted V_DS of 0.356 V against a V_DSAT of 0.367 V. CDE is
        halved to W = 6 um, because the smaller bank gate overshot under the
-       longer pull-down of the full CDE and the reset drew over 60 uA. With
+       longer pull-down of the full CDE and the reset drew 84.9 uA at
+       ss_cold and 1.5 V (a whole sign-off run of that design during the
+       sizing). With
        these sizes the transfer rows hold after the specified 1 us reset at
        every corner and supply of the specification. The pull-down still
        ends on the EN delay, and its end on the level of PB is not built.

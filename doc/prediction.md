@@ -120,6 +120,6 @@ The figures below come from the whole `signoff run signoff/dblinear.toml` of the
 
 ## Where the two part
 
-Every voltage agrees within 1.5 %, I_VDD within 3.5 % and I_EXP within 3.2 % at every corner, supply and x. I_OUT is within 5 % at tt and ss_cold, but at ff_hot the extracted netlist reads it 5.2 % to 6.3 % below the prediction at x = -0.5 and 0, which keeps the prediction row open. The schematic does not show this offset. On the schematic at tt and 1.5 V, I_OUT read 6.2 %, 3.5 % and 1.9 % above the prediction at x = -0.5, 0 and +0.5 after the specified wake-up, and 4.5 %, 2.2 % and 0.9 % above it with RST held 4 us. The part at x = -0.5 that remains with the long reset is the prediction's own error where MA runs at an inversion coefficient near 2, and the extraction moves I_OUT down by a few percent at every corner. The cause of that shift has not been isolated. The charge injection of SR1 and the extracted coupling of the floating gate, both outside the prediction, are the likely candidates.
+Every voltage agrees within 1.5 %, I_VDD within 3.5 % and I_EXP within 3.2 % at every corner, supply and x. I_OUT is within 5 % at tt and ss_cold, but at ff_hot the extracted netlist reads it 5.2 % to 6.3 % below the prediction at x = -0.5 and 0, which keeps the prediction row open. The schematic does not show this offset. On the schematic at tt and 1.5 V (`signoff sim signoff/dblinear.toml predict --schematic`, and the same with a copy of the deck that holds RST 4 us, both run in this session), I_OUT read 6.2 %, 3.5 % and 1.9 % above the prediction at x = -0.5, 0 and +0.5 after the specified wake-up, and 4.5 %, 2.2 % and 0.9 % above it with RST held 4 us. The part at x = -0.5 that remains with the long reset is the prediction's own error where MA runs at an inversion coefficient near 2, and the extraction moves I_OUT down by a few percent at every corner. The cause of that shift has not been isolated. The charge injection of SR1 and the extracted coupling of the floating gate, both outside the prediction, are the likely candidates.
 
-The hand-sized first layout parted much further, by up to 62 % in I_OUT at ff_hot and 1.35 V, because its 1 us reset did not finish. With RST held 4 us its voltages came within 1.6 % and I_EXP within 2.3 %, but I_OUT still read 6.8 % to 8.0 % low at x = -0.5 on the extracted netlist. The sizing removed the unfinished reset from the sign-off figures.
+The hand-sized first layout parted much further in the whole sign-off run of that layout, by up to 62 % in I_OUT at ff_hot and 1.35 V, because its 1 us reset did not finish. With RST held 4 us (`signoff sim` of the predict bench with that deck, run in this session) its voltages came within 1.6 % and I_EXP within 2.3 %, but I_OUT still read 6.8 % to 8.0 % low at x = -0.5 on the extracted netlist. The sizing removed the unfinished reset from the sign-off figures.

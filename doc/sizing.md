@@ -18,13 +18,13 @@ The tool does not change the end of the bank-gate pull-down, which still follows
 
 | device | size | reason |
 |---|---|---|
-| MA, MB, MF, MAC, MAX, MBC | W 1 um, L 8 um | the only NMOS unit offered; at L = 6 um the prediction put the squarer at +5.5 % at tt, because the array then leaves strong inversion, and W 0.42 um units need a new constant copy |
-| MPB, MPS, MPR | W 7 um, L 5 um | the bank of 10 um by 10 um units leaves MPR no headroom in the reset at fs_hot and 1.35 V, and its 1400 um2 of gate slowed the wake-up; the mismatch budget needs at least 11.8 um2 a unit |
+| MA, MB, MF, MAC, MAX, MBC | W 1 um, L 8 um | the only NMOS unit offered; a prediction of the first layout with L = 6 um, run by hand during the sizing and not kept, put the squarer at +5.5 % at tt and 1.35 V, because the array then leaves strong inversion |
+| MPB, MPS, MPR | W 7 um, L 5 um | the bank of 10 um by 10 um units leaves MPR no headroom in the reset at fs_hot and 1.35 V (candidates 4 and 5 of the report below), and its 1400 um2 of gate slowed the wake-up of the first layout; the mismatch budget needs at least 11.8 um2 a unit |
 | MP1, MPA | W 9.2 um, L 9.2 um | their weights are under 0.06 %/mV, and the long channel keeps their output conductance low where A and D1 move across x |
 | MBH | 2 units, W 0.9 um, L 7.3 um | the length that centres the predicted exponential error over every case |
 | C1, C2 | 4 units of 19.4 um, 3 units of 20 um | k1 = 0.485 at tt, where the squarer spread between fs_hot (+) and ss_cold_lowc (-) is centred, at C_P/C_T = 0.129 (see below) |
 | PDA, PDB, PUPB, PUD1, EN and RST inverters, DLEP | L 0.5 um | at 0.15 um each gate leaked up to 66 nA at 125 C in power-down |
-| CDE | W 6 um, L 2 um | half the first layout's, because the smaller bank gate overshot under the longer pull-down and the reset drew over 60 uA |
+| CDE | W 6 um, L 2 um | half the first layout's, because with the full CDE the smaller bank gate overshot under the longer pull-down, and a whole `signoff run` of that design on its extracted netlist, run during the sizing, read 84.9 uA in the reset at ss_cold and 1.5 V |
 
 ## Report of the run
 
@@ -143,7 +143,7 @@ The simulated figures come from the whole `signoff run signoff/dblinear.toml` on
 
 The settling (worst 1.039 us at ff_hot vdd=1.35), droop, supply_enabled (worst 59.44 uA at ss_cold vdd=1.5) and supply_powerdown (worst 119.9 nA at ff_hot vdd=1.5) rows, the gain_mismatch row (the 30 samples at tt span -0.459 dB to -0.034 dB as mean minus and plus 3 sigma, under 0.6 dB) and both faults of the specification were met in the same run.
 
-The prediction of the squarer and of the exponential is systematically high against the extracted netlist, by 2.1 % to 3.6 % in the squarer and by up to 0.25 dB in the exponential. The schematic does not show this: the predict bench on the schematic at tt and 1.5 V read I_OUT at x = +0.5 1.9 % above the prediction, so the offset comes with the extraction, and its cause has not been isolated (report "Prediction of pseudoexp"). The k1 candidates below 0.485 were taken out of the design point for this reason.
+The prediction of the squarer and of the exponential is systematically high against the extracted netlist, by 2.1 % to 3.6 % in the squarer and by up to 0.25 dB in the exponential. The schematic does not show this: the predict bench on the schematic at tt and 1.5 V (`signoff sim signoff/dblinear.toml predict --schematic`, run in this session) read I_OUT at x = +0.5 1.9 % above the prediction, so the offset comes with the extraction, and its cause has not been isolated (report "Prediction of pseudoexp"). The k1 candidates below 0.485 were taken out of the design point for this reason.
 
 ## Crossings
 
@@ -169,5 +169,5 @@ The present floorplan gives a bounding box of 12163 um2. The devices alone have 
 - Area: 12163 um2 against 4000 um2 (open item dblinear:spec:area). The sizing did not touch the floorplan.
 - Prediction: -6.3 % at ff_hot and 1.35 V (open item dblinear:spec:prediction), in I_OUT at x = -0.5 and 0.
 - Wake-up: the stored gate voltage is up to 2.0 mV short of its final value when RST falls (sf_hot, 1.35 V) against the 0.1 mV asked. The rows hold at every corner and supply of the specification, but the level-driven end of the pull-down is not built. No row of the specification covers this, so it is not an item of `signoff/pending`, and the sizing issue stays open for it.
-- k1 allowance: C_P/C_T is 0.129 against 0.12, so k1 moves from 0.4855 to 0.4913 and 0.4767 across the MIM corners. This is not a row of the specification either, and the sizing issue stays open for it. At 0.12 the run with C1 of 4 units of 20.12 um and C2 of 3 units of 20.98 um read a supply peak of 60.5 uA at ss_cold and 1.5 V in the reset, over the 60 uA row.
+- k1 allowance: C_P/C_T is 0.129 against 0.12, so k1 moves from 0.4855 to 0.4913 and 0.4767 across the MIM corners. This is not a row of the specification either, and the sizing issue stays open for it. At 0.12, the whole `signoff run` of the design with C1 of 4 units of 20.12 um and C2 of 3 units of 20.98 um, run in this session, read a supply peak of 60.5 uA at ss_cold and 1.5 V in the reset, over the 60 uA row.
 - Crossings: the squarer reads -8.2 % at ss_cold_lowc and -5.1 % at sf_cold (open item release1:crossings).
