@@ -10,8 +10,13 @@ namespace eval size {
     variable pmos_groups {MPB MPS MPR}
 
 
-    # MBH length is tuned on this grid and range, um
-    variable mbh_range {5 12 0.05}
+    # MBH length is tuned from half to one and a half times the length of
+    # the NMOS unit, on a grid in um
+    variable mbh_range {0.5 1.5 0.05}
+
+    # the reset must bring the floating gate within this of its final
+    # voltage before RST falls (architecture, Wake-up from power-down), mV
+    variable wake_limit 0.1
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -291,11 +296,22 @@ proc size::exp_error {current iref x} {
     return [expr {20 * log10($current / ($iref * exp($x)))}]
 }
 
-# the MBH length that centres the exponential error over every case; I_EXP
-# is taken with I_MBH changed at the solved V_B and V_IEXP
-proc size::tune_mbh {figures mbh_w mbh_units iref} {
+# the MBH lengths tried for an NMOS unit of length unit_l: low, high, step
+proc size::mbh_lengths {unit_l} {
     variable mbh_range
     lassign $mbh_range low high step
+    if {!([string is double -strict $unit_l] && $unit_l > 0)} {
+        fail "the NMOS unit length '$unit_l' is not a length"
+    }
+    set low [expr {max(0.15, round($low * $unit_l / $step) * $step)}]
+    set high [expr {round($high * $unit_l / $step) * $step}]
+    return [list $low $high $step]
+}
+
+# the MBH length that centres the exponential error over every case; I_EXP
+# is taken with I_MBH changed at the solved V_B and V_IEXP
+proc size::tune_mbh {figures mbh_w mbh_units iref unit_l} {
+    lassign [mbh_lengths $unit_l] low high step
     set best {}
     for {set l $low} {$l <= $high + 1e-9} {set l [expr {$l + $step}]} {
         set l [expr {round($l * 100) / 100.0}]
@@ -342,29 +358,33 @@ proc size::worst {figures iref} {
     return [list $squarer $exponential]
 }
 
-# the best of several scored candidates: every one that meets its limits,
-# then the smallest area, with areas within 1 % taken as equal and the
-# larger margin deciding; none meeting gives the smallest shortfall
+# the best of several scored candidates {name tier area shortfall}: tier 2
+# meets every check, tier 1 meets all but the wake-up, tier 0 misses a
+# margin or the mismatch. The highest tier wins; in tier 2 the smallest
+# area, with areas within 1 % taken as equal and the larger margin (the
+# smaller shortfall) deciding; in a lower tier the smallest shortfall
 proc size::pick {scored} {
     set best {}
     foreach entry $scored {
-        lassign $entry name meets area shortfall
+        lassign $entry name tier area shortfall
         if {![llength $best]} {
             set best $entry
             continue
         }
-        lassign $best best_name best_meets best_area best_shortfall
-        if {$meets && !$best_meets} {
-            set best $entry
-        } elseif {$meets == $best_meets} {
-            set equal [expr {abs($area - $best_area) <= 0.01 * min($area, $best_area)}]
-            if {$meets && !$equal && $area < $best_area} {
-                set best $entry
-            } elseif {$meets && $equal && $shortfall < $best_shortfall} {
-                set best $entry
-            } elseif {!$meets && $shortfall < $best_shortfall} {
+        lassign $best best_name best_tier best_area best_shortfall
+        if {$tier != $best_tier} {
+            if {$tier > $best_tier} {
                 set best $entry
             }
+            continue
+        }
+        set equal [expr {abs($area - $best_area) <= 0.01 * min($area, $best_area)}]
+        if {$tier == 2 && !$equal} {
+            if {$area < $best_area} {
+                set best $entry
+            }
+        } elseif {$shortfall < $best_shortfall} {
+            set best $entry
         }
     }
     return $best
@@ -510,6 +530,54 @@ proc size::headroom {design corner vdd} {
 
 # the whole sizing: candidates, MBH, mismatch, headroom; returns the report
 # lines and the design text, and writes nothing
+# the checks of a candidate that the prediction alone cannot make: the
+# mismatch from the paired transients and the wake-up on the schematic
+proc size::checks {point design jobs} {
+    lassign [weights $design $jobs] nominal weights
+    set sigma [sigma $design $weights]
+    set sigma_db [expr {20 * log10(1 + $sigma / 100)}]
+    set rows [predict::corner $design tt 1.5 {0}]
+    set mean [expr {20 * log10([dict get [lindex $rows 0] i_iexp] / [dict get $design params iref])}]
+    set total [expr {abs($mean) + 3 * $sigma_db}]
+    set limit [expr {0.6 - [dict get $point margin gain]}]
+    set wake [wake_check $design [cases $point] $jobs]
+    return [dict create weights $weights sigma $sigma sigma_db $sigma_db mean $mean total $total \
+        limit $limit wake $wake wake_worst [wake_worst $wake]]
+}
+
+# the case of a wake-up check {corner vdd error ...} farthest from its final
+# value, as {error corner vdd}; the first of equal ones
+proc size::wake_worst {wake} {
+    if {![llength $wake] || [llength $wake] % 3} {
+        fail "the wake-up check gave no cases or an incomplete one: $wake"
+    }
+    set worst {}
+    foreach {corner vdd error} $wake {
+        if {![string is double -strict $error]} {
+            fail "the wake-up check at $corner, $vdd V gave '$error', not a voltage"
+        }
+        if {![llength $worst] || abs($error) > abs([lindex $worst 0])} {
+            set worst [list $error $corner $vdd]
+        }
+    }
+    return $worst
+}
+
+# how far a candidate's checks miss, as {mismatch wake}: each the excess
+# over its limit in parts of that limit, zero or less when met
+proc size::check_shortfall {checks} {
+    variable wake_limit
+    set mismatch [expr {([dict get $checks total] - [dict get $checks limit]) / [dict get $checks limit]}]
+    set wake [expr {(abs([lindex [dict get $checks wake_worst] 0]) - $wake_limit) / $wake_limit}]
+    return [list $mismatch $wake]
+}
+
+proc size::check_text {checks} {
+    lassign [dict get $checks wake_worst] error corner vdd
+    return [format "mean plus 3 sigma of the gain error %.3f dB (limit %.3f dB), reset %+.3f mV from its final gate voltage at %s %s V" \
+        [dict get $checks total] [dict get $checks limit] $error $corner $vdd]
+}
+
 proc size::run {point jobs command} {
     set iref [dict get $point iref]
     set margin [dict get $point margin]
@@ -544,7 +612,7 @@ proc size::run {point jobs command} {
                         if {[llength $errors]} {
                             error [lindex $errors 0]
                         }
-                        lassign [tune_mbh $figures 0.9 [dict get $point counts MBH] $iref] mbh_l
+                        lassign [tune_mbh $figures 0.9 [dict get $point counts MBH] $iref [lindex $nmos 1]] mbh_l
                         dict set choice mbh_l $mbh_l
                         set text [design_text $point $choice $command]
                         set figures [evaluate_all $text $jobs [cases $point]]
@@ -560,25 +628,49 @@ proc size::run {point jobs command} {
                         lappend scored [list $index 0 1e9 1e9]
                         continue
                     }
-                    set short [expr {max(abs([lindex $squarer 0]) - $squarer_limit,
-                        (abs([lindex $exponential 0]) - $exponential_limit) * 5.0 / 0.75)}]
-                    set meets [expr {$short <= 0}]
-                    lappend report [format "%s: MBH L %s um, C1 and C2 sides %s um and %s um, worst squarer %+.2f %% at %s, worst exponential %+.3f dB at %s x = %s, gate area %.0f um2%s" \
+                    set short [expr {max((abs([lindex $squarer 0]) - $squarer_limit) / $squarer_limit,
+                        (abs([lindex $exponential 0]) - $exponential_limit) / $exponential_limit)}]
+                    set line [format "%s: MBH L %s um, C1 and C2 sides %s um and %s um, worst squarer %+.2f %% at %s, worst exponential %+.3f dB at %s x = %s, gate area %.0f um2" \
                         $name $mbh_l [dict get $choice c1_side] [dict get $choice c2_side] [lindex $squarer 0] [lindex $squarer 1] \
-                        [lindex $exponential 0] [lindex $exponential 1] [lindex $exponential 2] $area \
-                        [expr {$meets ? "" : ", misses"}]]
-                    lappend scored [list $index $meets $area $short]
-                    dict set texts $index [list $text $squarer $exponential $name $figures]
+                        [lindex $exponential 0] [lindex $exponential 1] [lindex $exponential 2] $area]
+                    # the transient checks only for a candidate whose
+                    # prediction meets the margins
+                    set checks {}
+                    set tier 0
+                    set note ", misses"
+                    if {$short <= 0} {
+                        set checks [checks $point [design_of $text] $jobs]
+                        lassign [check_shortfall $checks] mismatch wake
+                        append line ", [check_text $checks]"
+                        if {$mismatch > 0} {
+                            set short $mismatch
+                        } elseif {$wake > 0} {
+                            set tier 1
+                            set short $wake
+                            set note ", misses the wake-up"
+                        } else {
+                            set tier 2
+                            set short [expr {max($short, $mismatch, $wake)}]
+                            set note ""
+                        }
+                    }
+                    lappend report "$line$note"
+                    lappend scored [list $index $tier $area $short]
+                    dict set texts $index [list $text $squarer $exponential $name $figures $checks]
                 }
             }
         }
     }
-    lassign [pick $scored] best meets area shortfall
+    lassign [pick $scored] best tier area shortfall
     if {![dict exists $texts $best]} {
         fail "no candidate has a solution:\n  [join $report "\n  "]"
     }
-    lassign [dict get $texts $best] text squarer exponential name figures
-    if {!$meets} {
+    lassign [dict get $texts $best] text squarer exponential name figures checks
+    if {$tier == 0 && [llength $checks]} {
+        fail [format "row gain_mismatch: no candidate keeps the mean plus 3 sigma within %.3f dB; the best, %s, reaches a %s:\n  %s" \
+            [dict get $checks limit] $name [check_text $checks] [join $report "\n  "]]
+    }
+    if {$tier == 0} {
         fail [format "no candidate meets the margins asked for (squarer within %.2f %%, exponential within %.3f dB); the best, %s, reaches a squarer of %+.2f %% at %s and an exponential of %+.3f dB at %s:\n  %s" \
             $squarer_limit $exponential_limit $name [lindex $squarer 0] [lindex $squarer 1] \
             [lindex $exponential 0] [lindex $exponential 1] [join $report "\n  "]]
@@ -598,7 +690,7 @@ proc size::run {point jobs command} {
         lappend table [format "| %s | %s | %+.2f | %+.3f | %+.3f |" $corner $vdd $value \
             [tcl::mathfunc::min {*}$errors] [tcl::mathfunc::max {*}$errors]]
     }
-    return [list $text $report $table]
+    return [list $text $report $table $checks]
 }
 
 # process, temperature and the resistor and capacitor settings of every
@@ -681,7 +773,8 @@ proc size::wake_check {design cases jobs} {
 
 # the checks of the chosen design, as report lines; a mean plus 3 sigma over
 # the limit less its margin is an error
-proc size::finish {point design jobs report table} {
+proc size::finish {point design checks report table} {
+    variable wake_limit
     set lines [list "# Sizing report of pseudoexp" "" "## Candidates" ""]
     foreach line $report {
         lappend lines "- $line"
@@ -689,13 +782,8 @@ proc size::finish {point design jobs report table} {
     lappend lines "" "## Predicted transfer figures of the chosen candidate" "" {*}$table
 
     # mismatch
-    lassign [weights $design $jobs] nominal weights
-    set sigma [sigma $design $weights]
-    set sigma_db [expr {20 * log10(1 + $sigma / 100)}]
+    dict with checks {}
     set rows [predict::corner $design tt 1.5 {0}]
-    set mean [expr {20 * log10([dict get [lindex $rows 0] i_iexp] / [dict get $design params iref])}]
-    set total [expr {abs($mean) + 3 * $sigma_db}]
-    set limit [expr {0.6 - [dict get $point margin gain]}]
     lappend lines "" "## Mismatch" "" "| group | change of I_EXP for +1 mV in its gate (%) |" "|---|---|"
     dict for {group weight} $weights {
         lappend lines [format "| %s | %+.3f |" $group $weight]
@@ -704,9 +792,6 @@ proc size::finish {point design jobs report table} {
     lassign [unit_areas $design $weights $budget] a_n a_p
     lappend lines "" [format "The weights give a sigma of I_EXP of %.3f %% (%.4f dB) with the chosen units. The prediction puts the mean gain error at x = 0 at %+.3f dB (tt, 1.5 V), so the mean plus 3 sigma is %.3f dB against %.3f dB (the limit of 0.6 dB less the margin). With the unit counts held, that budget is met by NMOS units of at least %.2f um2 and PMOS bank units of at least %.2f um2." \
         $sigma $sigma_db $mean $total $limit $a_n $a_p]
-    if {$total > $limit} {
-        fail [format "row gain_mismatch: the mean plus 3 sigma is %.3f dB, over the %.3f dB asked for" $total $limit]
-    }
 
     # headroom at ss_cold and the lowest supply
     set vdd [tcl::mathfunc::min {*}[dict get $point supply]]
@@ -758,18 +843,14 @@ proc size::finish {point design jobs report table} {
 
     # the reset against its final value at every case
     lappend lines "" "## Wake-up" "" "V_FG 1 us after EN, when RST falls in the specified wake-up, against V_FG after a reset held 4 us, on the schematic:" "" "| corner | VDD (V) | V_FG short of its final value (mV) |" "|---|---|---|"
-    set worst {}
-    foreach {corner vdd error} [wake_check $design [cases $point] $jobs] {
+    foreach {corner vdd error} $wake {
         lappend lines [format "| %s | %s | %+.3f |" $corner $vdd $error]
-        if {![llength $worst] || abs($error) > abs([lindex $worst 0])} {
-            set worst [list $error $corner $vdd]
-        }
     }
-    lassign $worst error corner vdd
-    if {abs($error) <= 0.1} {
-        lappend lines "" [format "The reset settles within 0.1 mV before RST falls at every case (worst %+.3f mV at %s, %s V), so the pull-down of PB may end on its EN delay." $error $corner $vdd]
+    lassign $wake_worst error corner vdd
+    if {abs($error) <= $wake_limit} {
+        lappend lines "" [format "The reset settles within %s mV before RST falls at every case (worst %+.3f mV at %s, %s V)." $wake_limit $error $corner $vdd]
     } else {
-        lappend lines "" [format "The reset misses the 0.1 mV before RST falls (worst %+.3f mV at %s, %s V). The pull-down of PB still ends on its EN delay; a level-driven end is not built." $error $corner $vdd]
+        lappend lines "" [format "The reset misses the %s mV before RST falls (worst %+.3f mV at %s, %s V), and no candidate of the design point that meets the margins and the mismatch settles within it." $wake_limit $error $corner $vdd]
     }
     return $lines
 }

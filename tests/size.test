@@ -6,17 +6,63 @@ foreach part {util design pseudoexp netlist tables predict measure size} {
 set cases [file join $root tests cases]
 set previous "previous output, to be kept\n"
 
-# the pick among scored candidates {name meets area shortfall}, both orders
+# the pick among scored candidates {name tier area shortfall}, both orders:
+# tier 2 meets every check, tier 1 all but the wake-up, tier 0 misses more
 foreach {name scored expected} {
-    smaller-area  {{a 1 900 -1} {b 1 700 -0.5}} b
-    meets-first   {{a 0 500 0.2} {b 1 1700 -0.1}} b
-    least-short   {{a 0 500 0.9} {b 0 900 0.3}} b
-    equal-area    {{a 1 1000 -0.1} {b 1 1005 -0.4}} b
+    smaller-area   {{a 2 900 -1} {b 2 700 -0.5}} b
+    meets-first    {{a 0 500 0.2} {b 2 1700 -0.1}} b
+    least-short    {{a 0 500 0.9} {b 0 900 0.3}} b
+    equal-area     {{a 2 1000 -0.1} {b 2 1005 -0.4}} b
+    wake-before    {{a 0 500 0.01} {b 1 1700 2.0}} b
+    wake-after     {{a 1 500 0.5} {b 2 1700 -0.1}} b
+    wake-least     {{a 1 500 3.0} {b 1 900 0.4}} b
 } {
     test size-pick-$name "the pick ($name) is the same in both orders" -body {
         list [lindex [size::pick $scored] 0] [lindex [size::pick [lreverse $scored]] 0]
     } -result [list $expected $expected]
 }
+
+# the case of the wake-up check farthest from its final value, both orders,
+# and a check that gave nothing or a garbled figure
+test size-wake-worst {the farthest wake-up case wins in both orders} -body {
+    set wake {tt 1.5 -0.040 sf_hot 1.35 +0.090 ff_hot 1.35 -0.120}
+    set reversed {ff_hot 1.35 -0.120 sf_hot 1.35 +0.090 tt 1.5 -0.040}
+    list [size::wake_worst $wake] [size::wake_worst $reversed]
+} -result {{-0.120 ff_hot 1.35} {-0.120 ff_hot 1.35}}
+
+test size-wake-empty {a wake-up check without cases stops} -body {
+    size::wake_worst {}
+} -returnCodes error -match glob -result {the wake-up check gave no cases*}
+
+test size-wake-garbled {a wake-up figure that is not a number stops} -body {
+    size::wake_worst {tt 1.5 nan? ss_cold 1.35 0.01}
+} -returnCodes error -result {the wake-up check at tt, 1.5 V gave 'nan?', not a voltage}
+
+# the transient checks against their limits: just inside and just past the
+# wake-up's 0.1 mV and the mismatch limit, each in parts of its limit
+foreach {name total wake expected} {
+    both-inside     0.549 0.099  {0 0}
+    wake-past       0.549 -0.101 {0 1}
+    mismatch-past   0.551 0.099  {1 0}
+} {
+    test size-check-$name "the transient checks ($name)" -body {
+        set checks [dict create total $total limit 0.55 wake_worst [list $wake tt 1.5]]
+        lmap part [size::check_shortfall $checks] {expr {$part > 0}}
+    } -result $expected
+}
+
+test size-check-parts {each excess is in parts of its own limit} -body {
+    lmap part [size::check_shortfall [dict create total 0.66 limit 0.55 wake_worst {0.15 tt 1.5}]] {format %.3f $part}
+} -result {0.200 0.500}
+
+# MBH is tuned from half to one and a half times the NMOS unit's length
+test size-mbh-lengths {the MBH lengths follow the NMOS unit} -body {
+    lmap l {8 4 0.2} {lmap v [size::mbh_lengths $l] {format %.2f $v}}
+} -result {{4.00 12.00 0.05} {2.00 6.00 0.05} {0.15 0.30 0.05}}
+
+test size-mbh-garbled {an NMOS unit length that is not a number stops} -body {
+    size::mbh_lengths 4um
+} -returnCodes error -result {the NMOS unit length '4um' is not a length}
 
 # the smallest unit areas by hand: NMOS groups MB (weight 0.4 %/mV, 4 units)
 # and MF (0.5, 16), PMOS group MPS (0.6, 8), nothing else; with A_VT of

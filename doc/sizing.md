@@ -7,19 +7,21 @@
 1. Every combination of the candidate NMOS unit, PMOS bank unit, MP1 and MPA unit and k1 is one candidate. The unit counts are held in their ratios: MA, MB, MF, MAC, MAX and MBC at 4, 4, 16, 4, 8 and 8 (MBC as four strings of two), MBH at 2, and MPB, MPS and MPR at 2, 8 and 4, with MP1 and MPA at 5 each. Every W lies on a width of the tables.
 2. C_T is the smallest total that keeps C_P/C_T at the ratio of the design point, with C_P the gate capacitance of MF from the tables at the reset point and the wiring term. C1 then gives the k1 asked for at tt, k1 = (C1 + C_GD)/C_T, and C2 is the rest. Each is drawn as square units on a 0.02 um grid.
 3. The prediction solves each candidate at tt, ss_cold and ff_hot at both supplies and at the six crossings at 1.35 V, at the 11 values of x, in parallel worker processes. A candidate without headroom at any of them drops out with the path that lacks it.
-4. The length of MBH is tuned so that the exponential error is centred over every case, with I_MBH recomputed from the tables at the solved V_B and V_IEXP. The candidate is then solved again with that length.
-5. A candidate meets the design point when the squarer at x = +0.5 lies within 5 % less the squarer margin and every exponential error within 0.75 dB less its margin, at every case. Among those that meet, the smallest gate area is chosen, areas within 1 % count as equal, and the larger margin then decides. When none meets, the tool stops with the best candidate's figures and writes nothing.
-6. The mismatch weights come from paired transients on the schematic at tt, 1.5 V and x = 0, after the specified wake-up, at the accurate tolerances. One run has a 1 mV source in the gate lead of every unit of one group, and one run has none. The sigma of I_EXP is the root sum of each weight times the group's V_T sigma, A_VT / sqrt(W L N), with A_VT of 5.456 mV um (nfet_01v8_lvt) and 10.89 mV um (pfet_01v8_lvt). The mean gain error comes from the prediction, and the mean plus 3 sigma must stay under 0.6 dB less the gain margin, or the tool stops. With the counts held, the smallest NMOS and PMOS unit areas that meet the same budget are reported, from the Lagrange condition over the two unit areas.
-7. The report gives the headroom of every device on a path of the architecture's headroom table at ss_cold and the lowest supply (V_DS less V_DSAT, the least over the reset and x = -0.5 and +0.5), C_P/C_T and k1 at both MIM corners, the droop at ff_hot from the predicted leakage of SR1, the charge injection of SR1 estimated as half the channel charge of each device, and the stored gate voltage 1 us after EN against its final value at every case, from a schematic run with the reset held 4 us.
+4. The length of MBH is tuned, on a 0.05 um grid from half to one and a half times the length of the NMOS unit, so that the exponential error is centred over every case, with I_MBH recomputed from the tables at the solved V_B and V_IEXP. The candidate is then solved again with that length.
+5. A candidate meets the margins when the squarer at x = +0.5 lies within 5 % less the squarer margin and every exponential error within 0.75 dB less its margin, at every case. Only such a candidate gets the two transient checks below, steps 6 and 7.
+6. The mismatch weights come from paired transients on the schematic at tt, 1.5 V and x = 0, after the specified wake-up, at the accurate tolerances. One run has a 1 mV source in the gate lead of every unit of one group, and one run has none. The sigma of I_EXP is the root sum of each weight times the group's V_T sigma, A_VT / sqrt(W L N), with A_VT of 5.456 mV um (nfet_01v8_lvt) and 10.89 mV um (pfet_01v8_lvt). The mean gain error comes from the prediction, and the mean plus 3 sigma must stay under 0.6 dB less the gain margin. With the counts held, the report gives the smallest NMOS and PMOS unit areas that meet the same budget, from the Lagrange condition over the two unit areas.
+7. The wake-up check runs the schematic at every case with the reset held 4 us, and compares V_FG 1 us after EN, when RST falls in the specified wake-up, with V_FG at the end of the long reset. The architecture asks for 0.1 mV.
+8. The pick ranks the candidates in three tiers: those that meet the margins, the mismatch and the wake-up; those that miss only the wake-up; and the rest. In the first tier the smallest gate area wins, areas within 1 % count as equal, and the larger margin then decides. In a lower tier the smallest shortfall wins, each shortfall counted in parts of its own limit. When the best candidate misses a margin or the mismatch, the tool stops with its figures and writes nothing. When it misses only the wake-up, the tool writes the design and the report says so.
+9. The report gives the headroom of every device on a path of the architecture's headroom table at ss_cold and the lowest supply (V_DS less V_DSAT, the least over the reset and x = -0.5 and +0.5), C_P/C_T and k1 at both MIM corners, the droop at ff_hot from the predicted leakage of SR1, the charge injection of SR1 estimated as half the channel charge of each device, and the wake-up figure of every case.
 
-The tool does not change the end of the bank-gate pull-down, which still follows the EN delay. A level-driven end is not built.
+The tool sizes neither the logic nor the end of the bank-gate pull-down: they come from the design point's fixed block, and the pull-down still ends on the EN delay. The section Wake-up attempts below says why.
 
 ## Chosen sizes
 
 | device | size | reason |
 |---|---|---|
-| MA, MB, MF, MAC, MAX, MBC | W 1 um, L 8 um | the only NMOS unit offered; a prediction of the first layout with L = 6 um, run by hand during the sizing and not kept, put the squarer at +5.5 % at tt and 1.35 V, because the array then leaves strong inversion |
-| MPB, MPS, MPR | W 7 um, L 5 um | the bank of 10 um by 10 um units leaves MPR no headroom in the reset at fs_hot and 1.35 V (candidates 4 and 5 of the report below), and its 1400 um2 of gate slowed the wake-up of the first layout; the mismatch budget needs at least 11.8 um2 a unit |
+| MA, MB, MF, MAC, MAX, MBC | W 1 um, L 8 um | the only NMOS unit offered; units of 1 um by 4, 5 and 6 um met the margins in the tool's run with the wider candidate set and settle the reset within 0.1 mV on the schematic, but on their extracted netlists the reset drew more than the 60 uA of supply_enabled (section Wake-up attempts) |
+| MPB, MPS, MPR | W 7 um, L 5 um | the bank of 10 um by 10 um units leaves MPR no headroom in the reset at fs_hot and 1.35 V (candidates 3 and 4 of the report below), and its 1400 um2 of gate slowed the wake-up of the first layout; the mismatch budget needs at least 11.8 um2 a unit; units of 5 um by 3 um and 5 um by 4 um were dropped with the shorter NMOS units (section Wake-up attempts) |
 | MP1, MPA | W 9.2 um, L 9.2 um | their weights are under 0.06 %/mV, and the long channel keeps their output conductance low where A and D1 move across x |
 | MBH | 2 units, W 0.9 um, L 7.3 um | the length that centres the predicted exponential error over every case |
 | C1, C2 | 4 units of 19.4 um, 3 units of 20 um | k1 = 0.485 at tt, where the squarer spread between fs_hot (+) and ss_cold_lowc (-) is centred, at C_P/C_T = 0.129 (see below) |
@@ -30,10 +32,10 @@ The tool does not change the end of the bank-gate pull-down, which still follows
 
 The report of the run that wrote the design file follows, as the tool wrote it, apart from its title.
 
-## Candidates
+### Candidates
 
 - candidate 1 (NMOS unit 1 8, PMOS unit 7 5, MP1 and MPA 9.2 9.2, k1 0.49): MBH L 7.45 um, C1 and C2 sides 19.5 um and 19.86 um, worst squarer +5.65 % at fs_hot 1.35, worst exponential -0.483 dB at ss_cold_lowc 1.35 x = 0.5, gate area 1702 um2, misses
-- candidate 2 (NMOS unit 1 8, PMOS unit 7 5, MP1 and MPA 9.2 9.2, k1 0.485): MBH L 7.3 um, C1 and C2 sides 19.4 um and 20.0 um, worst squarer +4.54 % at fs_hot 1.35, worst exponential -0.502 dB at ss_cold_lowc 1.35 x = 0.5, gate area 1702 um2
+- candidate 2 (NMOS unit 1 8, PMOS unit 7 5, MP1 and MPA 9.2 9.2, k1 0.485): MBH L 7.3 um, C1 and C2 sides 19.4 um and 20.0 um, worst squarer +4.54 % at fs_hot 1.35, worst exponential -0.502 dB at ss_cold_lowc 1.35 x = 0.5, gate area 1702 um2, mean plus 3 sigma of the gain error 0.377 dB (limit 0.550 dB), reset -1.998 mV from its final gate voltage at sf_hot 1.35 V, misses the wake-up
 - candidate 3 (NMOS unit 1 8, PMOS unit 10 10, MP1 and MPA 9.2 9.2, k1 0.49): no solution, fs_hot, 1.35 V, reset: path VDD, MH, MPR, SWG lacks headroom (MPR has V_DS 0.356 V against V_DSAT 0.367 V)
 - candidate 4 (NMOS unit 1 8, PMOS unit 10 10, MP1 and MPA 9.2 9.2, k1 0.485): no solution, fs_hot, 1.35 V, reset: path VDD, MH, MPR, SWG lacks headroom (MPR has V_DS 0.356 V against V_DSAT 0.367 V)
 - chosen: candidate 2 (NMOS unit 1 8, PMOS unit 7 5, MP1 and MPA 9.2 9.2, k1 0.485)
@@ -126,7 +128,7 @@ V_FG 1 us after EN, when RST falls in the specified wake-up, against V_FG after 
 | ff_hot_highc | 1.35 | -1.436 |
 | ss_cold_lowc | 1.35 | -0.079 |
 
-The reset misses the 0.1 mV before RST falls (worst -1.998 mV at sf_hot, 1.35 V). The pull-down of PB still ends on its EN delay; a level-driven end is not built.
+The reset misses the 0.1 mV before RST falls (worst -1.998 mV at sf_hot, 1.35 V), and no candidate of the design point that meets the margins and the mismatch settles within it.
 
 ## Predicted against simulated
 
@@ -160,6 +162,20 @@ The transfer and wake benches ran once at the six crossings on the extracted net
 
 The squarer misses at ss_cold_lowc and sf_cold, so open item release1:crossings stays with these figures.
 
+## Wake-up attempts
+
+The architecture asks the reset to settle within 0.1 mV of its final gate voltage before RST falls, at every corner and crossing, and asks for a level-driven end of the bank-gate pull-down where the EN delay cannot serve. The chosen cell misses this by up to 2.0 mV. Analysis and three attempts, all run in this session, follow. None of them gave a cell that settles within 0.1 mV and also keeps supply_enabled, a row that the chosen cell meets, so the design file keeps the chosen sizes and the figure stays unmet.
+
+Analysis. On the schematic of the chosen cell at sf_hot and 1.35 V, V_FG rings after EN with a period of about 0.85 us and falls by a factor of about 11.5 each half period (+23.3 mV at 0.80 us, -2.0 mV at 1.20 us, +0.18 mV at 1.65 us from EN at 0.2 us). That is a pole pair near 1.5 MHz with a damping of about 0.6. An AC run at the reset operating point (EN and RST high, so the gate is not released) shows the same mode as a 1.4 dB peak at 1.04 MHz in V_B. The peak goes away when the bottom plate of C2 is held at a fixed voltage, when the gates of MPS and MPR are held, or when the gate of MPA is held; its frequency falls when 1 pF is added at PB or at B, and hardly moves for 1 pF at A, FG, D1 or VH. The mode is the loop from B through MBC to PB, through MPS and MPR to A, and back to B through C2, with the A-D1 loop adding gain. Its speed is set by the capacitance of PB and B, that is by the PMOS bank and by the NMOS units that hang on B. Ending the pull-down later or earlier only changes the size of the disturbance: doubling CDE took the worst case from -2.0 mV to -1.6 mV, and a pull-down of D1 on the same KICK made it -2.6 mV (schematic, the 12 cases of the wake-up check).
+
+Attempt 1: smaller units, chosen by the tool. The design point offered NMOS units of 1 um by 8, 6, 5 and 4 um, PMOS bank units of 7 um by 5 um, 5 um by 4 um and 5 um by 3 um, both k1 values, and C_P/C_T of 0.12. The tool (with the wake-up check of step 7 in its pick) chose NMOS units of 1 um by 5 um, PMOS units of 5 um by 3 um and k1 = 0.49, with MBH of 4.9 um, C1 of 4 units of 16.5 um and C2 of 3 units of 17 um. Its wake-up check read 0.027 mV at worst, and the same check on the extracted netlist 0.044 mV. The whole `signoff run signoff/dblinear.toml` of that layout met the squarer (worst -4.40 % at ss_cold, 1.35 V), exponential (-0.680 dB), settling, gain_mismatch, supply_powerdown and droop rows, but the reset drew 96.8 uA at ss_cold and 1.5 V (limit 60 uA), and the prediction missed by -10.3 %. On the extracted netlist the EN delay holds the PB pull-down about 110 ns, against about 50 ns on the schematic, because the schematic netlist has no junction areas and the delay node's junctions slow it. With the bank gate 2.3 times smaller than the chosen cell's, PB fell to 0.40 V against a final 0.61 V, and the bank drew up to 150 uA for a moment.
+
+Attempt 2: the end of the pull-down, on the extracted netlist of attempt 1. A CDE of 3 um or 1.5 um instead of 6 um gave 79.2 uA and 72.8 uA at ss_cold (1.35 V). No pull-down at all gave 63.5 uA at ss_cold and 1.5 V and left the reset 0.37 mV short at sf_cold. A level-driven end was tried by adding four devices to the extracted netlist, without their own parasitics: a PMOS bank unit with its gate on PB and its source on VH, loaded by 0.42 um by 8 um nfet_01v8 units in series with their gates on VDD, whose drain is a third input of the KICK NOR, so that the pull-down ends once the bank unit carries more than the load does. With three load units it ended the pull-down 70 ns to 100 ns after EN at every case, and the reset settled within 0.092 mV, but the reset still drew 66.8 uA at ss_cold and 1.5 V. One load of 0.42 um by 20 um stopped ngspice at ss_cold (the model's Pclm is negative there). What is left at ss_cold without any pull-down is the fall of D1 from VDD while A overshoots, on top of the 53 uA that the reset draws in its steady state at ss_cold, so the pull-down alone cannot bring these units under 60 uA.
+
+Attempt 3: the next larger units. The tool's candidate with NMOS units of 1 um by 6 um and PMOS units of 5 um by 4 um (k1 = 0.49, C_P/C_T 0.12) settles within 0.060 mV on the schematic. Laid out and run with `signoff sim signoff/dblinear.toml supply` on its extracted netlist, the reset drew 79.1 uA at ss_cold and 1.5 V. With CDE at 3 um it drew 62.9 uA at ss_cold and 1.35 V, and the reset was 0.172 mV short at ff_hot_highc. With the level-driven end above added as well, it drew 60.4 uA at ss_cold and 1.35 V and was 0.27 mV short; without any pull-down, 61.7 uA at ss_cold and 1.5 V and 1.02 mV short. One header unit instead of six held the ss_cold peak at 1.35 V to 49.7 uA on attempt 1's netlist, but left 78.7 uA at ss_cold and 1.5 V.
+
+The reset's steady current at ss_cold (about 53 uA, from MPB, MPS, MPR, MP1 and MPA with MPR steered into A) leaves about 7 uA of the supply row for the wake-up transient, and every faster bank tried overshoots by more than that. Meeting both figures needs a change of the reset itself, such as a lower reset current or a bank gate that is held near its final value in power-down, which is beyond this sizing. The runs of attempts 2 and 3 were exploratory and none of their netlists is kept: the devices of the level-driven end and the other changes were typed into copies of the extracted netlists, and apart from the 79.1 uA of `signoff sim`, each peak comes from the wake-up check's deck at the 12 cases (the mismatch bench with the reset held 4 us), read as the largest 100 ns mean between EN and 1 us after it, as the supply bench reads it.
+
 ## Area
 
 The present floorplan gives a bounding box of 12163 um2. The devices alone have 1767 um2 of gate and the MIM capacitors 2705 um2 of plate. The floorplan still places the PMOS banks, the NMOS array and the MIM array side by side, so the area row stays open until the devices are placed under the MIM array, which is the next step.
@@ -168,6 +184,6 @@ The present floorplan gives a bounding box of 12163 um2. The devices alone have 
 
 - Area: 12163 um2 against 4000 um2 (open item dblinear:spec:area). The sizing did not touch the floorplan.
 - Prediction: -6.3 % at ff_hot and 1.35 V (open item dblinear:spec:prediction), in I_OUT at x = -0.5 and 0.
-- Wake-up: the stored gate voltage is up to 2.0 mV short of its final value when RST falls (sf_hot, 1.35 V) against the 0.1 mV asked. The rows hold at every corner and supply of the specification, but the level-driven end of the pull-down is not built. No row of the specification covers this, so it is not an item of `signoff/pending`, and the sizing issue stays open for it.
+- Wake-up: the stored gate voltage is up to 2.0 mV short of its final value when RST falls (sf_hot, 1.35 V) against the 0.1 mV asked. The rows hold at every corner and supply of the specification. Three attempts (section Wake-up attempts) found no sizes and no end of the PB pull-down that settle within 0.1 mV and keep supply_enabled, so the figure stays unmet with its best value, and the level-driven end is not built into the cell. No row of the specification covers this, so it is not an item of `signoff/pending`.
 - k1 allowance: C_P/C_T is 0.129 against 0.12, so k1 moves from 0.4855 to 0.4913 and 0.4767 across the MIM corners. This is not a row of the specification either, and the sizing issue stays open for it. At 0.12, the whole `signoff run` of the design with C1 of 4 units of 20.12 um and C2 of 3 units of 20.98 um, run in this session, read a supply peak of 60.5 uA at ss_cold and 1.5 V in the reset, over the 60 uA row.
 - Crossings: the squarer reads -8.2 % at ss_cold_lowc and -5.1 % at sf_cold (open item release1:crossings).
