@@ -42,8 +42,10 @@ drawn is in the layout, and its cover states whether its rows are met. The
 following are not built yet:
 
 * a reset that settles within 0.1 mV before RST falls (the sizing tool
-  measures up to 2.0 mV at sf_hot and 1.35 V) and the level-driven end of
-  the bank-gate pull-down
+  measures up to 2.0 mV at sf_hot and 1.35 V); smaller units and a
+  level-driven end of the bank-gate pull-down were tried and broke the
+  supply row on the extracted netlist (report "Sizing of pseudoexp",
+  section Wake-up attempts)
 * the pin-voltage sweep for the datasheet (release1:views)
 * the OTA benches (release1:ota_sizing)
 * the guard-ring check and its fault (release1:fault:guard_ring)
@@ -404,7 +406,12 @@ listed as minor.
        The sizing tool compares the stored gate voltage 1 us after EN with
        its value after a 4 us reset, on the schematic at every corner and
        crossing. It is up to 2.0 mV short (sf_hot, 1.35 V) against the
-       0.1 mV asked, so this part of the fix is not met.
+       0.1 mV asked, so this part of the fix is not met. Three attempts with
+       smaller units, a shorter EN delay and a level-driven end each drew
+       over 60 uA in the reset at ss_cold on their extracted netlists, and
+       those that came nearest the row left the reset short of 0.1 mV (at
+       best 60.4 uA with 0.27 mV; report "Sizing of pseudoexp", section
+       Wake-up attempts).
      - Transfer, wake and supply benches from power-down at every corner and
        supply, which measure the result (rows squarer, exponential,
        settling and supply_enabled, met in the sign-off run of the sized

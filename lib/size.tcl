@@ -528,8 +528,6 @@ proc size::headroom {design corner vdd} {
     return $report
 }
 
-# the whole sizing: candidates, MBH, mismatch, headroom; returns the report
-# lines and the design text, and writes nothing
 # the checks of a candidate that the prediction alone cannot make: the
 # mismatch from the paired transients and the wake-up on the schematic
 proc size::checks {point design jobs} {
@@ -542,7 +540,7 @@ proc size::checks {point design jobs} {
     set limit [expr {0.6 - [dict get $point margin gain]}]
     set wake [wake_check $design [cases $point] $jobs]
     return [dict create weights $weights sigma $sigma sigma_db $sigma_db mean $mean total $total \
-        limit $limit wake $wake wake_worst [wake_worst $wake]]
+        limit $limit rows $rows wake $wake wake_worst [wake_worst $wake]]
 }
 
 # the case of a wake-up check {corner vdd error ...} farthest from its final
@@ -578,6 +576,9 @@ proc size::check_text {checks} {
         [dict get $checks total] [dict get $checks limit] $error $corner $vdd]
 }
 
+# the whole sizing: candidates, MBH, and the transient checks of those that
+# meet the margins; returns the design text, the report lines, the table of
+# predicted figures and the chosen candidate's checks, and writes nothing
 proc size::run {point jobs command} {
     set iref [dict get $point iref]
     set margin [dict get $point margin]
@@ -771,8 +772,8 @@ proc size::wake_check {design cases jobs} {
     return $result
 }
 
-# the checks of the chosen design, as report lines; a mean plus 3 sigma over
-# the limit less its margin is an error
+# the report of the chosen design, as lines, from its checks and the
+# figures of the tables
 proc size::finish {point design checks report table} {
     variable wake_limit
     set lines [list "# Sizing report of pseudoexp" "" "## Candidates" ""]
@@ -783,7 +784,6 @@ proc size::finish {point design checks report table} {
 
     # mismatch
     dict with checks {}
-    set rows [predict::corner $design tt 1.5 {0}]
     lappend lines "" "## Mismatch" "" "| group | change of I_EXP for +1 mV in its gate (%) |" "|---|---|"
     dict for {group weight} $weights {
         lappend lines [format "| %s | %+.3f |" $group $weight]

@@ -4,7 +4,6 @@ foreach part {util design pseudoexp netlist tables predict measure size} {
 }
 
 set cases [file join $root tests cases]
-set previous "previous output, to be kept\n"
 
 # the pick among scored candidates {name tier area shortfall}, both orders:
 # tier 2 meets every check, tier 1 all but the wake-up, tier 0 misses more
@@ -87,20 +86,10 @@ test size-point-incomplete {a design point without a margin stops} -body {
     size::read_point [file join $cases point_no_margin.point]
 } -returnCodes error -match glob -result {design point */point_no_margin.point: no margin exponential}
 
-proc size_command {dir args} {
-    write_text [file join $dir design.tcl] $::previous
-    write_text [file join $dir report.md] $::previous
-    set result [saaexpsizer -limit 220 size pseudoexp {*}$args -o [file join $dir design.tcl] \
-        -report [file join $dir report.md] -j [processors]]
-    list [dict get $result status] [dict get $result stderr] \
-        [expr {[read_text [file join $dir design.tcl]] eq $::previous}] \
-        [expr {[read_text [file join $dir report.md]] eq $::previous}]
-}
-
 test size-command-garbled {the command keeps its old outputs on a garbled design point} -setup {
     set dir [scratch]
 } -body {
-    lassign [size_command $dir -point [file join $cases point_garbled.point]] status stderr design report
+    lassign [size_command 220 $dir -point [file join $cases point_garbled.point]] status stderr design report
     list $status [string match "saaexpsizer: design point *" $stderr] $design $report
 } -cleanup {
     discard $dir
@@ -111,7 +100,7 @@ test size-missing-table {a missing table stops the sizing and keeps the old outp
     file mkdir [file join $dir empty]
     set ::env(SAAEXPSIZER_TABLES) [file join $dir empty]
 } -body {
-    lassign [size_command $dir -point [file join $cases point_margin.point]] status stderr design report
+    lassign [size_command 220 $dir -point [file join $cases point_margin.point]] status stderr design report
     list $status [string match "*no table *" $stderr] $design $report
 } -cleanup {
     unset -nocomplain ::env(SAAEXPSIZER_TABLES)
@@ -121,7 +110,7 @@ test size-missing-table {a missing table stops the sizing and keeps the old outp
 test size-no-headroom {a supply that leaves no headroom stops with the path} -setup {
     set dir [scratch]
 } -body {
-    lassign [size_command $dir -point [file join $cases point_low_supply.point]] status stderr design report
+    lassign [size_command 220 $dir -point [file join $cases point_low_supply.point]] status stderr design report
     list $status [regexp {path VDD, MH, [A-Za-z0-9 ,]+ lacks headroom \([A-Z0-9]+ has V_DS} $stderr] $design $report
 } -cleanup {
     discard $dir

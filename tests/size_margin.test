@@ -4,24 +4,13 @@ foreach part {util design pseudoexp netlist tables predict measure size} {
 }
 
 set cases [file join $root tests cases]
-set previous "previous output, to be kept\n"
-
-proc size_command {dir args} {
-    write_text [file join $dir design.tcl] $::previous
-    write_text [file join $dir report.md] $::previous
-    set result [saaexpsizer -limit 220 size pseudoexp {*}$args -o [file join $dir design.tcl] \
-        -report [file join $dir report.md] -j [processors]]
-    list [dict get $result status] [dict get $result stderr] \
-        [expr {[read_text [file join $dir design.tcl]] eq $::previous}] \
-        [expr {[read_text [file join $dir report.md]] eq $::previous}]
-}
 
 # a full sizing of one candidate, in a file of its own because it takes
 # most of the time that one test file may run
 test size-margin-unmet {a margin that no size meets stops with the row and the best figure} -setup {
     set dir [scratch]
 } -body {
-    lassign [size_command $dir -point [file join $cases point_margin.point]] status stderr design report
+    lassign [size_command 220 $dir -point [file join $cases point_margin.point]] status stderr design report
     list $status [regexp {no candidate meets the margins asked for \(squarer within 0.05 %,.*reaches a squarer of [-+][0-9.]+ % at} $stderr] $design $report
 } -cleanup {
     discard $dir

@@ -1,17 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set cases [file join $root tests cases]
-set previous "previous output, to be kept\n"
-
-proc size_command {dir args} {
-    write_text [file join $dir design.tcl] $::previous
-    write_text [file join $dir report.md] $::previous
-    set result [saaexpsizer -limit 600 size pseudoexp {*}$args -o [file join $dir design.tcl] \
-        -report [file join $dir report.md] -j [processors]]
-    list [dict get $result status] [dict get $result stderr] \
-        [expr {[read_text [file join $dir design.tcl]] eq $::previous}] \
-        [expr {[read_text [file join $dir report.md]] eq $::previous}]
-}
 
 # a full sizing of one candidate with its paired transients and wake-up
 # check, in a file of its own for its time: a gain margin of 0.55 dB leaves
@@ -20,7 +9,7 @@ proc size_command {dir args} {
 test size-gain-margin-unmet {a gain margin that no size meets stops with the row and the best figure} -setup {
     set dir [scratch]
 } -body {
-    lassign [size_command $dir -point [file join $cases point_gain_margin.point]] status stderr design report
+    lassign [size_command 600 $dir -point [file join $cases point_gain_margin.point]] status stderr design report
     list $status [regexp {row gain_mismatch: no candidate keeps the mean plus 3 sigma within 0.050 dB; the best, candidate 1 \(.*\), reaches a mean plus 3 sigma of the gain error 0\.[0-9]+ dB \(limit 0.050 dB\), reset [-+][0-9.]+ mV} $stderr] $design $report
 } -cleanup {
     discard $dir

@@ -120,3 +120,17 @@ proc spice_lines {path} {
     }
     return $lines
 }
+
+# `saaexpsizer size pseudoexp` into a scratch folder whose design file and
+# report hold a previous text, under a time limit in seconds; returns the
+# status, the error output and whether each old output was kept
+set previous "previous output, to be kept\n"
+proc size_command {limit dir args} {
+    write_text [file join $dir design.tcl] $::previous
+    write_text [file join $dir report.md] $::previous
+    set result [saaexpsizer -limit $limit size pseudoexp {*}$args -o [file join $dir design.tcl] \
+        -report [file join $dir report.md] -j [processors]]
+    list [dict get $result status] [dict get $result stderr] \
+        [expr {[read_text [file join $dir design.tcl]] eq $::previous}] \
+        [expr {[read_text [file join $dir report.md]] eq $::previous}]
+}
