@@ -33,7 +33,8 @@ the bench figures of the earlier cell, whose sizes were chosen by hand.
 
 Unless a row names another run, the figures of the sized cell come from one
 sign-off run on its extracted netlist (``signoff run signoff/dblinear.toml``)
-at every corner and both supplies. That run met the squarer, exponential,
+at every corner and both supplies, run on 24 December 2026 in the session
+that wrote the design file. That run met the squarer, exponential,
 settling, droop, gain_mismatch, supply_enabled and supply_powerdown rows,
 and the faults coupling_cap_small and sigma_ratio were caught by their rows.
 The prediction and area rows miss there. Every row that misses stays an
@@ -41,11 +42,6 @@ open item of sign-off, named by its key in the last column. A fix marked as
 drawn is in the layout, and its cover states whether its rows are met. The
 following are not built yet:
 
-* a reset that settles within 0.1 mV before RST falls (the sizing tool
-  measures up to 2.0 mV at sf_hot and 1.35 V); smaller units and a
-  level-driven end of the bank-gate pull-down were tried and broke the
-  supply row on the extracted netlist (report "Sizing of pseudoexp",
-  section Wake-up attempts)
 * the pin-voltage sweep for the datasheet (release1:views)
 * the OTA benches (release1:ota_sizing)
 * the guard-ring check and its fault (release1:fault:guard_ring)
@@ -89,8 +85,8 @@ listed as minor.
        rebuilt from the kit's figures with every copy (the architecture,
        section Mismatch budget). ``saaexpsizer size`` checks the sized cell
        against the sum over every device with the weights of finding 18.
-       They give a sigma of 0.995 % (0.086 dB) at x = 0. With the predicted
-       mean of -0.119 dB the mean plus 3 sigma is 0.377 dB against 0.55 dB,
+       They give a sigma of 1.552 % (0.134 dB) at x = 0. With the predicted
+       mean of -0.087 dB the mean plus 3 sigma is 0.488 dB against 0.55 dB,
        which is the 0.6 dB of the row less a margin of 0.05 dB.
      - Mismatch bench ``benches/mismatch.sp``, 30 fixed-seed samples at TT
        in CI, 3 sigma about the mean (row gain_mismatch, met in the sign-off
@@ -108,7 +104,8 @@ listed as minor.
        reset. Drawn in this release.
      - Wake bench ``benches/wake.sp`` from power-down at SS, -40 C, 1.35 V
        and x = -0.5 (row settling, met). The crossings of
-       ``signoff/crossings.toml`` outside CI (open item release1:crossings).
+       ``signoff/crossings.toml`` outside CI, met in one run of the sized
+       cell (report "Sizing of pseudoexp", section Crossings).
    * - 4 Power-down leakage over 200 nA
      - serious
      - At FF, 125 C the lvt PMOS units leak about 2.5 nA per square at
@@ -116,13 +113,13 @@ listed as minor.
        their own.
      - A pfet_01v8 header MH feeds both PMOS banks and is off in power-down
        (about 2 pA). The outputs are NMOS sinks, which leak from their loads.
-       The power-down pull-ups and pull-downs, the EN and RST inverters and
-       DLEP are 0.5 um long instead of 0.15 um, because at 0.15 um each of
+       The power-down pull-ups and pull-downs and the EN and RST inverters
+       are 0.5 um long instead of 0.15 um, because at 0.15 um each of
        these gates leaked up to 66 nA at 125 C in power-down. Drawn in this
        release.
      - Supply bench ``benches/supply.sp``, ``idd_off_na`` at FF, 125 C and
        both supplies (row supply_powerdown, met in the sign-off run of the
-       sized cell). The worst case there is 119.9 nA at ff_hot and 1.5 V.
+       sized cell). The worst case there is 59.46 nA at ff_hot and 1.5 V.
    * - 5 PMOS diode nodes too slow for settling
      - serious
      - With 64 um2 units the MP1 node held 3.2 pF, and the Sigma copy reached
@@ -354,13 +351,13 @@ listed as minor.
        Mismatch budget). ``saaexpsizer size`` recomputes them with paired
        transients on the schematic of the sized cell at tt, 1.5 V and
        x = 0, as the change of I_EXP for +1 mV on the gate of every unit of
-       a group: MB -0.440 %, MF -0.454 %, MAX +0.447 %, MBH +0.216 %,
-       MBC +0.229 %, MPB +0.364 %, MPS -0.707 %, MPR +0.345 %, MA +0.014 %,
-       MAC 0.000 %, MP1 -0.054 % and MPA +0.052 %.
+       a group: MB -0.539 %, MF -0.558 %, MAX +0.571 %, MBH +0.266 %,
+       MBC +0.279 %, MPB +0.362 %, MPS -0.732 %, MPR +0.371 %, MA -0.003 %,
+       MAC 0.000 %, MP1 -0.061 % and MPA +0.061 %.
      - Mismatch bench ``benches/mismatch.sp`` (row gain_mismatch, met in
        the sign-off run of the sized cell) and ``tests/sigma.test``. The
-       area row stays open at 12163 um2, of which 1767 um2 are gate and
-       2705 um2 MIM (open item dblinear:spec:area).
+       area row stays open at 12282 um2, of which 1456 um2 are gate and
+       1686 um2 MIM (open item dblinear:spec:area).
    * - 19 MPR's drain switch leaked into node A at 125 C
      - serious
      - After release MPR pulled the source of its drain switch up to VH, so
@@ -381,7 +378,8 @@ listed as minor.
      - Transfer bench ``benches/transfer.sp`` at FF, 125 C (rows squarer and
        exponential, met in the sign-off run of the sized cell). The crossings
        FS at 125 C and FF at 125 C with high capacitors of
-       ``signoff/crossings.toml`` outside CI (open item release1:crossings). Supply bench
+       ``signoff/crossings.toml`` outside CI, met in one run of the sized
+       cell (report "Sizing of pseudoexp", section Crossings). Supply bench
        ``benches/supply.sp`` for the active supply (row supply_enabled, met).
    * - 20 Wake-up from power-down did not finish the reset in 1 us
      - serious
@@ -392,26 +390,21 @@ listed as minor.
        node A was still 40 mV below V_B when RST fell. A bench that starts
        from an operating point with EN high does not show this.
      - Every bench starts from power-down with the specified wake-up. The
-       PMOS bank units (MPB, MPS, MPR) are 7 um by 5 um instead of 10 um by
-       10 um, which cuts the gate capacitance of the bank. The larger units
-       also left MPR without headroom in the reset at fs_hot and 1.35 V,
-       with a predicted V_DS of 0.356 V against a V_DSAT of 0.367 V. CDE is
-       halved to W = 6 um, because the smaller bank gate overshot under the
-       longer pull-down of the full CDE and the reset drew 84.9 uA at
-       ss_cold and 1.5 V (a whole sign-off run of that design during the
-       sizing). With
-       these sizes the transfer rows hold after the specified 1 us reset at
-       every corner and supply of the specification. The pull-down still
-       ends on the EN delay, and its end on the level of PB is not built.
+       sizing tool chose PMOS bank units of 5 um by 3 um and NMOS units of
+       1 um by 5 um, which cut the capacitance of PB and B that sets the
+       speed of the reset loop. The pull-down of the bank gate ends on the
+       level of PB: six bank units (REP) with their gates on PB pull the
+       node LV up once they carry more than a switched load, and the NOR
+       that drives KICK then ends the pull-down. The delay from EN that
+       ended it before is gone, because it held the pull-down 110 ns on an
+       extracted netlist against 50 ns on the schematic and overshot PB.
        The sizing tool compares the stored gate voltage 1 us after EN with
-       its value after a 4 us reset, on the schematic at every corner and
-       crossing. It is up to 2.0 mV short (sf_hot, 1.35 V) against the
-       0.1 mV asked, so this part of the fix is not met. Three attempts with
-       smaller units, a shorter EN delay and a level-driven end each drew
-       over 60 uA in the reset at ss_cold on their extracted netlists, and
-       those that came nearest the row left the reset short of 0.1 mV (at
-       best 60.4 uA with 0.27 mV; report "Sizing of pseudoexp", section
-       Wake-up attempts).
+       its value after a 4 us reset at every corner and crossing: worst
+       +0.010 mV on the schematic and -0.018 mV on the extracted netlist
+       (sf_cold, 1.35 V), against the 0.1 mV asked, and the reset draws at
+       most 56.94 uA (ss_cold, 1.5 V) against the 60 uA of the supply row
+       (report "Sizing of pseudoexp", sections Wake-up and Wake-up
+       attempts).
      - Transfer, wake and supply benches from power-down at every corner and
        supply, which measure the result (rows squarer, exponential,
        settling and supply_enabled, met in the sign-off run of the sized
@@ -435,23 +428,21 @@ listed as minor.
        against allowances of 2.2 mV and 0.7 mV. At FF, 125 C the squarer
        went from +1.8 % with low capacitors to +6.2 % with high ones.
      - The rule for C1 includes the k1 term and holds C_P/C_T at 0.12 or
-       less, which at C1 = 2 pF keeps MF's gate under about 70 um2. The
-       charge injection of SR1 (0.19 mV at C1 = 2 pF) stays within its
-       allowance. ``saaexpsizer size`` draws C1 as four units of 19.4 um by
-       19.4 um for k1 = 0.4855 at tt, a value set by the spread of the
-       squarer between fs_hot and ss_cold_lowc. C2 stays at three units of
-       20 um by 20 um, because MF's gate was not shrunk. With C1 = 3.058 pF,
-       C2 = 2.436 pF and C_P = 0.814 pF, C_P/C_T is 0.129, and the rule of
-       0.12 is not met. k1 moves to 0.4913 with every MIM capacitor 11.5 %
-       high and to 0.4767 with every one 11.5 % low.
-     - The crossing FF at 125 C with high capacitors of
-       ``signoff/crossings.toml`` outside CI (open item release1:crossings).
-       One run of ``signoff sim signoff/crossings.toml transfer wake`` on
-       the extracted netlist of the sized cell at the six crossings and
-       1.35 V met settling and droop. The squarer read -8.2 % at
-       ss_cold_lowc and -5.1 % at sf_cold, and the exponential reached
-       -0.741 dB at ss_cold_lowc. The k1 figures at both MIM corners are
-       in the report "Sizing of pseudoexp".
+       less. ``saaexpsizer size`` counts the floating gate's wiring to A
+       in C1 and its wiring to IREF in C2, from an extraction of the
+       layout, and draws C1 as four units of 15.24 um and C2 as three units
+       of 15.88 um for k1 = 0.4903 at tt. With C1 = 1.895 pF, C2 = 1.542 pF,
+       141 fF and 82 fF of wiring to A and IREF and C_P = 0.499 pF,
+       C_P/C_T is 0.120, and k1 moves to 0.4949 with every MIM capacitor
+       11.5 % high and to 0.4831 with every one 11.5 % low. SR1 injects
+       +0.77 fC by simulation, +0.198 mV on the schematic's C_T, within the
+       0.4 mV allowance.
+     - The crossings of ``signoff/crossings.toml`` outside CI: one run of
+       ``signoff sim signoff/crossings.toml transfer wake supply`` on the
+       extracted netlist of the sized cell at the six crossings and 1.35 V
+       met every row, with the squarer at +3.21 % at ff_hot_highc and the
+       exponential at -0.460 dB at ss_cold_lowc. The k1 figures at both MIM
+       corners and the injection are in the report "Sizing of pseudoexp".
    * - 23 Optimal-area figure ignored the fixed unit counts
      - minor
      - Areas in proportion to each group's weight cannot be drawn, because
@@ -459,9 +450,9 @@ listed as minor.
        PMOS bank one unit in the ratio 2:8:4. With the counts held, a sigma
        of 1.8 % needs about 236 um2 of gate, not 180 um2.
      - ``saaexpsizer size`` finds the smallest two unit areas with the
-       counts held. The budget needs NMOS units of at least 2.55 um2 and
-       PMOS bank units of at least 11.79 um2. The drawn 8 um2 and 35 um2 are
-       set by the inversion level, the headroom and the output conductance,
+       counts held. The budget needs NMOS units of at least 3.17 um2 and
+       PMOS bank units of at least 12.11 um2. The drawn 5 um2 and 15 um2
+       are set by the squarer's accuracy, the headroom and the wake-up,
        not by mismatch.
      - ``tests/size.test``, which checks the smallest unit areas against a
        hand calculation, and the report "Sizing of pseudoexp".

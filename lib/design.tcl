@@ -165,7 +165,7 @@ proc design::read {path roles capacitors} {
             fail $path "capacitor $role is not in the cell"
         }
     }
-    foreach name {cp_gate_ff cp_wiring_ff} {
+    foreach name {cp_gate_ff cp_wiring_ff c1_wiring_ff c2_wiring_ff} {
         if {![dict exists $current params $name]} {
             fail $path "no param $name"
         }

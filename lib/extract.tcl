@@ -63,15 +63,24 @@ proc wiring::shares {coupling} {
 proc wiring::report {cell design path check} {
     variable tolerance
     lassign [shares [extract::net_capacitance $path FG]] c1 c2 rest
-    set estimate [dict get $design params cp_wiring_ff]
-    set ratio [expr {$rest / $estimate}]
     puts [format "floating gate wiring from %s" $path]
-    puts [format "  to A (adds to C1)     %8.1f fF" $c1]
-    puts [format "  to IREF (adds to C2)  %8.1f fF" $c2]
-    puts [format "  to other nets (C_P)   %8.1f fF" $rest]
-    puts [format "  design estimate       %8.1f fF (cp_wiring_ff), extracted/estimate %.2f" $estimate $ratio]
-    if {$check && abs($ratio - 1.0) > $tolerance} {
-        error [format "the extracted wiring term %.1f fF is not within %d %% of cp_wiring_ff = %s fF" \
-            $rest [expr {round($tolerance * 100)}] $estimate]
+    set misses {}
+    foreach {label value param} [list "to A (adds to C1)" $c1 c1_wiring_ff \
+            "to IREF (adds to C2)" $c2 c2_wiring_ff "to other nets (C_P)" $rest cp_wiring_ff] {
+        set estimate [dict get $design params $param]
+        if {$estimate > 0} {
+            set ratio [format %.2f [expr {$value / $estimate}]]
+        } else {
+            set ratio "-"
+        }
+        puts [format "  %-21s %8.1f fF, design estimate %8.1f fF (%s), extracted/estimate %s" \
+            $label $value $estimate $param $ratio]
+        if {$ratio eq "-" || abs($value / $estimate - 1.0) > $tolerance} {
+            lappend misses [format "%s %.1f fF against %s = %s fF" $label $value $param $estimate]
+        }
+    }
+    if {$check && [llength $misses]} {
+        error [format "the extracted wiring is not within %d %% of the design file: %s" \
+            [expr {round($tolerance * 100)}] [join $misses {; }]]
     }
 }

@@ -331,6 +331,29 @@ proc layout::box {layer x y half_x {half_y {}}} {
 # over the device columns, where no track passes, join the two bus sets.
 # Metal 3 and 4 belong to the MIM units over the blocks, whose plates reach
 # their tracks through metal 3 tabs under the NMOS block.
+# the cell's quiet nets (the floating gate, then its partner) take the
+# facing edges of the two bus stacks, so that no switching bus runs beside
+# them: last (top) on the NMOS stack and first (bottom) on the PMOS stack,
+# the floating gate next to the gap between the stacks with its partner
+# beside it; the other buses keep their order
+proc layout::quiet_order {kind buses quiet} {
+    if {$kind ni {n p}} {
+        error "bus stack '$kind' is neither n nor p"
+    }
+    set kept {}
+    foreach net $buses {
+        if {$net ni $quiet} { lappend kept $net }
+    }
+    set edge {}
+    foreach net $quiet {
+        if {$net in $buses} { lappend edge $net }
+    }
+    if {$kind eq "n"} {
+        return [concat $kept [lreverse $edge]]
+    }
+    return [concat $edge $kept]
+}
+
 proc layout::plan {cell design} {
     variable track
     variable via
@@ -412,6 +435,11 @@ proc layout::plan {cell design} {
                     || $net in $portnets || $net in $labelnets} {
                 lappend buses($kind) $net
             }
+        }
+    }
+    if {[info exists ${cell}::quiet]} {
+        foreach kind {n p} {
+            set buses($kind) [quiet_order $kind $buses($kind) [set ${cell}::quiet]]
         }
     }
     set risers {}

@@ -31,9 +31,16 @@ namespace eval predict {
 
     # logic levels in each state, 1 for VDD and 0 for VSS
     variable logic {
-        reset  {EN 1 ENB 0 RST 1 RSTB 0 RSTI 1 RDL1 0 RDL2 1 RSTDB 0 RSTD 1 EDL 0 END 1 KICK 0 KNM 1}
-        active {EN 1 ENB 0 RST 0 RSTB 1 RSTI 0 RDL1 1 RDL2 0 RSTDB 1 RSTD 0 EDL 0 END 1 KICK 0 KNM 1}
+        reset  {EN 1 ENB 0 RST 1 RSTB 0 RSTI 1 RDL1 0 RDL2 1 RSTDB 0 RSTD 1 KICK 0 KNM 1}
+        active {EN 1 ENB 0 RST 0 RSTB 1 RSTI 0 RDL1 1 RDL2 0 RSTDB 1 RSTD 0 KICK 0 KNM 1}
     }
+
+    # nets held at another net's voltage with no current through them: LV,
+    # held at VH by the REP units once the PB pull-down has ended. A device
+    # with its drain or source on such a net is left out: REP has no V_DS,
+    # and the leakage of LD and PDLV (off, 80 um and 0.5 um long) out of LV
+    # is not carried into VH
+    variable ties {LV VH}
 
     # paths of the headroom table and the devices on them that must stay
     # in saturation
@@ -137,12 +144,17 @@ proc predict::voltage {node voltages} {
 
 # currents of every device and the sum leaving each node
 proc predict::currents {devices corner voltages} {
+    variable ties
     set branch [dict create]
     set leaving [dict create]
     foreach device $devices {
         set d [dict get $device d]
         set g [dict get $device g]
         set s [dict get $device s]
+        if {[dict exists $ties $d] || [dict exists $ties $s]} {
+            dict set branch [dict get $device role] 0.0
+            continue
+        }
         set current [device_current $device $corner \
             [voltage $d $voltages] [voltage $g $voltages] [voltage $s $voltages]]
         dict set branch [dict get $device role] $current
@@ -202,13 +214,17 @@ proc predict::linear_solve {matrix vector} {
 # Newton on the node equations; `bind` sets the dependent nodes (the
 # floating gate, or FG tied to A in reset) from the unknowns
 proc predict::solve {devices corner known unknowns guess inject bind} {
+    variable ties
     variable iteration_limit
     variable voltage_tolerance
     variable step_limit
-    set residual {{devices corner known unknowns values inject bind} {
+    set residual {{devices corner known unknowns values inject bind ties} {
         set voltages $known
         foreach node $unknowns value $values {
             dict set voltages $node $value
+        }
+        foreach {net to} $ties {
+            dict set voltages $net [dict get $voltages $to]
         }
         set voltages [{*}$bind $voltages]
         lassign [predict::currents $devices $corner $voltages] branch leaving
@@ -222,13 +238,13 @@ proc predict::solve {devices corner known unknowns guess inject bind} {
     set values $guess
     set supply [dict get $known VDD]
     for {set iteration 1} {$iteration <= $iteration_limit} {incr iteration} {
-        set f [apply $residual $devices $corner $known $unknowns $values $inject $bind]
+        set f [apply $residual $devices $corner $known $unknowns $values $inject $bind $ties]
         set jacobian {}
         set columns {}
         foreach node $unknowns index [lsearch -all $unknowns *] {
             set shifted $values
             lset shifted $index [expr {[lindex $values $index] + 1e-6}]
-            set g [apply $residual $devices $corner $known $unknowns $shifted $inject $bind]
+            set g [apply $residual $devices $corner $known $unknowns $shifted $inject $bind $ties]
             lappend columns [lmap a $g b $f {expr {($a - $b) / 1e-6}}]
         }
         for {set row 0} {$row < [llength $unknowns]} {incr row} {
@@ -247,6 +263,9 @@ proc predict::solve {devices corner known unknowns guess inject bind} {
             set voltages $known
             foreach node $unknowns value $values {
                 dict set voltages $node $value
+            }
+            foreach {net to} $ties {
+                dict set voltages $net [dict get $voltages $to]
             }
             return [list [{*}$bind $voltages] $iteration]
         }
@@ -332,7 +351,11 @@ proc predict::corner {design corner vdd points} {
         set cap [dict get $design capacitors $role]
         dict set capacitance $role [expr {[dict get $cap units] * [mim [dict get $spec caps] [dict get $cap w] [dict get $cap l]]}]
     }
+    # the wiring of the floating gate: towards A it adds to C1, towards B to
+    # C2, the rest to C_P; none of it follows the MIM corner
     set wiring [expr {[dict get $design params cp_wiring_ff] * 1e-15}]
+    dict set capacitance C1 [expr {[dict get $capacitance C1] + [dict get $design params c1_wiring_ff] * 1e-15}]
+    dict set capacitance C2 [expr {[dict get $capacitance C2] + [dict get $design params c2_wiring_ff] * 1e-15}]
     set mf [dict get $design devices MF]
 
     # reset: MF diode-connected at A through SR1, x = 0 at IIN

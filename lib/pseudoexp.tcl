@@ -5,6 +5,10 @@ namespace eval pseudoexp {
     variable ports {VDD VSS EN RST IREF IIN IEXP IOUT}
     variable labels {A FG D1 PB VH}
 
+    # nets whose buses run beside no switching bus: the floating gate, then A,
+    # whose coupling to it only adds to C1
+    variable quiet {FG A}
+
     variable roles {
         MA     D1    A      VSS
         MB     IREF  IREF   VSS
@@ -47,19 +51,18 @@ namespace eval pseudoexp {
         INVR3P RSTDB RDL2   VDD
         INVR4N RSTD  RSTDB  VSS
         INVR4P RSTD  RSTDB  VDD
-        DLEN   EDL   EN     VSS
-        DLEP   EDL   EN     VDD
-        CDE    VSS   EDL    VSS
-        INVEDN END   EDL    VSS
-        INVEDP END   EDL    VDD
+        REP    LV    PB     VH
+        LD     LV    KICK   VSS
+        PDLV   LV    ENB    VSS
         NORN1  KICK  ENB    VSS
-        NORN2  KICK  END    VSS
+        NORN2  KICK  LV     VSS
         NORP1  KNM   ENB    VDD
-        NORP2  KICK  END    KNM
+        NORP2  KICK  LV     KNM
     }
 
-    # MBC runs at I_O/2 from strings of two units in series
-    variable series {MBC 2 DLEN 4}
+    # MBC runs at I_O/2 from strings of two units in series; LD, the load
+    # of the PB level detector, is one long string
+    variable series {MBC 2 LD 10}
 
     # common-centroid arrays: block, role groups from the centre out, columns
     variable arrays {

@@ -36,5 +36,5 @@ set devices [dict create \
         lengths {0.15 0.18 0.25 0.35 0.5 1 2 4}] \
     nfet_01v8 [dict create polarity n vgs {-1.2 1.8 0.02} vds $vds_1v8 \
         widths {0.42} \
-        lengths {0.15 0.18 0.25 0.5 1 2 4}] \
+        lengths {0.15 0.18 0.25 0.5 1 2 4 8}] \
 ]

@@ -7,11 +7,12 @@ cd [file dirname $here]
 # and counted as failed but leave the exit status alone
 set known_misses {
     predict-square-law {the kit's nfet_01v8_lvt curve at an inversion coefficient of 20 to 35 leaves square law: at x = +0.5 the prediction gives I_OUT = 5.745 uA against 5.620 uA by hand, 2.2 % apart}
-    predict-branch-MA {at x = -0.5, where MA runs at an inversion coefficient near 2, the schematic reads I_OUT 6.2 % above the prediction after the specified wake-up and 4.5 % above it with RST held 4 us (predict bench, tt, 1.5 V), so most of the miss is the prediction's and the rest the reset}
-    predict-branch-MAC {6.2 % at x = -0.5, as for predict-branch-MA}
-    predict-branch-MAX {6.3 % at x = -0.5, as for predict-branch-MA}
-    predict-branch-MP1 {8.2 % at x = -0.5, as for predict-branch-MA, with the V_DS of MP1 as well}
-    predict-branch-MPA {8.2 % at x = -0.5, as for predict-branch-MA, with the V_DS of MPA as well}
+    predict-branch-MA {the schematic reads the branch 10.0 % and 5.1 % below the prediction at x = -0.5 and 0 (tt, 1.5 V, after the specified wake-up). The MBC strings of two 1 um by 5 um units carry 4.5 % less than the one 1 um by 10 um device that the prediction puts in their place (an ngspice operating point at tt and V_GS = 0.78 V), because the upper unit sits about 90 mV above VSS and the tables hold no body effect; the bank that MBC sets then runs low against the I_O and I_IN of the bench, as I_VDD does by 4.5 % to 4.7 % at every x. The larger miss at x = -0.5 has not been split between that and the prediction's own error where MA runs near an inversion coefficient of 2}
+    predict-branch-MF {6.2 % below at x = -0.5, as for predict-branch-MA}
+    predict-branch-MAC {10.0 % and 5.1 % below at x = -0.5 and 0, as for predict-branch-MA}
+    predict-branch-MAX {10.0 % and 5.1 % below at x = -0.5 and 0, as for predict-branch-MA}
+    predict-branch-MP1 {8.5 % and 5.3 % below at x = -0.5 and 0, as for predict-branch-MA, with the V_DS of MP1 as well}
+    predict-branch-MPA {8.4 % and 5.3 % below at x = -0.5 and 0, as for predict-branch-MA, with the V_DS of MPA as well}
 }
 
 # each file runs in its own tclsh, so that a crash or a hang counts against it

@@ -1,4 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
+foreach part {util design pseudoexp layout} {
+    source [file join $root lib $part.tcl]
+}
 
 # write the script into dir, run it in Magic from the project root and
 # return the Magic run; magic exits 0 after a Tcl error, so callers check the files
@@ -69,5 +72,25 @@ test layout-lef-pins {the LEF has a pin for each of the eight ports} -setup {
 } -cleanup {
     discard $dir
 } -result [lsort $ports]
+
+# the quiet nets go to the facing edges of the two bus stacks, in either
+# order of the buses found, and the other buses keep theirs
+foreach {name buses} {
+    fg-first  {FG D1 A PB VH}
+    fg-last   {VH PB A D1 FG}
+} {
+    test layout-quiet-$name "quiet buses at the facing edges ($name)" -body {
+        list [layout::quiet_order n $buses {FG A}] [layout::quiet_order p $buses {FG A}]
+    } -result [list [concat [lsearch -all -inline -not -regexp $buses {^(FG|A)$}] A FG] \
+        [concat FG A [lsearch -all -inline -not -regexp $buses {^(FG|A)$}]]]
+}
+
+test layout-quiet-absent {a quiet net without a bus on a stack is left out} -body {
+    layout::quiet_order p {PB VH A} {FG A}
+} -result {A PB VH}
+
+test layout-quiet-stack {a stack that is neither n nor p stops} -body {
+    layout::quiet_order x {FG A} {FG A}
+} -returnCodes error -result {bus stack 'x' is neither n nor p}
 
 cleanupTests

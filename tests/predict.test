@@ -46,6 +46,20 @@ test predict-square-law {I_OUT in strong inversion against square law by hand} -
     list [near $current 5.6196e-6 0.02] [format %.4g $current]
 } -match glob -result {1 *}
 
+# LV is held at VH by the REP units once the PB pull-down has ended: a
+# device with its drain or source on LV carries no current in the
+# prediction, and a device beside them with neither terminal on LV does
+test predict-ties {devices on a tied net carry nothing, the others carry current} -body {
+    set devices {}
+    foreach device [predict::devices [design_of [file join $cases square_law.tcl]]] {
+        if {[dict get $device role] in {REP LD PDLV MPB}} { lappend devices $device }
+    }
+    set voltages {VDD 1.5 VSS 0 VH 1.45 LV 1.45 PB 0.65 KICK 0 ENB 0 IREF 0.6}
+    lassign [predict::currents $devices tt $voltages] branch leaving
+    list [dict get $branch REP] [dict get $branch LD] [dict get $branch PDLV] \
+        [expr {abs([dict get $branch MPB]) > 1e-7}] [dict exists $leaving LV]
+} -result {0.0 0.0 0.0 1 0}
+
 # the solver and the command
 
 test predict-iteration-limit {running out of Newton iterations is an error, not a result} -setup {

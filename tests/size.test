@@ -37,22 +37,48 @@ test size-wake-garbled {a wake-up figure that is not a number stops} -body {
     size::wake_worst {tt 1.5 nan? ss_cold 1.35 0.01}
 } -returnCodes error -result {the wake-up check at tt, 1.5 V gave 'nan?', not a voltage}
 
+test size-wake-netlist {a wake-up check on a netlist that is not there stops} -body {
+    size::wake_check {} {tt 1.5} 1 [file join $root tests cases no_such.spice]
+} -returnCodes error -match glob -result {no netlist */no_such.spice for the wake-up check}
+
 # the transient checks against their limits: just inside and just past the
-# wake-up's 0.1 mV and the mismatch limit, each in parts of its limit
-foreach {name total wake expected} {
-    both-inside     0.549 0.099  {0 0}
-    wake-past       0.549 -0.101 {0 1}
-    mismatch-past   0.551 0.099  {1 0}
+# wake-up's 0.1 mV, the mismatch limit and the injection's 0.4 mV (either
+# sign), each in parts of its limit
+foreach {name total wake injection expected} {
+    all-inside         0.549 0.099  0.399  {0 0 0}
+    wake-past          0.549 -0.101 0.399  {0 1 0}
+    mismatch-past      0.551 0.099  -0.399 {1 0 0}
+    injection-past     0.549 0.099  0.401  {0 0 1}
+    injection-negative 0.549 0.099  -0.401 {0 0 1}
 } {
     test size-check-$name "the transient checks ($name)" -body {
-        set checks [dict create total $total limit 0.55 wake_worst [list $wake tt 1.5]]
+        set checks [dict create total $total limit 0.55 wake_worst [list $wake tt 1.5] injection [dict create step $injection]]
         lmap part [size::check_shortfall $checks] {expr {$part > 0}}
     } -result $expected
 }
 
 test size-check-parts {each excess is in parts of its own limit} -body {
-    lmap part [size::check_shortfall [dict create total 0.66 limit 0.55 wake_worst {0.15 tt 1.5}]] {format %.3f $part}
-} -result {0.200 0.500}
+    lmap part [size::check_shortfall [dict create total 0.66 limit 0.55 wake_worst {0.15 tt 1.5} injection {step 0.6}]] {format %.3f $part}
+} -result {0.200 0.500 0.500}
+
+# the injected step by hand: V_FG rises 1.52 mV, A 1.60 mV and B 1.23 mV
+# across the release; with k1 = 0.49 and k2 = 0.40 the coupled part is
+# 0.784 + 0.492 = 1.276 mV, which leaves 0.244 mV. With A and B swapped
+# the coupled part is 0.6027 + 0.64 = 1.2427 mV and 0.2773 mV is left
+test size-injection-hand {the injected step against the hand value, A and B in both orders} -body {
+    set before {fg 0.7760 a 0.7760 b 0.7800}
+    list [format %.4f [size::injection_step $before {fg 0.77752 a 0.77760 b 0.78123} 0.49 0.40]] \
+        [format %.4f [size::injection_step $before {fg 0.77752 a 0.77723 b 0.78160} 0.49 0.40]]
+} -result {0.2440 0.2773}
+
+test size-injection-missing {a release without the voltage of B stops} -body {
+    size::injection_step {fg 0.776 a 0.776 b 0.78} {fg 0.777 a 0.777} 0.49 0.40
+} -returnCodes error -result {the injection check has no voltage of b after the release}
+
+test size-injection-garbled {a garbled voltage or coupling ratio stops} -body {
+    list [catch {size::injection_step {fg 0.776 a 0.776 b 0.78} {fg 0.777 a nan? b 0.78} 0.49 0.40} one] $one \
+        [catch {size::injection_step {fg 0.776 a 0.776 b 0.78} {fg 0.777 a 0.777 b 0.78} 0.49 1.2} two] $two
+} -result {1 {the injection check has no voltage of a after the release} 1 {the injection check needs coupling ratios between 0 and 1, not '1.2'}}
 
 # MBH is tuned from half to one and a half times the NMOS unit's length
 test size-mbh-lengths {the MBH lengths follow the NMOS unit} -body {
@@ -85,6 +111,29 @@ test size-point-garbled {a garbled design point stops with its name} -body {
 test size-point-incomplete {a design point without a margin stops} -body {
     size::read_point [file join $cases point_no_margin.point]
 } -returnCodes error -match glob -result {design point */point_no_margin.point: no margin exponential}
+
+test size-point-counts {a design point without the REP count stops} -body {
+    size::read_point [file join $cases point_no_rep.point]
+} -returnCodes error -match glob -result {design point */point_no_rep.point: counts has no REP}
+
+# the wiring of the floating gate to A takes its share out of C1 and that to
+# IREF out of C2, so that k1 and C_T stay; by hand, with four C1 and three
+# C2 units, 156 fF to A takes 39 fF from each C1 unit and 91 fF to IREF
+# 30.3 fF from each C2 unit (a unit side on the 0.02 um grid is within
+# 0.8 fF of its value at a side near 17 um)
+test size-capacitor-wiring {C1 and C2 give up the wiring to A and to IREF} -body {
+    set point [size::read_point [file join $root design pseudoexp.point]]
+    dict set point capacitors {0.12 4 3}
+    set design [design::read [file join $root design pseudoexp.tcl] [pseudoexp::role_names] [pseudoexp::capacitor_names]]
+    set units {}
+    foreach wiring {{64 0 0} {64 156 91}} {
+        dict set point wiring $wiring
+        lassign [size::capacitor_sides $point $design 0.485] s1 s2
+        lappend units [expr {[predict::mim nom $s1 $s1] * 1e15}] [expr {[predict::mim nom $s2 $s2] * 1e15}]
+    }
+    lassign $units c1_bare c2_bare c1_wired c2_wired
+    list [expr {abs($c1_bare - $c1_wired - 39.0) < 1.6}] [expr {abs($c2_bare - $c2_wired - 30.33) < 1.6}]
+} -result {1 1}
 
 test size-command-garbled {the command keeps its old outputs on a garbled design point} -setup {
     set dir [scratch]

@@ -2,11 +2,14 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set cases [file join $root tests cases]
 
-# the design file with another wiring estimate, in fF
-proc design_with_wiring {dir estimate} {
+# the design file with other wiring estimates in fF: to other nets, to A
+# and to IREF
+proc design_with_wiring {dir rest to_a to_iref} {
     set text [read_text [file join $::root design pseudoexp.tcl]]
-    if {![regsub -line {^param cp_wiring_ff .*$} $text "param cp_wiring_ff $estimate" text]} {
-        error "design/pseudoexp.tcl has no param cp_wiring_ff"
+    foreach {param value} [list cp_wiring_ff $rest c1_wiring_ff $to_a c2_wiring_ff $to_iref] {
+        if {![regsub -line "^param $param .*\$" $text "param $param $value" text]} {
+            error "design/pseudoexp.tcl has no param $param"
+        }
     }
     set path [file join $dir design.tcl]
     write_text $path $text
@@ -22,19 +25,24 @@ test wiring-shares {coupling to A and to IREF in both orders, the rest apart} -b
         [regexp {to other nets \(C_P\)\s+1\.0 fF} $out]
 } -result {0 1 1 1}
 
-# the fixture's wiring term is 1.0 fF, and the limit is 10 %
-foreach {name estimate status} {
-    high-inside  0.9092 0
-    high-past    0.909  1
-    low-inside   1.111  0
-    low-past     1.1112 1
+# the fixture's wiring is 2.0 fF to A, 1.0 fF to IREF and 1.0 fF to other
+# nets, and the limit is 10 % on each; one estimate moves at a time
+foreach {name estimates status term} {
+    high-inside  {0.9092 2 1}    0 {}
+    high-past    {0.909 2 1}     1 {to other nets (C_P) 1.0 fF against cp_wiring_ff = 0.909 fF}
+    low-inside   {1.111 2 1}     0 {}
+    low-past     {1.1112 2 1}    1 {to other nets (C_P) 1.0 fF against cp_wiring_ff = 1.1112 fF}
+    to-a-past    {1 1.818 1}     1 {to A (adds to C1) 2.0 fF against c1_wiring_ff = 1.818 fF}
+    to-a-inside  {1 1.8184 1}    0 {}
+    to-iref-past {1 2 1.1112}    1 {to IREF (adds to C2) 1.0 fF against c2_wiring_ff = 1.1112 fF}
+    to-iref-zero {1 2 0}         1 {to IREF (adds to C2) 1.0 fF against c2_wiring_ff = 0 fF}
 } {
-    test wiring-check-$name "wiring term against an estimate of $estimate fF" -setup {
+    test wiring-check-$name "wiring against estimates of $estimates fF" -setup {
         set dir [scratch]
     } -body {
-        set result [saaexpsizer -design [design_with_wiring $dir $estimate] \
+        set result [saaexpsizer -design [design_with_wiring $dir {*}$estimates] \
             wiring pseudoexp -netlist [file join $cases extracted_fg.spice] -check]
-        list [dict get $result status] [expr {$status == 0 || [string match "*not within 10 %*" [dict get $result stderr]]}]
+        list [dict get $result status] [expr {$status == 0 || [string match "*not within 10 %*$term*" [dict get $result stderr]]}]
     } -cleanup {
         discard $dir
     } -result [list $status 1]

@@ -10,12 +10,13 @@ set handle [open [file join $root design pseudoexp.point] r]
 set text [read $handle]
 close $handle
 
-# one candidate of each set keeps the sizing short
+# one candidate of each set, the one that the sizing chose, keeps the
+# sizing short
 set single {
-    {^candidates nmos_unit .*$} {candidates nmos_unit {1 8}}
-    {^candidates pmos_bank .*$} {candidates pmos_bank {7 5}}
+    {^candidates nmos_unit .*$} {candidates nmos_unit {1 5}}
+    {^candidates pmos_bank .*$} {candidates pmos_bank {5 3}}
     {^candidates mirror_unit .*$} {candidates mirror_unit {9.2 9.2}}
-    {^candidates k1 .*$} {candidates k1 0.485}
+    {^candidates k1 .*$} {candidates k1 0.49}
 }
 
 set cases {
@@ -24,6 +25,7 @@ set cases {
     point_gain_margin {{^margin gain .*$} {margin gain 0.55}}
     point_garbled    {{^fixed \{$} {fixed \{ \{}}
     point_no_margin  {{^margin exponential .*$} {}}
+    point_no_rep     {{^(counts .*) REP [0-9]+$} {\1}}
 }
 
 foreach {name changes} $cases {

@@ -4,26 +4,31 @@ kit sky130A
 
 param iref 10e-6
 param vdd_min 1.35
-param cp_gate_ff 707
-param cp_wiring_ff 107
+param cp_gate_ff 436
+param cp_wiring_ff 63
+param c1_wiring_ff 141
+param c2_wiring_ff 82
 
 # matched NMOS array, one unit device
-device MA   nfet_01v8_lvt w 1 l 8 units 4
-device MB   nfet_01v8_lvt w 1 l 8 units 4
-device MF   nfet_01v8_lvt w 1 l 8 units 16
-device MAC nfet_nomodel w 1 l 8 units 4
-device MAX  nfet_01v8_lvt w 1 l 8 units 8
-device MBC  nfet_01v8_lvt w 1 l 8 units 8
+device MA   nfet_01v8_lvt w 1 l 5 units 4
+device MB   nfet_01v8_lvt w 1 l 5 units 4
+device MF   nfet_01v8_lvt w 1 l 5 units 16
+device MAC nfet_nomodel w 1 l 5 units 4
+device MAX  nfet_01v8_lvt w 1 l 5 units 8
+device MBC  nfet_01v8_lvt w 1 l 5 units 8
 
 # constant copy, its length tuned on the predicted curve
-device MBH  nfet_01v8_lvt w 0.9 l 7.3 units 2
+device MBH  nfet_01v8_lvt w 0.9 l 4.9 units 2
 
 # PMOS banks
-device MPB  pfet_01v8_lvt w 7 l 5 units 2
-device MPS  pfet_01v8_lvt w 7 l 5 units 8
-device MPR  pfet_01v8_lvt w 7 l 5 units 4
+device MPB  pfet_01v8_lvt w 5 l 3 units 2
+device MPS  pfet_01v8_lvt w 5 l 3 units 8
+device MPR  pfet_01v8_lvt w 5 l 3 units 4
 device MP1  pfet_01v8_lvt w 9.2 l 9.2 units 5
 device MPA  pfet_01v8_lvt w 9.2 l 9.2 units 5
+
+# level detector that ends the PB pull-down: bank units on PB
+device REP  pfet_01v8_lvt w 5 l 3 units 6
 
 # switches, header and logic, as the design point gives them
 # supply header
@@ -31,7 +36,10 @@ device MH pfet_01v8 w 5 l 0.35 units 6
 
 # reset switch SR1, MPR drain switch, IIN steering
 device SR1N nfet_01v8_lvt w 0.42 l 0.15 units 1
-device SR1P pfet_01v8_lvt w 2 l 0.35 units 1
+# SR1P is 3 um wide: at 2 um the slow PMOS at -40 C let A run 100 mV
+# ahead of the gate in the wake-up, and the reset was 0.18 mV short at
+# sf_cold on the extracted netlist
+device SR1P pfet_01v8_lvt w 3 l 0.35 units 1
 device SWR  pfet_01v8_lvt w 2 l 0.35 units 1
 
 # MPR steered to VSS after release, so that SWR is off with its source at V_A;
@@ -72,20 +80,18 @@ device DLR2N nfet_01v8 w 0.42 l 4 units 1
 device DLR2P pfet_01v8 w 0.84 l 4 units 1
 device CDR   nfet_01v8 w 8 l 2 units 1
 
-# EN delay for the end of the MPB pull-down; CDE is half of what the
-# bank of 10 um by 10 um units needed, because the smaller bank gate
-# overshot under a longer pull-down and the reset drew over 60 uA.
-# The inverter and the NOR stay short for the same reason
-device DLEN nfet_01v8 w 0.42 l 4 units 4
-device DLEP pfet_01v8 w 0.84 l 0.5 units 1
-device CDE  nfet_01v8 w 6 l 2 units 1
-device INVEDN nfet_01v8 w 0.42 l 0.15 units 1
-device INVEDP pfet_01v8 w 0.84 l 0.15 units 1
+# end of the MPB pull-down on the level of PB: the REP units (written by
+# the tool with the bank unit) pull LV up once they carry more than their
+# load LD, a string of ten units gated by KICK, so that the load lets go
+# when the pull-down ends and LV holds high with no current; PDLV clears
+# LV in power-down. The NOR and the pull-down stay short and fast
+device LD   nfet_01v8 w 0.42 l 8 units 10
+device PDLV nfet_01v8 w 0.42 l 0.5 units 1
 device NORN1 nfet_01v8 w 0.42 l 0.15 units 1
 device NORN2 nfet_01v8 w 0.42 l 0.15 units 1
 device NORP1 pfet_01v8 w 0.84 l 0.15 units 1
 device NORP2 pfet_01v8 w 0.84 l 0.15 units 1
 
 # coupling capacitors, C1 from A and C2 from B to the floating gate
-capacitor C1 w 19.4 l 19.4 units 4
-capacitor C2 w 20.0 l 20.0 units 3
+capacitor C1 w 15.24 l 15.24 units 4
+capacitor C2 w 15.88 l 15.88 units 3

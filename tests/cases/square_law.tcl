@@ -10,6 +10,10 @@ param vdd_min 1.35
 # `saaexpsizer wiring pseudoexp` on the extracted layout and is renewed by hand
 param cp_gate_ff 760
 param cp_wiring_ff 107
+# the first layout's wiring to A and to IREF was not split out of the
+# extraction; 0 keeps the hand check's k1
+param c1_wiring_ff 0
+param c2_wiring_ff 0
 
 # matched NMOS array, one unit device for MA, MB and MF
 device MA  nfet_01v8_lvt w 1 l 8 units 4
@@ -73,12 +77,11 @@ device DLR2N nfet_01v8 w 0.42 l 4 units 1
 device DLR2P pfet_01v8 w 0.84 l 4 units 1
 device CDR   nfet_01v8 w 8 l 2 units 1
 
-# EN delay for the end of the MPB pull-down, about 150 ns
-device DLEN nfet_01v8 w 0.42 l 4 units 4
-device DLEP pfet_01v8 w 0.84 l 0.15 units 1
-device CDE  nfet_01v8 w 12.5 l 2 units 1
-device INVEDN nfet_01v8 w 0.42 l 0.15 units 1
-device INVEDP pfet_01v8 w 0.84 l 0.15 units 1
+# end of the MPB pull-down on the level of PB (the first layout ended it
+# after a delay from EN, with devices that the cell no longer has)
+device REP pfet_01v8_lvt w 10 l 10 units 6
+device LD   nfet_01v8 w 0.42 l 8 units 10
+device PDLV nfet_01v8 w 0.42 l 0.5 units 1
 device NORN1 nfet_01v8 w 0.42 l 0.15 units 1
 device NORN2 nfet_01v8 w 0.42 l 0.15 units 1
 device NORP1 pfet_01v8 w 0.84 l 0.15 units 1

@@ -33,7 +33,7 @@ The report "First sign-off run of pseudoexp" gives the checks, the area and the 
 
 ## Sizing
 
-`saaexpsizer size pseudoexp` writes `design/pseudoexp.tcl` from the design point `design/pseudoexp.point` (I_O, the supply range, the margins asked for, the unit counts, the candidate units and the switches, header and logic as they stand), the tables and the prediction. For every combination of candidate units it sizes C1 for the k1 asked for, solves the cell at every corner and supply and at the crossings, tunes the length of MBH on the predicted exponential curve and keeps the figures. It picks the smallest candidate that holds the squarer and exponential rows with the margins, then checks the mismatch row with weights from paired transients, and reports the headroom at ss_cold and the lowest supply, the floating-gate capacitances, the droop, the charge injection of SR1 and how far the reset is from its final gate voltage when RST falls. The report goes to `build/sizing/pseudoexp.md`, and nothing is written when the sizing fails. It takes several minutes and is run by hand, not by `make`. The manual "Sizing of pseudoexp" under `doc/` gives the method and the result.
+`saaexpsizer size pseudoexp` writes `design/pseudoexp.tcl` from the design point `design/pseudoexp.point` (I_O, the supply range, the margins asked for, the wiring of the floating gate, the unit counts, the candidate units and the switches, header and logic as they stand), the tables and the prediction. For every combination of candidate units it sizes C1 for the k1 asked for, solves the cell at every corner and supply and at the crossings, tunes the length of MBH on the predicted exponential curve and keeps the figures. It picks the smallest candidate that holds the squarer and exponential rows with the margins, then checks the mismatch row with weights from paired transients, checks the charge injection of SR1 and the reset's distance from its final gate voltage when RST falls by transients on the schematic, and reports the headroom at ss_cold and the lowest supply, the floating-gate capacitances with the wiring of the design point, the droop, the injection and the wake-up at every case. The report goes to `build/sizing/pseudoexp.md`, and nothing is written when the sizing fails. It takes about half an hour on 8 processors and is run by hand, not by `make`. `saaexpsizer wiring pseudoexp -netlist FILE` reads the floating gate's wiring to A, to IREF and to other nets from an extraction and compares it with the design file, which is how the wiring line of the design point is renewed. The manual "Sizing of pseudoexp" under `doc/` gives the method and the result.
 
 ## Testbenches
 
@@ -50,7 +50,8 @@ The four benches under `benches/` are plain ngspice decks that sign-off runs on 
 Runs outside CI:
 
     signoff sim signoff/dblinear.toml mismatch --samples 300    # Monte Carlo for the datasheet
-    signoff sim signoff/crossings.toml transfer --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc --at vdd=1.35
+    signoff sim signoff/crossings.toml transfer wake supply --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc --at vdd=1.35
+    tclsh benches/wake_extracted.tcl build/signoff/dblinear/netlists/pseudoexp.spice    # the sizing's wake-up check on the extraction
     tclsh benches/long_reset.tcl                                 # transfer with RST held 2 us
     tclsh doc/tabulate.tcl build/signoff/dblinear/spec/values.csv    # tables of a run's figures
 

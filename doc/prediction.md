@@ -4,7 +4,7 @@
 
 ## Equations
 
-Every device is the table curve of its unit, I_D = N W (I_D/W)(V_GS, V_DS, L), at its own terminal voltages, with the source taken at the lower terminal of an NMOS and the higher one of a PMOS. A string of series units (MBC) counts as one device of the summed length. Below the first V_DS of the table (10 mV) the channel is taken as linear. No square law enters anywhere.
+Every device is the table curve of its unit, I_D = N W (I_D/W)(V_GS, V_DS, L), at its own terminal voltages, with the source taken at the lower terminal of an NMOS and the higher one of a PMOS. A string of series units (MBC) counts as one device of the summed length. A device with its drain or source on LV, the node of the level detector that ends the bank-gate pull-down, is left out: once the pull-down has ended, the REP units hold LV at VH with no V_DS, and the leakage of the off load LD and of PDLV is not carried. Below the first V_DS of the table (10 mV) the channel is taken as linear. No square law enters anywhere.
 
 The circuit is the netlist of the cell itself, every role of `lib/pseudoexp.tcl` with the sizes of `design/pseudoexp.tcl`, together with the bench around it: I_O into IREF, I_IN = x I_O into IIN, IEXP into two pfet_01v8_lvt diodes of 5 um by 1 um on a supply of their own, and IOUT held at the voltage of D1. The logic nodes sit at their rails in each state, so every off device of the logic, the power-down pull-ups and pull-downs and every off switch leak as the tables give at their V_GS, which reaches -1.2 V. This carries the leakage of the MPR drain switch, SR1 and SI2 into A, D1 and PB (design review, entry 19).
 
@@ -12,14 +12,14 @@ The circuit is the netlist of the cell itself, every role of `lib/pseudoexp.tcl`
 2. Release: the floating gate keeps its charge, so
 
        V_FG = V_A0 + k1 (V_A - V_A0) + k2 (V_B - V_B0)
-       k1 = (C1 + C_GD) / (C1 + C2 + C_GG + C_W),   k2 = C2 / (C1 + C2 + C_GG + C_W)
+       k1 = (C1 + W_A + C_GD) / C_T,   k2 = (C2 + W_B) / C_T,   C_T = C1 + W_A + C2 + W_B + C_GG + C_W
 
-   where C_GG and C_GD are the gate and gate-drain capacitances of the 16 MF units from the tables, averaged between the reset and the active point, and C_W is the wiring term `cp_wiring_ff` of the design file. C1 and C2 come from the continuous MIM model of the kit at the corner's capacitor setting (nominal at tt, high at ss_cold, low at ff_hot).
+   where C_GG and C_GD are the gate and gate-drain capacitances of the 16 MF units from the tables, averaged between the reset and the active point, and W_A, W_B and C_W are the floating gate's wiring to A, to IREF and to the other nets, the terms `c1_wiring_ff`, `c2_wiring_ff` and `cp_wiring_ff` of the design file. The wiring does not follow the MIM corner. C1 and C2 come from the continuous MIM model of the kit at the corner's capacitor setting (nominal at tt, high at ss_cold, low at ff_hot).
 3. Active, with RST low: the same node equations with SR1, SWR and SI2 off, SWG and SI1 on, and the floating gate bound as above.
 
 Newton's method solves each state with a numerical Jacobian, a step of at most 0.1 V and node voltages held between VSS and VDD. It stops when no node moves by more than 1 nV, and it is bounded by a count of 80 iterations. Running out of them is an error. After each solution every device on a path of the architecture's headroom table (MPS, MF, MBC, MA, MPR, MPA, MAX, MBH and MAC) must have V_DS of at least its V_DSAT from the tables. Otherwise the command stops and names the path, for example `ss_cold, 1.1 V, reset: path VDD, MH, MPB, MBC lacks headroom (MBC has V_DS 0.025 V against V_DSAT 0.313 V)`.
 
-The tables hold no body effect, because their bulk is tied to the source. The devices whose source leaves the bulk are the switches and the upper unit of each MBC string, which is why MBC is taken as one device of twice the length. The prediction leaves out the charge that SR1 injects at release, and it assumes that the reset has settled.
+The tables hold no body effect, because their bulk is tied to the source. The devices whose source leaves the bulk are the switches and the upper unit of each MBC string, which is why MBC is taken as one device of twice the length. That is an approximation whose error grows as the unit gets shorter: an ngspice operating point at tt with V_GS = 0.78 V and V_DS = 0.61 V gives 1.219 uA for a string of two 1 um by 5 um units, 1.276 uA for one 1 um by 10 um device (the prediction's figure) and 1.311 uA for two units solved on the tables without body effect, so the sized cell's MBC carries 4.5 % less than predicted (run by hand in the session of the sizing, not kept). The prediction leaves out the charge that SR1 injects at release, and it assumes that the reset has settled.
 
 ## Checks
 
@@ -30,96 +30,99 @@ The tables hold no body effect, because their bulk is tied to the source. The de
 | MIM unit of 20 um by 20 um, nominal | 812.05 fF | 812.05 fF | within 0.1 % |
 | k1 of the first layout at tt, 1.5 V, x = 0, from C1, C2 and 2/3 C_ox W L of MF | 0.4996 | 0.5006 | within 2 % |
 | I_OUT of the first layout in strong inversion, tt, 1.35 V, x = +0.5, square law with k1 = 0.4996 | 5.620 uA | 5.745 uA | 2.2 % apart, a listed miss |
-| branches of the schematic of the sized cell at tt, 1.5 V after the specified wake-up | ngspice | | MB, MF, MBH, MBC, MPB, MPS, MPR, MH, SWG and SI1 within 5 %; MA, MAC and MAX 6.2 % to 6.3 % and MP1 and MPA 8.2 % high at x = -0.5, listed misses |
+| branches of the schematic of the sized cell at tt, 1.5 V after the specified wake-up | ngspice | | MB, MBH, MBC, MPB, MPS, MPR, MH, SWG and SI1 within 5 %; MA, MAC and MAX 10.0 % and 5.1 % low at x = -0.5 and 0, MP1 and MPA 8.5 % and 5.3 % low, MF 6.2 % low at x = -0.5, listed misses |
+| a device on LV, the level detector's node, tied to VH | none, by construction | no current | `predict-ties`, which also checks that MPB beside it carries current |
 
-The square-law check misses because the kit's curve at an inversion coefficient of 20 to 35 is not square law. With the supply at 1.35 V the mirrors add about 0.1 % to it. The branch misses are the I_OUT branches at x = -0.5, where MA runs at an inversion coefficient near 2 (see below).
+The square-law check misses because the kit's curve at an inversion coefficient of 20 to 35 is not square law. With the supply at 1.35 V the mirrors add about 0.1 % to it. The branch misses follow the MBC strings, which carry 4.5 % less than the prediction's one device of twice the length (section Equations); the bank that they set runs low against the bench's I_O and I_IN, and the miss grows towards x = -0.5, where MA also runs near an inversion coefficient of 2.
 
 The solver tests stop on a supply of 1.1 V at ss_cold with the path that lacks headroom, on a missing table, a garbled design file and the kit name nokit, and when the iteration bound is set to 2. Each leaves the previous prediction file in place.
 
 ## Predicted against simulated
 
-The figures below come from the whole `signoff run signoff/dblinear.toml` of the sized cell (report "Sizing of pseudoexp") on its extracted netlist, run on 24 December 2026 in this session with this prediction. The predict bench wakes the cell from power-down (EN at 200 ns, RST falling 1 us later), holds x = 0 for 2 us, then x = -0.5, 0 and +0.5 for 1 us each, and reads each figure as its mean over the last 100 ns. The simulated value in the tables is the prediction times 1 + current_err_pct / 100. The tables were typed out by `tclsh doc/prediction_table.tcl build/predict/pseudoexp.tsv VALUES.CSV` from that run.
+The figures below come from the whole `signoff run signoff/dblinear.toml` of the sized cell (report "Sizing of pseudoexp") on its extracted netlist, run on 24 December 2026 in the session that wrote the design file, with this prediction. The predict bench wakes the cell from power-down (EN at 200 ns, RST falling 1 us later), holds x = 0 for 2 us, then x = -0.5, 0 and +0.5 for 1 us each, and reads each figure as its mean over the last 100 ns. The simulated value in the tables is the prediction times 1 + current_err_pct / 100. The tables were typed out by `tclsh doc/prediction_table.tcl build/predict/pseudoexp.tsv VALUES.CSV` from that run.
 
 #### tt vdd=1.35
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 36.67 | 35.86 | -2.21 | 40.2 | 39.28 | -2.30 | 46.31 | 45.27 | -2.24 |
-| I_EXP (uA) | 6.249 | 6.189 | -0.97 | 9.829 | 9.664 | -1.68 | 16.02 | 15.74 | -1.77 |
-| I_OUT (uA) | 0.6971 | 0.6668 | -4.34 | 2.488 | 2.404 | -3.39 | 5.582 | 5.439 | -2.56 |
-| V_A (V) | 0.535 | 0.532 | -0.56 | 0.646 | 0.6422 | -0.59 | 0.7583 | 0.754 | -0.57 |
-| V_IREF (V) | 0.8702 | 0.8701 | -0.01 | 0.8702 | 0.8703 | +0.01 | 0.8702 | 0.8702 | +0.00 |
-| V_FG (V) | 0.7058 | 0.7019 | -0.56 | 0.7599 | 0.756 | -0.51 | 0.8144 | 0.8108 | -0.45 |
-| V_PB (V) | 0.5852 | 0.5854 | +0.04 | 0.5836 | 0.5833 | -0.05 | 0.5805 | 0.5799 | -0.11 |
-| V_D1 (V) | 0.8216 | 0.8185 | -0.38 | 0.7221 | 0.7215 | -0.08 | 0.6348 | 0.634 | -0.14 |
+| I_VDD (uA) | 37.69 | 36.01 | -4.47 | 41.19 | 39.5 | -4.12 | 47.2 | 45.68 | -3.21 |
+| I_EXP (uA) | 6.247 | 6.143 | -1.65 | 9.81 | 9.713 | -0.99 | 15.9 | 15.99 | +0.54 |
+| I_OUT (uA) | 0.8546 | 0.8027 | -6.07 | 2.637 | 2.587 | -1.89 | 5.68 | 5.721 | +0.72 |
+| V_A (V) | 0.5216 | 0.5178 | -0.74 | 0.6074 | 0.6057 | -0.29 | 0.694 | 0.695 | +0.15 |
+| V_IREF (V) | 0.7804 | 0.7804 | -0.00 | 0.7804 | 0.7805 | +0.00 | 0.7804 | 0.7805 | +0.00 |
+| V_FG (V) | 0.654 | 0.6474 | -1.02 | 0.6962 | 0.6905 | -0.82 | 0.7387 | 0.7343 | -0.60 |
+| V_PB (V) | 0.6173 | 0.6208 | +0.57 | 0.6157 | 0.6187 | +0.49 | 0.6126 | 0.6152 | +0.42 |
+| V_D1 (V) | 0.8074 | 0.8068 | -0.08 | 0.7163 | 0.7147 | -0.22 | 0.6323 | 0.6278 | -0.71 |
 
 #### tt vdd=1.5
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 36.99 | 36.11 | -2.36 | 40.52 | 39.55 | -2.39 | 46.66 | 45.61 | -2.26 |
-| I_EXP (uA) | 6.287 | 6.232 | -0.88 | 9.864 | 9.724 | -1.42 | 16.06 | 15.83 | -1.42 |
-| I_OUT (uA) | 0.7034 | 0.6759 | -3.91 | 2.493 | 2.422 | -2.87 | 5.592 | 5.476 | -2.07 |
-| V_A (V) | 0.5346 | 0.5319 | -0.51 | 0.6452 | 0.642 | -0.51 | 0.7575 | 0.754 | -0.46 |
-| V_IREF (V) | 0.8702 | 0.8701 | -0.01 | 0.8702 | 0.8703 | +0.01 | 0.8702 | 0.8702 | +0.00 |
-| V_FG (V) | 0.7075 | 0.7033 | -0.60 | 0.7614 | 0.7573 | -0.54 | 0.8159 | 0.8122 | -0.46 |
-| V_PB (V) | 0.7385 | 0.7402 | +0.23 | 0.7373 | 0.7386 | +0.18 | 0.7354 | 0.7361 | +0.10 |
-| V_D1 (V) | 0.9752 | 0.9733 | -0.19 | 0.8763 | 0.8768 | +0.06 | 0.7903 | 0.7901 | -0.03 |
+| I_VDD (uA) | 38.11 | 36.35 | -4.62 | 41.65 | 39.9 | -4.20 | 47.7 | 46.17 | -3.20 |
+| I_EXP (uA) | 6.313 | 6.218 | -1.51 | 9.901 | 9.835 | -0.66 | 16.02 | 16.18 | +0.96 |
+| I_OUT (uA) | 0.8739 | 0.8263 | -5.45 | 2.668 | 2.635 | -1.26 | 5.728 | 5.804 | +1.32 |
+| V_A (V) | 0.522 | 0.5185 | -0.67 | 0.6075 | 0.6063 | -0.19 | 0.694 | 0.6958 | +0.26 |
+| V_IREF (V) | 0.7804 | 0.7804 | -0.00 | 0.7804 | 0.7805 | +0.00 | 0.7804 | 0.7805 | +0.00 |
+| V_FG (V) | 0.6558 | 0.6489 | -1.05 | 0.6978 | 0.692 | -0.84 | 0.7402 | 0.7358 | -0.61 |
+| V_PB (V) | 0.7706 | 0.7755 | +0.64 | 0.7694 | 0.774 | +0.60 | 0.7675 | 0.7714 | +0.50 |
+| V_D1 (V) | 0.96 | 0.9604 | +0.04 | 0.8697 | 0.869 | -0.09 | 0.7871 | 0.783 | -0.53 |
 
 #### ss_cold vdd=1.35
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 36.44 | 35.78 | -1.81 | 39.96 | 39.2 | -1.90 | 45.9 | 44.99 | -1.97 |
-| I_EXP (uA) | 6.304 | 6.27 | -0.54 | 9.89 | 9.756 | -1.36 | 15.93 | 15.65 | -1.79 |
-| I_OUT (uA) | 0.7682 | 0.7332 | -4.56 | 2.561 | 2.476 | -3.33 | 5.58 | 5.419 | -2.89 |
-| V_A (V) | 0.6001 | 0.5976 | -0.42 | 0.6938 | 0.6911 | -0.39 | 0.7872 | 0.784 | -0.40 |
-| V_IREF (V) | 0.8802 | 0.8815 | +0.15 | 0.8802 | 0.8815 | +0.15 | 0.8802 | 0.8815 | +0.15 |
-| V_FG (V) | 0.7394 | 0.7373 | -0.28 | 0.7856 | 0.7839 | -0.22 | 0.8315 | 0.83 | -0.18 |
-| V_PB (V) | 0.4218 | 0.4197 | -0.49 | 0.4194 | 0.417 | -0.56 | 0.4155 | 0.4124 | -0.73 |
-| V_D1 (V) | 0.6055 | 0.6026 | -0.47 | 0.5273 | 0.5248 | -0.47 | 0.4584 | 0.4559 | -0.54 |
+| I_VDD (uA) | 37.51 | 35.86 | -4.39 | 40.99 | 39.38 | -3.92 | 46.82 | 45.4 | -3.02 |
+| I_EXP (uA) | 6.271 | 6.198 | -1.16 | 9.833 | 9.803 | -0.31 | 15.77 | 15.93 | +1.04 |
+| I_OUT (uA) | 0.9113 | 0.8588 | -5.76 | 2.692 | 2.66 | -1.18 | 5.656 | 5.721 | +1.15 |
+| V_A (V) | 0.5869 | 0.5839 | -0.51 | 0.6601 | 0.6597 | -0.07 | 0.7328 | 0.735 | +0.29 |
+| V_IREF (V) | 0.8053 | 0.8063 | +0.13 | 0.8053 | 0.8063 | +0.13 | 0.8053 | 0.8063 | +0.13 |
+| V_FG (V) | 0.6962 | 0.6911 | -0.73 | 0.7325 | 0.7287 | -0.53 | 0.7686 | 0.7659 | -0.35 |
+| V_PB (V) | 0.4491 | 0.4508 | +0.38 | 0.4468 | 0.448 | +0.28 | 0.4429 | 0.4432 | +0.07 |
+| V_D1 (V) | 0.5952 | 0.5939 | -0.21 | 0.5229 | 0.5194 | -0.67 | 0.4565 | 0.4504 | -1.32 |
 
 #### ss_cold vdd=1.5
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 36.94 | 36.16 | -2.10 | 40.48 | 39.64 | -2.08 | 46.47 | 45.52 | -2.05 |
-| I_EXP (uA) | 6.366 | 6.337 | -0.45 | 9.959 | 9.868 | -0.91 | 16.02 | 15.82 | -1.26 |
-| I_OUT (uA) | 0.7837 | 0.7514 | -4.12 | 2.581 | 2.517 | -2.48 | 5.611 | 5.491 | -2.13 |
-| V_A (V) | 0.6002 | 0.5979 | -0.38 | 0.6935 | 0.6916 | -0.27 | 0.7867 | 0.7846 | -0.26 |
-| V_IREF (V) | 0.8802 | 0.8815 | +0.15 | 0.8802 | 0.8815 | +0.15 | 0.8802 | 0.8815 | +0.15 |
-| V_FG (V) | 0.7416 | 0.7391 | -0.34 | 0.7876 | 0.7855 | -0.25 | 0.8334 | 0.8317 | -0.20 |
-| V_PB (V) | 0.5788 | 0.5789 | +0.02 | 0.5776 | 0.5773 | -0.05 | 0.5755 | 0.5745 | -0.17 |
-| V_D1 (V) | 0.7625 | 0.7617 | -0.11 | 0.686 | 0.6849 | -0.17 | 0.619 | 0.6176 | -0.23 |
+| I_VDD (uA) | 38.06 | 36.31 | -4.59 | 41.59 | 39.91 | -4.05 | 47.49 | 46.04 | -3.06 |
+| I_EXP (uA) | 6.362 | 6.297 | -1.03 | 9.956 | 9.96 | +0.04 | 15.93 | 16.17 | +1.48 |
+| I_OUT (uA) | 0.9403 | 0.8916 | -5.19 | 2.738 | 2.723 | -0.54 | 5.726 | 5.826 | +1.76 |
+| V_A (V) | 0.5876 | 0.5848 | -0.47 | 0.6604 | 0.6605 | +0.01 | 0.733 | 0.7358 | +0.39 |
+| V_IREF (V) | 0.8053 | 0.8063 | +0.13 | 0.8053 | 0.8063 | +0.13 | 0.8053 | 0.8063 | +0.13 |
+| V_FG (V) | 0.6982 | 0.6928 | -0.77 | 0.7344 | 0.7303 | -0.56 | 0.7704 | 0.7676 | -0.36 |
+| V_PB (V) | 0.6066 | 0.6101 | +0.57 | 0.6054 | 0.6084 | +0.49 | 0.6033 | 0.6055 | +0.35 |
+| V_D1 (V) | 0.7519 | 0.7522 | +0.04 | 0.6813 | 0.679 | -0.34 | 0.6167 | 0.6117 | -0.81 |
 
 #### ff_hot vdd=1.35
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 36.84 | 35.7 | -3.10 | 40.31 | 38.9 | -3.50 | 46.68 | 45.16 | -3.27 |
-| I_EXP (uA) | 6.143 | 6.042 | -1.65 | 9.651 | 9.345 | -3.17 | 16.1 | 15.65 | -2.77 |
-| I_OUT (uA) | 0.6044 | 0.5664 | -6.29 | 2.362 | 2.216 | -6.16 | 5.584 | 5.369 | -3.85 |
-| V_A (V) | 0.4544 | 0.449 | -1.20 | 0.586 | 0.5775 | -1.46 | 0.7242 | 0.7157 | -1.19 |
-| V_IREF (V) | 0.861 | 0.8597 | -0.15 | 0.861 | 0.8601 | -0.11 | 0.861 | 0.86 | -0.12 |
-| V_FG (V) | 0.666 | 0.6586 | -1.11 | 0.7294 | 0.721 | -1.15 | 0.7955 | 0.7878 | -0.98 |
-| V_PB (V) | 0.7887 | 0.7928 | +0.52 | 0.7875 | 0.7911 | +0.45 | 0.7854 | 0.7882 | +0.36 |
-| V_D1 (V) | 1.089 | 1.083 | -0.50 | 0.9638 | 0.9699 | +0.63 | 0.8523 | 0.8555 | +0.37 |
+| I_VDD (uA) | 38.02 | 35.93 | -5.48 | 41.45 | 39.22 | -5.37 | 47.65 | 45.6 | -4.30 |
+| I_EXP (uA) | 6.216 | 6.064 | -2.46 | 9.692 | 9.463 | -2.36 | 15.97 | 15.91 | -0.40 |
+| I_OUT (uA) | 0.7985 | 0.7337 | -8.12 | 2.539 | 2.434 | -4.16 | 5.677 | 5.654 | -0.41 |
+| V_A (V) | 0.444 | 0.4375 | -1.47 | 0.5434 | 0.5384 | -0.92 | 0.6472 | 0.6459 | -0.21 |
+| V_IREF (V) | 0.7515 | 0.7505 | -0.13 | 0.7515 | 0.7506 | -0.11 | 0.7515 | 0.7506 | -0.11 |
+| V_FG (V) | 0.605 | 0.5947 | -1.71 | 0.6534 | 0.6437 | -1.48 | 0.7038 | 0.6957 | -1.14 |
+| V_PB (V) | 0.8261 | 0.8344 | +1.01 | 0.8249 | 0.8327 | +0.95 | 0.8228 | 0.8298 | +0.85 |
+| V_D1 (V) | 1.066 | 1.066 | -0.04 | 0.9554 | 0.9591 | +0.39 | 0.8495 | 0.8476 | -0.22 |
 
 #### ff_hot vdd=1.5
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 37.05 | 35.88 | -3.15 | 40.49 | 39.08 | -3.47 | 46.85 | 45.37 | -3.15 |
-| I_EXP (uA) | 6.147 | 6.059 | -1.43 | 9.607 | 9.348 | -2.70 | 16.02 | 15.66 | -2.22 |
-| I_OUT (uA) | 0.596 | 0.5649 | -5.21 | 2.329 | 2.207 | -5.24 | 5.535 | 5.366 | -3.06 |
-| V_A (V) | 0.4524 | 0.4478 | -1.01 | 0.5833 | 0.5761 | -1.25 | 0.7214 | 0.7145 | -0.96 |
-| V_IREF (V) | 0.861 | 0.8597 | -0.15 | 0.861 | 0.8601 | -0.11 | 0.861 | 0.86 | -0.12 |
-| V_FG (V) | 0.6674 | 0.6598 | -1.15 | 0.7304 | 0.722 | -1.15 | 0.7966 | 0.7889 | -0.96 |
-| V_PB (V) | 0.9406 | 0.9453 | +0.50 | 0.9394 | 0.9438 | +0.47 | 0.9375 | 0.9415 | +0.42 |
-| V_D1 (V) | 1.243 | 1.237 | -0.47 | 1.118 | 1.124 | +0.51 | 1.006 | 1.009 | +0.29 |
+| I_VDD (uA) | 38.33 | 36.2 | -5.55 | 41.78 | 39.53 | -5.38 | 48.01 | 45.98 | -4.23 |
+| I_EXP (uA) | 6.257 | 6.113 | -2.30 | 9.735 | 9.54 | -2.01 | 16.03 | 16.03 | +0.03 |
+| I_OUT (uA) | 0.807 | 0.7468 | -7.47 | 2.549 | 2.461 | -3.48 | 5.694 | 5.706 | +0.20 |
+| V_A (V) | 0.4438 | 0.4378 | -1.36 | 0.5429 | 0.5386 | -0.79 | 0.6467 | 0.6463 | -0.06 |
+| V_IREF (V) | 0.7515 | 0.7505 | -0.13 | 0.7515 | 0.7506 | -0.11 | 0.7515 | 0.7506 | -0.11 |
+| V_FG (V) | 0.6066 | 0.596 | -1.74 | 0.6548 | 0.645 | -1.50 | 0.7052 | 0.6971 | -1.14 |
+| V_PB (V) | 0.9778 | 0.9868 | +0.92 | 0.9767 | 0.9854 | +0.89 | 0.9749 | 0.983 | +0.84 |
+| V_D1 (V) | 1.218 | 1.218 | -0.03 | 1.108 | 1.111 | +0.32 | 1.002 | 1 | -0.19 |
 
 ## Where the two part
 
-Every voltage agrees within 1.5 %, I_VDD within 3.5 % and I_EXP within 3.2 % at every corner, supply and x. I_OUT is within 5 % at tt and ss_cold, but at ff_hot the extracted netlist reads it 5.2 % to 6.3 % below the prediction at x = -0.5 and 0, which keeps the prediction row open. The schematic does not show this offset. On the schematic at tt and 1.5 V (`signoff sim signoff/dblinear.toml predict --schematic`, and the same with a copy of the deck that holds RST 4 us, both run in this session), I_OUT read 6.2 %, 3.5 % and 1.9 % above the prediction at x = -0.5, 0 and +0.5 after the specified wake-up, and 4.5 %, 2.2 % and 0.9 % above it with RST held 4 us. The part at x = -0.5 that remains with the long reset is the prediction's own error where MA runs at an inversion coefficient near 2, and the extraction moves I_OUT down by a few percent at every corner. The cause of that shift has not been isolated. The charge injection of SR1 and the extracted coupling of the floating gate, both outside the prediction, are the likely candidates.
+Every voltage agrees within 1.8 % at every corner, supply and x, and I_EXP within 2.5 %. I_VDD reads 3.0 % to 5.6 % below the prediction and I_OUT up to 8.1 % below it (ff_hot, 1.35 V, x = -0.5), which keeps the prediction row open. The schematic shows the same: the predict bench on the schematic (`signoff sim signoff/dblinear.toml predict --schematic --corner tt,ff_hot --at vdd=1.35`, run in the same session on the design of the first sizing run of that session, which differs from this one only by a few fF of capacitor) read I_VDD 4.7 % and 5.7 % low and I_OUT at x = -0.5 10.5 % and 13.2 % low at tt and ff_hot.
 
-The hand-sized first layout parted much further in the whole sign-off run of that layout, by up to 62 % in I_OUT at ff_hot and 1.35 V, because its 1 us reset did not finish. With RST held 4 us (`signoff sim` of the predict bench with that deck, run in this session) its voltages came within 1.6 % and I_EXP within 2.3 %, but I_OUT still read 6.8 % to 8.0 % low at x = -0.5 on the extracted netlist. The sizing removed the unfinished reset from the sign-off figures.
+The cause that was found is the MBC string (section Equations). Its 4.5 % shortfall lowers the bank current, so V_PB sits 0.4 % to 1.0 % above the prediction and the reset stores V_A about 8 mV below the predicted V_A0 (0.7737 V against 0.7816 V on the schematic at tt, 1.35 V), while I_O and I_IN come from the bench at their full values. How much of the larger miss of I_OUT at x = -0.5 comes from this and how much from the prediction's own error where MA runs near an inversion coefficient of 2 has not been split. Giving the tables a series string of two units, or a body-effect axis, is the next step for the prediction.
+
+The hand-sized first layout parted much further in the whole sign-off run of that layout, by up to 62 % in I_OUT at ff_hot and 1.35 V, because its 1 us reset did not finish. The sizing removed the unfinished reset from the sign-off figures.
