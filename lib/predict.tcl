@@ -211,6 +211,14 @@ proc predict::linear_solve {matrix vector} {
     return $result
 }
 
+# each tied net takes the voltage of the net that it is held at
+proc predict::tie {voltages ties} {
+    foreach {net to} $ties {
+        dict set voltages $net [dict get $voltages $to]
+    }
+    return $voltages
+}
+
 # Newton on the node equations; `bind` sets the dependent nodes (the
 # floating gate, or FG tied to A in reset) from the unknowns
 proc predict::solve {devices corner known unknowns guess inject bind} {
@@ -223,10 +231,7 @@ proc predict::solve {devices corner known unknowns guess inject bind} {
         foreach node $unknowns value $values {
             dict set voltages $node $value
         }
-        foreach {net to} $ties {
-            dict set voltages $net [dict get $voltages $to]
-        }
-        set voltages [{*}$bind $voltages]
+        set voltages [{*}$bind [predict::tie $voltages $ties]]
         lassign [predict::currents $devices $corner $voltages] branch leaving
         set result {}
         foreach node $unknowns {
@@ -264,10 +269,7 @@ proc predict::solve {devices corner known unknowns guess inject bind} {
             foreach node $unknowns value $values {
                 dict set voltages $node $value
             }
-            foreach {net to} $ties {
-                dict set voltages $net [dict get $voltages $to]
-            }
-            return [list [{*}$bind $voltages] $iteration]
+            return [list [{*}$bind [tie $voltages $ties]] $iteration]
         }
     }
     fail "no convergence within $iteration_limit Newton iterations"

@@ -220,13 +220,8 @@ proc size::design_of {text} {
 # gate of MF at the reset point of the design and W_A, W_B the wiring of the
 # floating gate to A and to B; returns the two square unit sides
 proc size::capacitor_sides {point design k1} {
-    set mf [dict get $design devices MF]
-    set units_w [expr {[dict get $mf units] * [dict get $mf w]}]
     set rows [predict::corner $design tt 1.5 {0}]
-    set va0 [dict get [lindex $rows 0] va0]
-    set gate [tables::at nfet_01v8_lvt tt [dict get $mf w] [dict get $mf l] $va0 $va0]
-    set cgg [expr {$units_w * [dict get $gate cgg_w]}]
-    set cgd [expr {$units_w * [dict get $gate cgd_w]}]
+    lassign [mf_gate $design [dict get [lindex $rows 0] va0]] cgg cgd
     lassign [dict get $point capacitors] ratio c1_units c2_units
     lassign [dict get $point wiring] rest to_a to_b
     set to_a [expr {$to_a * 1e-15}]
@@ -630,19 +625,13 @@ proc size::injection_step {before after k1 k2} {
 # as the schematic has them (no wiring). Returns a dict: step (mV on the
 # schematic's C_T), charge (C) and the schematic's C_T (F)
 proc size::injection_check {design vdd} {
-    variable root
+    set bench [mismatch_bench]
     set dir [exec mktemp -d /tmp/saaexpsizer-injection.XXXXXX]
     netlist::write pseudoexp $design [file join $dir cell.spice]
-    set body [split [util::read_file [file join $root benches mismatch.sp]] \n]
-    set start [lsearch -glob $body ".param ten=*"]
-    set control [lsearch -exact $body ".control"]
-    set deck [list "* release of SR1 at tt, $vdd V" {*}[header tt] \
-        ".option method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-18" \
-        ".param vdd=$vdd iref=[dict get $design params iref]" ".include cell.spice" \
-        {*}[lrange $body $start [expr {$control - 1}]] \
-        ".control" "set num_threads=1" "tran 0.1n 1.25u 1.1u 0.5n" "let fg = v(xdut.fg)" "let a = v(xdut.a)" \
-        "let b = v(iref)" "set wr_singlescale" "set wr_vecnames" "wrdata release.dat fg a b" ".endc" ".end"]
-    util::write_file [file join $dir deck.sp] "[join $deck \n]\n"
+    util::write_file [file join $dir deck.sp] [check_deck "release of SR1 at tt, $vdd V" \
+        tt $vdd [dict get $design params iref] cell.spice $bench \
+        {"tran 0.1n 1.25u 1.1u 0.5n" "let fg = v(xdut.fg)" "let a = v(xdut.a)" "let b = v(iref)"
+         "set wr_singlescale" "set wr_vecnames" "wrdata release.dat fg a b"}]
     if {[catch {exec sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1} sh $dir}]} {
         file delete -force $dir
         fail "the injection check at tt, $vdd V failed in ngspice"
@@ -658,17 +647,12 @@ proc size::injection_check {design vdd} {
             dict set $set $name [measure::value_at $times [measure::column $data $name] $t]
         }
     }
-    set mf [dict get $design devices MF]
-    set units_w [expr {[dict get $mf units] * [dict get $mf w]}]
-    set va [dict get $before a]
-    set gate [tables::at nfet_01v8_lvt tt [dict get $mf w] [dict get $mf l] $va $va]
-    foreach role {C1 C2} {
-        set cap [dict get $design capacitors $role]
-        set c($role) [expr {[dict get $cap units] * [predict::mim nom [dict get $cap w] [dict get $cap l]]}]
-    }
-    set ct [expr {$c(C1) + $c(C2) + $units_w * [dict get $gate cgg_w]}]
-    set k1 [expr {($c(C1) + $units_w * [dict get $gate cgd_w]) / $ct}]
-    set k2 [expr {$c(C2) / $ct}]
+    lassign [mf_gate $design [dict get $before a]] cgg cgd
+    set c1 [mim_nominal $design C1]
+    set c2 [mim_nominal $design C2]
+    set ct [expr {$c1 + $c2 + $cgg}]
+    set k1 [expr {($c1 + $cgd) / $ct}]
+    set k2 [expr {$c2 / $ct}]
     set step [injection_step $before $after $k1 $k2]
     return [dict create step $step charge [expr {$step * 1e-3 * $ct}] ct $ct]
 }
@@ -830,35 +814,72 @@ proc size::header {corner} {
     return $lines
 }
 
+# the bench part of benches/mismatch.sp, from its schedule line to the line
+# before its control block: the wake-up, the sources and the load, which
+# the checks on the schematic share with the mismatch bench
+proc size::mismatch_bench {} {
+    variable root
+    set path [file join $root benches mismatch.sp]
+    set body [split [util::read_file $path] \n]
+    set start [lsearch -glob $body ".param ten=*"]
+    set control [lsearch -exact $body ".control"]
+    if {$start < 0 || $control <= $start} {
+        fail "$path has no '.param ten=' line before its '.control' block"
+    }
+    return [lrange $body $start [expr {$control - 1}]]
+}
+
+# a deck of one check: the models of a corner, the accurate tolerances,
+# the supply and I_O, the cell, the bench lines and the control lines
+proc size::check_deck {title corner vdd iref cell bench control} {
+    return "[join [list "* $title" {*}[header $corner] \
+        ".option method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-18" \
+        ".param vdd=$vdd iref=$iref" ".include $cell" {*}$bench \
+        ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]\n"
+}
+
+# the gate and gate-drain capacitance of the 16 MF units from the tables at
+# tt with the gate and drain at va, in F, as {cgg cgd}
+proc size::mf_gate {design va} {
+    set mf [dict get $design devices MF]
+    set units_w [expr {[dict get $mf units] * [dict get $mf w]}]
+    set gate [tables::at nfet_01v8_lvt tt [dict get $mf w] [dict get $mf l] $va $va]
+    return [list [expr {$units_w * [dict get $gate cgg_w]}] [expr {$units_w * [dict get $gate cgd_w]}]]
+}
+
+# a MIM capacitor of the design at the nominal corner, in F
+proc size::mim_nominal {design role} {
+    set cap [dict get $design capacitors $role]
+    return [expr {[dict get $cap units] * [predict::mim nom [dict get $cap w] [dict get $cap l]]}]
+}
+
 # the stored gate voltage against its final value: the reset is held 4 us,
 # and V_FG at 1 us after EN, when RST falls in the specified wake-up, is
 # compared with V_FG at the end of the long reset; the cell is the
 # schematic of the design, or the netlist given (an extraction of it)
 proc size::wake_check {design cases jobs {netlist ""}} {
-    variable root
     if {$netlist ne "" && ![file isfile $netlist]} {
         fail "no netlist $netlist for the wake-up check"
     }
+    set bench [mismatch_bench]
+    set long [string map {"trel={ten+1u}" "trel={ten+4u}"} $bench]
+    if {$long eq $bench} {
+        fail "benches/mismatch.sp has no 'trel={ten+1u}' for the wake-up check to hold the reset 4 us"
+    }
+    set bench $long
     set dir [exec mktemp -d /tmp/saaexpsizer-wake.XXXXXX]
     if {$netlist eq ""} {
         netlist::write pseudoexp $design [file join $dir cell.spice]
     } else {
         file copy $netlist [file join $dir cell.spice]
     }
-    set body [split [util::read_file [file join $root benches mismatch.sp]] \n]
-    set start [lsearch -glob $body ".param ten=*"]
-    set control [lsearch -exact $body ".control"]
     set commands {}
     foreach {corner vdd} $cases {
         set run [file join $dir $corner-$vdd]
         file mkdir $run
-        set deck [list "* reset held 4 us at $corner, $vdd V" {*}[header $corner] \
-            ".option method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-18" \
-            ".param vdd=$vdd iref=[dict get $design params iref]" ".include ../cell.spice" \
-            {*}[string map {"trel={ten+1u}" "trel={ten+4u}"} [lrange $body $start [expr {$control - 1}]]] \
-            ".control" "set num_threads=1" "tran 1n 4.3u 0 5n" "let fg = v(xdut.fg)" \
-            "set wr_singlescale" "set wr_vecnames" "wrdata wake.dat fg" ".endc" ".end"]
-        util::write_file [file join $run deck.sp] "[join $deck \n]\n"
+        util::write_file [file join $run deck.sp] [check_deck "reset held 4 us at $corner, $vdd V" \
+            $corner $vdd [dict get $design params iref] ../cell.spice $bench \
+            {"tran 1n 4.3u 0 5n" "let fg = v(xdut.fg)" "set wr_singlescale" "set wr_vecnames" "wrdata wake.dat fg"}]
         lappend commands [list $corner $vdd] [list sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1} sh $run]
     }
     set outputs [util::pool $commands $jobs]
@@ -913,8 +934,8 @@ proc size::finish {point design checks report table} {
 
     # floating gate
     set mf [dict get $design devices MF]
-    set c1 [expr {[dict get $design capacitors C1 units] * [predict::mim nom [dict get $design capacitors C1 w] [dict get $design capacitors C1 l]]}]
-    set c2 [expr {[dict get $design capacitors C2 units] * [predict::mim nom [dict get $design capacitors C2 w] [dict get $design capacitors C2 l]]}]
+    set c1 [mim_nominal $design C1]
+    set c2 [mim_nominal $design C2]
     set cp [expr {([dict get $design params cp_gate_ff] + [dict get $design params cp_wiring_ff]) * 1e-15}]
     set w1 [expr {[dict get $design params c1_wiring_ff] * 1e-15}]
     set w2 [expr {[dict get $design params c2_wiring_ff] * 1e-15}]

@@ -41,6 +41,29 @@ test size-wake-netlist {a wake-up check on a netlist that is not there stops} -b
     size::wake_check {} {tt 1.5} 1 [file join $root tests cases no_such.spice]
 } -returnCodes error -match glob -result {no netlist */no_such.spice for the wake-up check}
 
+# the checks on the schematic take their bench from benches/mismatch.sp;
+# one without its schedule line, or without the release that the wake-up
+# check lengthens, stops them
+foreach {name text expected} {
+    no-schedule {* bench\nXDUT VDD VSS EN RST IREF IIN IEXP IOUT pseudoexp\n.control\n.endc\n.end\n}
+        {*/benches/mismatch.sp has no '.param ten=' line before its '.control' block}
+    no-release  {* bench\n.param ten=200n tedge=1n trel={ten+2u}\n.control\n.endc\n.end\n}
+        {benches/mismatch.sp has no 'trel={ten+1u}' for the wake-up check to hold the reset 4 us}
+} {
+    test size-bench-$name "a mismatch bench that the checks cannot use stops them ($name)" -setup {
+        set dir [scratch]
+        file mkdir [file join $dir benches]
+        write_text [file join $dir benches mismatch.sp] [subst -nocommands -novariables $text]
+        set saved $size::root
+        set size::root $dir
+    } -body {
+        size::wake_check {} {tt 1.5} 1
+    } -cleanup {
+        set size::root $saved
+        discard $dir
+    } -returnCodes error -match glob -result $expected
+}
+
 # the transient checks against their limits: just inside and just past the
 # wake-up's 0.1 mV, the mismatch limit and the injection's 0.4 mV (either
 # sign), each in parts of its limit
