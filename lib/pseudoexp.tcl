@@ -64,10 +64,19 @@ namespace eval pseudoexp {
     # of the PB level detector, is one long string
     variable series {MBC 2 LD 10}
 
-    # common-centroid arrays: block, role groups from the centre out, columns
+    # common-centroid arrays of each block: role groups from the centre out,
+    # and the column counts that the floorplan may choose from; the MBC
+    # strings and the MP1 and MPA mirror, whose units are wider, have arrays
+    # of their own
     variable arrays {
-        n {{MA MB} {MF} {MAC MAX MBH} {MBC}} 4
-        p {{MPB} {MPS MPR} {MP1 MPA}} 4
+        n {
+            {{MA MB} {MF} {MAC MAX MBH}} {4 6 8}
+            {{MBC}} {2 4}
+        }
+        p {
+            {{MPB} {MPS MPR} {REP}} {2 4 6}
+            {{MP1 MPA}} {2 4}
+        }
     }
 
     variable capacitors {

@@ -17,6 +17,21 @@ proc util::um {nm} {
     return [format %.3fum [expr {$nm / 1000.0}]]
 }
 
+# path as seen from base, both made absolute first
+proc util::relative {path base} {
+    set to [file split [file normalize $path]]
+    set from [file split [file normalize $base]]
+    set common 0
+    while {$common < [llength $from] && $common < [llength $to]
+            && [lindex $from $common] eq [lindex $to $common]} {
+        incr common
+    }
+    set parts [lrepeat [expr {[llength $from] - $common}] ..]
+    lappend parts {*}[lrange $to $common end]
+    if {![llength $parts]} { return . }
+    return [file join {*}$parts]
+}
+
 proc util::read_file {path} {
     set handle [open $path r]
     set text [read $handle]
