@@ -14,6 +14,7 @@ proc layout::symmetric_grid {rows columns groups counts} {
     }
     set slots [lsort -real -index 0 $slots]
     set pairs {}
+    set centre {}
     set seen {}
     foreach slot $slots {
         lassign $slot distance r c
@@ -22,8 +23,15 @@ proc layout::symmetric_grid {rows columns groups counts} {
         set mc [expr {$columns - 1 - $c}]
         dict set seen $r,$c 1
         dict set seen $mr,$mc 1
-        lappend pairs [list $r $c $mr $mc]
+        # the centre slot of an odd grid is its own mirror, so it holds
+        # only a leftover unit
+        if {$r == $mr && $c == $mc} {
+            lappend centre [list $r $c $mr $mc]
+        } else {
+            lappend pairs [list $r $c $mr $mc]
+        }
     }
+    lappend pairs {*}$centre
     set assign [grid_pairs $pairs $groups $counts]
 
     # columns of roles, bottom row first
@@ -54,8 +62,10 @@ proc layout::grid_pairs {pairs groups counts} {
             set busy 0
             foreach role $group {
                 if {[dict get $remaining $role] > 0} {
-                    if {$next >= [llength $pairs]} { error "grid is too small for [join $group {, }]" }
                     lassign [lindex $pairs $next] r c mr mc
+                    if {$next >= [llength $pairs] || ($r == $mr && $c == $mc)} {
+                        error "grid is too small for [join $group {, }]"
+                    }
                     incr next
                     dict set assign $r,$c $role
                     dict set assign $mr,$mc $role
@@ -207,11 +217,14 @@ proc layout::shared_net {left right} {
 }
 
 # track positions of one channel from x: left-only nets, the shared net,
-# right-only nets; returns the positions, the tap centre and the far edge
+# right-only nets; returns the positions, the tap centre and the far edge.
+# Stubs from both sides can meet at the change of half, where the tracks
+# step by the wider pitch that keeps their ends apart
 proc layout::channel_tracks {x left right} {
     variable edge_clear
     variable track
     variable pitch
+    variable split_pitch
     variable tap_width
     set shared [shared_net $left $right]
     set order {}
@@ -222,15 +235,25 @@ proc layout::channel_tracks {x left right} {
     foreach net $right {
         if {$net ne $shared} { lappend order R $net }
     }
-    set count [expr {[llength $order] / 2}]
-    set inner [expr {max($count * $pitch - ($count ? $pitch - $track : 0), $tap_width)}]
-    set edge [expr {$x + $edge_clear + ($inner - max($count * $pitch - $pitch + $track, 0)) / 2}]
-    set positions {}
+
+    set offsets {}
+    set offset 0
+    set previous ""
     foreach {half net} $order {
-        set centre [snap [expr {$edge + $track / 2}]]
+        if {$previous ne ""} {
+            incr offset [expr {$half eq $previous ? $pitch : $split_pitch}]
+        }
+        lappend offsets $offset
+        set previous $half
+    }
+    set span [expr {[llength $offsets] ? $offset + $track : 0}]
+    set inner [expr {max($span, $tap_width)}]
+    set edge [expr {$x + $edge_clear + ($inner - $span) / 2}]
+    set positions {}
+    foreach {half net} $order offset $offsets {
+        set centre [snap [expr {$edge + $offset + $track / 2}]]
         if {$half in {L S}} { dict set positions L,$net $centre }
         if {$half in {R S}} { dict set positions R,$net $centre }
-        set edge [expr {$edge + $pitch}]
     }
     set tap [snap [expr {$x + $edge_clear + $inner / 2}]]
     return [list $positions $tap [expr {$x + 2 * $edge_clear + $inner}]]
@@ -238,14 +261,15 @@ proc layout::channel_tracks {x left right} {
 
 # one block of columns with its channels, in local coordinates from (0, 0);
 # columns alternate in sense so that every other channel holds only the
-# sources; returns rects, cells {model w l x y name}, tracks {net x y1 y2},
-# taps, the column interiors and the size
-proc layout::block {columns} {
-    variable stub
-    variable track
+# sources. Small devices of `row` sit in one row between the columns and
+# the ring on the band's side (`top` or `bottom`), each over a column with
+# its own short tracks. Returns rects, cells {model w l x y name}, tracks
+# {net x y1 y2}, taps, the column interiors, the size and the row devices
+# that found no room
+proc layout::block {columns {row {}} {row_side top}} {
     variable ring_clear
     variable ring_width
-    variable via
+    variable column_gap
     variable tap_width
 
     set shapes {}
@@ -256,19 +280,87 @@ proc layout::block {columns} {
         set height [expr {max($height, [dict get $shape height])}]
     }
     set count [llength $columns]
+    set sides [column_terminals $shapes]
+    set channels [channel_nets $sides]
 
-    # nets entering each channel from the column on its left and on its right
+    # x positions of tracks, taps and columns
+    set x [expr {$ring_width + $ring_clear}]
+    set column_x {}
+    set track_x {}
+    set taps {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lassign [channel_tracks $x {*}[lindex $channels $i]] positions tap x
+        lappend track_x $positions
+        lappend taps $tap
+        if {$i < $count} {
+            set side [dict get [lindex $shapes $i] side]
+            lappend column_x [expr {$x + $side}]
+            set x [expr {$x + 2 * $side}]
+        }
+    }
+    set inner_right [expr {$x + $ring_clear}]
+
+    # the row, then the columns beside it
+    set ranges {}
+    foreach cx $column_x shape $shapes {
+        set side [dict get $shape side]
+        lappend ranges [list [expr {$cx - $side}] [expr {$cx + $side}]]
+    }
+    set base [expr {$ring_width + $ring_clear}]
+    set y0 $base
+    set row_height 0
+    if {[llength $row]} {
+        set row_height [row_height $row]
+        if {$row_side eq "top"} {
+            set row_y [expr {$y0 + $height + $column_gap}]
+        } else {
+            set row_y $base
+            set y0 [expr {$base + $row_height + $column_gap}]
+        }
+    }
+    set placed [place_row $row $ranges [expr {[llength $row] ? $row_y : 0}]]
+    set body [column_wiring $sides $column_x $track_x $y0]
+    set rects [concat [dict get $body rects] [dict get $placed rects]]
+    set cells [concat [dict get $body cells] [dict get $placed cells]]
+    set tracks [concat [dict get $body tracks] [dict get $placed tracks]]
+
+    set inner_top [expr {$base + $height + $ring_clear + ($row_height ? $row_height + $column_gap : 0)}]
+    set tap_boxes {}
+    foreach tx $taps {
+        lappend tap_boxes [list [expr {$tx - $tap_width / 2}] $ring_width \
+            [expr {$tx + $tap_width / 2}] $inner_top]
+    }
+    set interiors {}
+    foreach cx $column_x shape $shapes {
+        set side [dict get $shape side]
+        lappend interiors [list [expr {$cx - $side + 500}] [expr {$cx + $side - 500}]]
+    }
+    return [dict create rects $rects cells $cells tracks $tracks taps $tap_boxes interiors $interiors \
+        width [expr {$inner_right + $ring_width}] height [expr {$inner_top + $ring_width}] \
+        leftover [dict get $placed leftover]]
+}
+
+# terminals of every item of each column, as {entry terminals}
+proc layout::column_terminals {shapes} {
     set sides {}
-    for {set i 0} {$i < $count} {incr i} {
+    set i 0
+    foreach shape $shapes {
         set mirror [expr {$i % 2}]
         set placed {}
-        foreach entry [dict get [lindex $shapes $i] items] {
+        foreach entry [dict get $shape items] {
             lassign $entry item flip origin geometry
             set terms [terminals $item [expr {$mirror ^ $flip}] $origin $geometry]
             lappend placed [list $entry $terms]
         }
         lappend sides $placed
+        incr i
     }
+    return $sides
+}
+
+# nets entering each channel from the column on its left and on its right
+proc layout::channel_nets {sides} {
+    set count [llength $sides]
     set channels {}
     for {set i 0} {$i <= $count} {incr i} {
         set from_left {}
@@ -289,32 +381,24 @@ proc layout::block {columns} {
         }
         lappend channels [list [unique $from_left] [unique $from_right]]
     }
+    return $channels
+}
 
-    # x positions of tracks, taps and columns
-    set x [expr {$ring_width + $ring_clear}]
-    set column_x {}
-    set track_x {}
-    set taps {}
-    for {set i 0} {$i <= $count} {incr i} {
-        lassign [channel_tracks $x {*}[lindex $channels $i]] positions tap x
-        lappend track_x $positions
-        lappend taps $tap
-        if {$i < $count} {
-            set side [dict get [lindex $shapes $i] side]
-            lappend column_x [expr {$x + $side}]
-            set x [expr {$x + 2 * $side}]
-        }
-    }
-    set inner_right [expr {$x + $ring_clear}]
+# items of the columns with their stubs, vias and tracks, the columns from y0
+proc layout::column_wiring {sides column_x track_x y0} {
+    variable enclosure
+    variable stub
+    variable via
 
-    # items, stubs and vias
+    # a stub ends past its via by the enclosure
+    set end [expr {$via / 2 + $enclosure}]
     set rects {}
+    set vias {}
     set cells {}
     set spans {}
-    set y0 [expr {$ring_width + $ring_clear}]
-    for {set i 0} {$i < $count} {incr i} {
-        set cx [lindex $column_x $i]
-        foreach placed [lindex $sides $i] {
+    set i 0
+    foreach cx $column_x column $sides {
+        foreach placed $column {
             lassign $placed entry terms
             lassign $entry item flip origin geometry
             set cy [expr {$y0 + $origin}]
@@ -325,22 +409,24 @@ proc layout::block {columns} {
                 set y [expr {$y0 + $y}]
                 if {$side eq "L"} {
                     set tx [dict get [lindex $track_x $i] R,$net]
-                    set x1 [expr {$tx - $track / 2}]
+                    set x1 [expr {$tx - $end}]
                     set x2 [expr {$kind eq "gate" ? $cx : $cx - $inner}]
                     set key $i,$net
                 } else {
                     set tx [dict get [lindex $track_x $i+1] L,$net]
                     set x1 [expr {$kind eq "gate" ? $cx : $cx + $inner}]
-                    set x2 [expr {$tx + $track / 2}]
+                    set x2 [expr {$tx + $end}]
                     set key [expr {$i + 1}],$net
                 }
                 lappend rects [list metal1 [expr {min($x1, $x2)}] [expr {$y - $stub / 2}] \
                     [expr {max($x1, $x2)}] [expr {$y + $stub / 2}]]
-                lappend rects [box via1 $tx $y [expr {$via / 2}]]
+                dict lappend vias $tx $y
                 dict lappend spans $key [list $tx $y]
             }
         }
+        incr i
     }
+    lappend rects {*}[track_vias $vias]
 
     # tracks as spans of their vias, one for each net and x
     set tracks {}
@@ -352,20 +438,117 @@ proc layout::block {columns} {
             lappend tracks [list $net $tx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
         }
     }
+    return [dict create rects $rects cells $cells tracks $tracks]
+}
 
-    set inner_top [expr {$y0 + $height + $ring_clear}]
-    set tap_boxes {}
-    foreach tx $taps {
-        lappend tap_boxes [list [expr {$tx - $tap_width / 2}] $ring_width \
-            [expr {$tx + $tap_width / 2}] $inner_top]
+# devices that may sit in the row: single small units outside the arrays
+proc layout::row_candidate {item} {
+    variable row_limit
+    lassign $item role units
+    if {[llength $units] != 1} { return 0 }
+    set geometry [item_geometry $item]
+    set kind [string index [lindex $units 0 1] 0]
+    return [expr {[dict get $geometry top] - [dict get $geometry bottom] <= [dict get $row_limit $kind]
+        && [dict get $geometry side] <= [dict get $row_limit side]}]
+}
+
+proc layout::row_height {row} {
+    set height 0
+    foreach item $row {
+        set geometry [item_geometry $item]
+        set height [expr {max($height, [dict get $geometry top] - [dict get $geometry bottom])}]
     }
-    set interiors {}
-    foreach cx $column_x shape $shapes {
-        set side [dict get $shape side]
-        lappend interiors [list [expr {$cx - $side + 500}] [expr {$cx + $side - 500}]]
+    return $height
+}
+
+# row devices side by side over the columns, first fit in the order given:
+# a drain track on the left, the gate track over the device and a source
+# track on the right, every track inside the column's footprint, where the
+# channels have none
+proc layout::row_width {item} {
+    variable pitch
+    variable via
+    variable enclosure
+    variable metal2_space
+    set half [expr {max([dict get [item_geometry $item] side], $pitch)}]
+    return [expr {2 * ($half + $via / 2 + $enclosure) + $metal2_space}]
+}
+
+proc layout::place_row {row ranges row_y} {
+    variable pitch
+    variable via
+    variable enclosure
+    variable stub
+    variable metal2_space
+    set end [expr {$via / 2 + $enclosure}]
+    set cursors {}
+    foreach range $ranges { lappend cursors [lindex $range 0] }
+    set rects {}
+    set cells {}
+    set tracks {}
+    set leftover {}
+    foreach item $row {
+        set width [row_width $item]
+        set slot -1
+        for {set i 0} {$i < [llength $ranges]} {incr i} {
+            if {[lindex $cursors $i] + $width <= [lindex $ranges $i 1]} {
+                set slot $i
+                break
+            }
+        }
+        if {$slot < 0} {
+            lappend leftover $item
+            continue
+        }
+        set left [lindex $cursors $slot]
+        lset cursors $slot [expr {$left + $width}]
+
+        lassign $item role units drain gate source
+        set geometry [item_geometry $item]
+        set half [expr {max([dict get $geometry side], $pitch)}]
+        set xd [snap [expr {$left + $metal2_space / 2 + $end}]]
+        set xc [expr {$xd + $half}]
+        set xs [expr {$xc + $half}]
+        set cy [expr {$row_y - [dict get $geometry bottom]}]
+        set sd [expr {$cy + [dict get $geometry sd_y]}]
+        set gy [expr {$cy + [dict get $geometry gate_y]}]
+        set inner [dict get $geometry strip_in]
+        lappend rects {*}[item_cells $item $xc $cy $geometry cells]
+        lappend rects [list metal1 [expr {$xd - $end}] [expr {$sd - $stub / 2}] [expr {$xc - $inner}] [expr {$sd + $stub / 2}]]
+        lappend rects [list metal1 [expr {$xc + $inner}] [expr {$sd - $stub / 2}] [expr {$xs + $end}] [expr {$sd + $stub / 2}]]
+        lappend rects [list metal1 [expr {$xc - $end}] [expr {$gy - $stub / 2}] [expr {$xc + $end}] [expr {$gy + $stub / 2}]]
+        foreach {net x y} [list $drain $xd $sd $gate $xc $gy $source $xs $sd] {
+            lappend rects [box via1 $x $y [expr {$via / 2}]]
+            lappend tracks [list $net $x $y $y]
+        }
     }
-    return [dict create rects $rects cells $cells tracks $tracks taps $tap_boxes interiors $interiors \
-        width [expr {$inner_right + $ring_width}] height [expr {$inner_top + $ring_width}]]
+    return [dict create rects $rects cells $cells tracks $tracks leftover $leftover]
+}
+
+# vias of the stubs on each track; on the shared track of a channel the
+# stubs from both sides can meet closer than the metal-1 spacing, and are
+# then joined, with one via where two would be closer than the via spacing
+proc layout::track_vias {vias} {
+    variable via
+    variable stub
+    variable enclosure
+    set rects {}
+    dict for {tx ys} $vias {
+        set kept ""
+        set previous ""
+        foreach y [lsort -integer -unique $ys] {
+            if {$previous ne "" && $y - $previous < $stub + 140} {
+                lappend rects [list metal1 [expr {$tx - $via / 2 - $enclosure}] [expr {$previous - $stub / 2}] \
+                    [expr {$tx + $via / 2 + $enclosure}] [expr {$y + $stub / 2}]]
+            }
+            if {$kept eq "" || $y - $kept >= $via + 60} {
+                lappend rects [box via1 $tx $y [expr {$via / 2}]]
+                set kept $y
+            }
+            set previous $y
+        }
+    }
+    return $rects
 }
 
 # kit cells of one item, with the metal 1 bar that joins the gates of a chain
@@ -391,9 +574,10 @@ proc layout::item_cells {item cx cy geometry cellsVar} {
     return $rects
 }
 
-# the columns of one block: its matched arrays, then the rest of its kind in
-# columns narrowest first, up to `stretch` times the height of the arrays
-proc layout::block_columns {cell kind items arrays {stretch 1}} {
+# the columns of one block: its matched arrays, then the rest of its kind
+# but the row devices, each where it widens the block least, no column
+# taller than `stretch` times the arrays
+proc layout::block_columns {cell kind items arrays {stretch 1} {row {}}} {
     set columns {}
     set used {}
     foreach array $arrays {
@@ -433,13 +617,141 @@ proc layout::block_columns {cell kind items arrays {stretch 1}} {
     set rest {}
     foreach item $items {
         set model [lindex $item 1 0 1]
-        if {![string match $kind* $model] || $item in $used} continue
+        if {![string match $kind* $model] || $item in $used || $item in $row} continue
         lappend rest [list [dict get [item_geometry $item] side] $model $item]
     }
     set ordered {}
     foreach entry [lsort -integer -index 0 [lsort -index 1 $rest]] {
         lappend ordered [lindex $entry 2]
     }
-    lappend columns {*}[stack_columns $ordered [expr {int(max($height, 1) * $stretch)}]]
+    return [fill_columns $columns [groups $ordered] [expr {int(max($height, 1) * $stretch)}]]
+}
+
+# the small devices of one kind outside the arrays, by role, for the row
+proc layout::row_devices {kind items arrays} {
+    set members {}
+    foreach array $arrays {
+        foreach group [lindex $array 0] { lappend members {*}$group }
+    }
+    set row {}
+    foreach item $items {
+        set model [lindex $item 1 0 1]
+        if {![string match $kind* $model] || [lindex $item 0] in $members} continue
+        if {[row_candidate $item]} { lappend row $item }
+    }
+    return [lsort -index 0 $row]
+}
+
+# consecutive chains of one string kept together, alternating in sense so
+# that the node between two of them stays on one side; the others alone
+proc layout::groups {items} {
+    set groups {}
+    set group {}
+    foreach item $items {
+        if {[llength $group] && [lindex $group end 0 0] eq [lindex $item 0]
+                && [lindex $group end 0 4] eq [lindex $item 2]} {
+            lappend group [list $item [expr {![lindex $group end 1]}]]
+            continue
+        }
+        if {[llength $group]} { lappend groups $group }
+        set group [list [list $item 0]]
+    }
+    if {[llength $group]} { lappend groups $group }
+    return $groups
+}
+
+# nets that a column brings to the channel on its left and on its right
+proc layout::column_nets {column mirror} {
+    set nets [dict create L {} R {}]
+    foreach entry $column {
+        lassign $entry item flip
+        foreach term [terminals $item [expr {$mirror ^ $flip}] 0 [item_geometry $item]] {
+            lassign $term net y side
+            if {$net ni [dict get $nets $side]} { dict lappend nets $side $net }
+        }
+    }
+    return $nets
+}
+
+proc layout::column_width {nets index count} {
+    set width [lindex [channel_tracks 0 [expr {$index ? [dict get [lindex $nets $index-1] R] : {}}] \
+        [expr {$index < $count ? [dict get [lindex $nets $index] L] : {}}]] 2]
+    return $width
+}
+
+# width of a row of columns from their sides and channels
+proc layout::columns_width {sides nets} {
+    set count [llength $sides]
+    set width 0
+    for {set i 0} {$i <= $count} {incr i} {
+        incr width [column_width $nets $i $count]
+        if {$i < $count} { incr width [expr {2 * [lindex $sides $i]}] }
+    }
+    return $width
+}
+
+# each group, widest first, into the column where it widens the block least,
+# a new column last, no column taller than the limit
+proc layout::fill_columns {columns groups limit} {
+    variable column_gap
+    set sides {}
+    set heights {}
+    set nets {}
+    set i 0
+    foreach column $columns {
+        set shape [column_shape $column]
+        lappend sides [dict get $shape side]
+        lappend heights [expr {[llength $column] ? [dict get $shape height] + $column_gap : 0}]
+        lappend nets [column_nets $column [expr {$i % 2}]]
+        incr i
+    }
+
+    set sized {}
+    foreach group $groups {
+        set side 0
+        set height 0
+        foreach entry $group {
+            set geometry [item_geometry [lindex $entry 0]]
+            set side [expr {max($side, [dict get $geometry side])}]
+            incr height [expr {[dict get $geometry top] - [dict get $geometry bottom] + $column_gap}]
+        }
+        lappend sized [list $side $height $group]
+    }
+
+    foreach entry [lsort -integer -decreasing -index 0 $sized] {
+        lassign $entry side height group
+        set base [columns_width $sides $nets]
+        set best ""
+        set count [llength $columns]
+        for {set i 0} {$i <= $count} {incr i} {
+            if {$i < $count && [lindex $heights $i] + $height > $limit + $column_gap} continue
+            set trial_sides $sides
+            set trial_nets $nets
+            set column [expr {$i < $count ? [lindex $columns $i] : {}}]
+            set column [concat $column $group]
+            set shape [column_nets $column [expr {$i % 2}]]
+            if {$i < $count} {
+                lset trial_sides $i [expr {max([lindex $sides $i], $side)}]
+                lset trial_nets $i $shape
+            } else {
+                lappend trial_sides $side
+                lappend trial_nets $shape
+            }
+            set cost [expr {[columns_width $trial_sides $trial_nets] - $base}]
+            set key [list $cost [expr {$i < $count ? [lindex $heights $i] : 1e12}]]
+            if {$best eq "" || [lindex $key 0] < [lindex $best 0]
+                    || ([lindex $key 0] == [lindex $best 0] && [lindex $key 1] < [lindex $best 1])} {
+                set best [list {*}$key $i $column $trial_sides $trial_nets]
+            }
+        }
+        lassign $best cost order i column sides nets
+        if {$i < $count} {
+            lset columns $i $column
+            lset heights $i [expr {[lindex $heights $i] + $height}]
+        } else {
+            lappend columns $column
+            lappend heights $height
+        }
+    }
     return $columns
 }

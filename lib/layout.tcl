@@ -2,22 +2,32 @@ namespace eval layout {
     # all lengths in nm
     variable grid 5
     variable stub 260
-    variable track 320
-    variable pitch 460
-    variable column_gap 600
+    variable track 260
+    variable pitch 420
+    variable split_pitch 460
+    variable column_gap 300
     variable edge_clear 300
     variable bus_width 320
     variable bus_pitch 460
     variable bus_gap 400
     variable ring_width 600
-    variable ring_clear 1000
-    variable region_clear 1000
+    variable ring_clear 300
+    variable region_clear 400
+    variable well_overhang 400
     variable tap_width 420
-    variable tab_pitch 1400
+    # metal-3 tabs from the capacitor plates to their tracks
+    variable tab_width 600
+    variable tab_pitch 900
+    # the tabs keep the MIM spacing to unrelated metal 3 from the array
+    variable tab_clear 800
     variable chain_width 20000
     variable stretches {1 1.5 2 3}
     variable via 260
+    variable enclosure 30
     variable metal2_space 140
+    # the largest device outline that the row of small devices takes: height
+    # by kind and half width
+    variable row_limit {n 2200 p 4000 side 1300}
 }
 
 foreach part {floor route mim} {
@@ -102,9 +112,17 @@ proc layout::choices {arrays} {
 proc layout::block_options {cell kind items arrays} {
     variable stretches
     set options {}
+    set side [expr {$kind eq "n" ? "top" : "bottom"}]
     foreach choice [choices $arrays] {
         foreach stretch $stretches {
-            set block [block [block_columns $cell $kind $items $choice $stretch]]
+            # row devices that find no room go back to the columns
+            set row [row_devices $kind $items $choice]
+            while 1 {
+                set block [block [block_columns $cell $kind $items $choice $stretch $row] $row $side]
+                set leftover [dict get $block leftover]
+                if {![llength $leftover]} break
+                set row [lmap item $row { expr {$item in $leftover ? [continue] : $item} }]
+            }
             lappend options [list [dict get $block width] [dict get $block height] $block [list $choice $stretch]]
         }
     }
@@ -126,7 +144,7 @@ proc layout::block_options {cell kind items arrays} {
 # several heights of the rest columns and every row count of the array are
 # tried
 proc layout::plan {cell design} {
-    variable region_clear
+    variable well_overhang
     set items [items $cell [${cell}::instances $design]]
     foreach kind {n p} {
         set options($kind) [block_options $cell $kind $items [dict get [set ${cell}::arrays] $kind]]
@@ -140,10 +158,13 @@ proc layout::plan {cell design} {
                 lappend reasons $floor
                 continue
             }
-            set floor_w [expr {[dict get $floor right] + $region_clear}]
-            set floor_h [dict get $floor top]
+            # the PMOS well stands out of its ring
+            set block_x [dict get $floor block_x]
+            set floor_w [expr {$block_x + max([dict get $floor blocks n width],
+                [dict get $floor blocks p width] + $well_overhang)}]
+            set floor_h [expr {[dict get $floor top] + $well_overhang}]
             foreach rows {1 2 3 4} {
-                if {[catch {capacitor_plan $design [dict get $floor block_x] [dict get $floor n_y] $rows} caps]} {
+                if {[catch {capacitor_plan $design [dict get $floor block_x] [dict get $floor array_y] $rows} caps]} {
                     lappend reasons $caps
                     continue
                 }
@@ -163,15 +184,18 @@ proc layout::plan {cell design} {
     set shapes [floor_shapes $cell $floor]
     set tracks [dict get $shapes tracks]
     set rects [dict get $shapes rects]
-    lappend rects {*}[capacitor_taps $caps [capacitor_nets $cell] [dict get $floor n_y] tracks]
+    lappend rects {*}[capacitor_taps $caps [capacitor_nets $cell] [dict get $floor array_y] tracks]
+    # tracks end just past their last via, so that the ends of two near
+    # tracks one bus row apart keep the metal-2 spacing
     set track_width [set [namespace current]::track]
+    set end [expr {[set [namespace current]::via] / 2 + [set [namespace current]::enclosure]}]
     foreach t $tracks {
         lassign $t kind net x y1 y2
-        lappend rects [list metal2 [expr {$x - $track_width / 2}] [expr {$y1 - 200}] [expr {$x + $track_width / 2}] [expr {$y2 + 200}]]
+        lappend rects [list metal2 [expr {$x - $track_width / 2}] [expr {$y1 - $end}] [expr {$x + $track_width / 2}] [expr {$y2 + $end}]]
     }
     lappend rects {*}[dict get $caps rects]
     set array_w [expr {[dict get $caps right] - [dict get $floor block_x]}]
-    set array_h [expr {[dict get $caps top] - [dict get $floor n_y]}]
+    set array_h [expr {[dict get $caps top] - [dict get $floor array_y]}]
     return [dict create cells [dict get $shapes cells] rects $rects rings [dict get $shapes rings] \
         taps [dict get $shapes taps] labels [dict get $shapes labels] caps [dict get $caps cells] \
         box [list 0 0 $width $height] floor [list $floor_w $floor_h] array [list $array_w $array_h] \
@@ -217,6 +241,7 @@ proc layout::tap_band {kind x1 y1 x2 y2 metal} {
 
 proc layout::write {cell design path gds lef} {
     variable ring_width
+    variable well_overhang
     set plan [plan $cell $design]
     set lines {}
     lappend lines "# $cell layout, generated by bin/saaexpsizer layout $cell from design/$cell.tcl; do not edit"
@@ -264,7 +289,8 @@ proc layout::write {cell design path gds lef} {
     foreach ring [dict get $plan rings] {
         lassign $ring kind x1 y1 x2 y2
         if {$kind eq "p"} {
-            lappend lines [paint nwell [expr {$x1 - 400}] [expr {$y1 - 400}] [expr {$x2 + 400}] [expr {$y2 + 400}]]
+            lappend lines [paint nwell [expr {$x1 - $well_overhang}] [expr {$y1 - $well_overhang}] \
+                [expr {$x2 + $well_overhang}] [expr {$y2 + $well_overhang}]]
         }
         set w $ring_width
         foreach side [list \

@@ -111,14 +111,16 @@ proc layout::capacitor_slots {n1 n2 rows columns} {
 # metal 3 tabs under the NMOS block from each plate to its nearest track,
 # the floating gate's from the metal 4 drop beside the array; the tracks in
 # `tracks` are lengthened down to their tab
-proc layout::capacitor_taps {caps capnets n_y tracksVar} {
+proc layout::capacitor_taps {caps capnets array_y tracksVar} {
     upvar $tracksVar placed_tracks
     variable tab_pitch
-    variable region_clear
+    variable tab_clear
+    variable tab_width
+    set tab_half [expr {$tab_width / 2}]
     set rects {}
     set runs {}
     set tab_y {}
-    set y [expr {$n_y - $region_clear}]
+    set y [expr {$array_y - $tab_clear}]
     foreach net $capnets {
         dict set tab_y $net $y
         incr y -$tab_pitch
@@ -142,14 +144,14 @@ proc layout::capacitor_taps {caps capnets n_y tracksVar} {
         if {$net eq "FG"} {
             set vx $sx1
             lassign [dict get $caps drop] dx dtop
-            lappend rects [list metal4 [expr {$dx - 1000}] [expr {$ty - 500}] [expr {$dx + 1000}] $dtop]
-            lappend rects [box via3 $dx $ty 400]
+            lappend rects [list metal4 [expr {$dx - 1000}] [expr {$ty - $tab_half}] [expr {$dx + 1000}] $dtop]
+            lappend rects [box via3 $dx $ty 200]
         } else {
-            lappend rects [list metal3 [expr {$vx - 500}] [expr {$ty - 500}] [expr {$vx + 500}] $sy]
+            lappend rects [list metal3 [expr {$vx - 500}] [expr {$ty - $tab_half}] [expr {$vx + 500}] $sy]
         }
-        lappend rects [list metal3 [expr {min($vx, $tx) - 500}] [expr {$ty - 500}] [expr {max($vx, $tx) + 500}] [expr {$ty + 500}]]
+        lappend rects [list metal3 [expr {min($vx, $tx) - 500}] [expr {$ty - $tab_half}] [expr {max($vx, $tx) + 500}] [expr {$ty + $tab_half}]]
         lappend rects [box via2 $tx $ty 140]
-        lappend rects [box metal2 $tx $ty 160 300]
+        lappend rects [box metal2 $tx $ty 140 300]
         lappend runs [list $net $vx $tx $ty $sy]
     }
 

@@ -9,6 +9,10 @@ namespace eval pseudoexp {
     # whose coupling to it only adds to C1
     variable quiet {FG A}
 
+    # nets that hold still once the reset is released; a bus of one may run
+    # beside the floating gate, as its coupling only adds to C_P
+    variable steady {IREF PB D1 VH}
+
     variable roles {
         MA     D1    A      VSS
         MB     IREF  IREF   VSS
@@ -70,12 +74,12 @@ namespace eval pseudoexp {
     # of their own
     variable arrays {
         n {
-            {{MA MB} {MF} {MAC MAX MBH}} {4 6 8}
-            {{MBC}} {2 4}
+            {{MA MB} {MF} {MAC MAX MBH}} {3 4 5 6}
+            {{MBC}} {1 2}
         }
         p {
-            {{MPB} {MPS MPR} {REP}} {2 4 6}
-            {{MP1 MPA}} {2 4}
+            {{MPB} {MPS MPR} {REP}} {3 4 5 6}
+            {{MP1 MPA}} {1 2 3}
         }
     }
 

@@ -1,29 +1,6 @@
 # routing between the blocks: buses over the span they serve, packed into
 # rows, risers that join the two stacks, and the port labels
 
-# the cell's quiet nets (the floating gate, then its partner) take the
-# facing edges of the two bus stacks, so that no switching bus runs beside
-# them: last (top) on the NMOS stack and first (bottom) on the PMOS stack,
-# the floating gate next to the gap between the stacks with its partner
-# beside it; the other buses keep their order
-proc layout::quiet_order {kind buses quiet} {
-    if {$kind ni {n p}} {
-        error "bus stack '$kind' is neither n nor p"
-    }
-    set kept {}
-    foreach net $buses {
-        if {$net ni $quiet} { lappend kept $net }
-    }
-    set edge {}
-    foreach net $quiet {
-        if {$net in $buses} { lappend edge $net }
-    }
-    if {$kind eq "n"} {
-        return [concat $kept [lreverse $edge]]
-    }
-    return [concat $edge $kept]
-}
-
 # nets of each block that need a bus: used on more than one track, in the
 # other block, or labelled; the block's own supply reaches its ring instead
 proc layout::bus_nets {blocks labelled} {
@@ -96,7 +73,7 @@ proc layout::band {blocks block_x buses quiet} {
         }
         break
     }
-    return [dict create entries $entries levels $levels split $split xs $xs]
+    return [dict create entries $entries levels $levels below $below split $split xs $xs]
 }
 
 # true when two lists of track positions come closer than the pitch
@@ -154,7 +131,13 @@ proc layout::riser_positions {blocks block_x split xs} {
             if {$x2 >= $x1} { lappend windows [list $x1 $x2] }
         }
     }
+    # the row tracks stand over the column interiors too
     set taken {}
+    foreach kind {n p} {
+        foreach t [dict get $blocks $kind tracks] {
+            lappend taken [expr {[lindex $t 1] + $block_x}]
+        }
+    }
     set riser_x {}
     foreach net $split {
         set all [concat [dict get $xs $net,n] [dict get $xs $net,p]]
@@ -181,7 +164,7 @@ proc layout::riser_positions {blocks block_x split xs} {
 # rows of the band, bottom first: the levels in turn, each packed by the
 # left-edge rule; a quiet net has a row of its own with a free row on each
 # side unless another quiet net lies there
-proc layout::band_rows {band riser_x quiet} {
+proc layout::band_rows {band riser_x quiet {steady {}}} {
     variable track
     variable bus_gap
     set spans {}
@@ -199,60 +182,131 @@ proc layout::band_rows {band riser_x quiet} {
         dict set spans $entry [list $x1 $x2]
     }
 
+    # by the left-edge rule, lowest level first: each entry takes the lowest
+    # row above every entry that must lie under it where its span is free;
+    # a quiet net takes a row of its own
     set levels [dict get $band levels]
-    set top [tcl::mathfunc::max {*}[dict values $levels]]
+    set below [dict get $band below]
+    set order {}
+    dict for {entry level} $levels {
+        lappend order [list $entry $level {*}[dict get $spans $entry]]
+    }
     set rows {}
-    for {set level 0} {$level <= $top} {incr level} {
-        set ordered {}
-        set alone {}
-        dict for {entry value} $levels {
-            if {$value != $level} continue
-            if {[lindex $entry 0] in $quiet} {
-                lappend alone $entry
-            } else {
-                lappend ordered [list $entry {*}[dict get $spans $entry]]
+    set ends {}
+    set alone {}
+    set row_of {}
+    foreach item [lsort -integer -index 1 [lsort -integer -index 2 $order]] {
+        lassign $item entry level x1 x2
+        set lowest 0
+        if {[dict exists $below $entry]} {
+            foreach lower [dict get $below $entry] {
+                set lowest [expr {max($lowest, [dict get $row_of $lower] + 1)}]
             }
         }
-        set packed {}
-        set ends {}
-        foreach item [lsort -integer -index 1 $ordered] {
-            lassign $item entry x1 x2
-            set placed 0
-            for {set r 0} {$r < [llength $packed]} {incr r} {
-                if {[lindex $ends $r] + $bus_gap <= $x1} {
-                    lset packed $r [concat [lrange [lindex $packed $r] 0 end] [list $entry]]
-                    lset ends $r $x2
-                    set placed 1
-                    break
+        set chosen -1
+        if {[lindex $entry 0] ni $quiet} {
+            for {set r $lowest} {$r < [llength $rows]} {incr r} {
+                if {[lindex $alone $r]} continue
+                set free 1
+                foreach span [lindex $ends $r] {
+                    lassign $span a b
+                    if {$x1 < $b + $bus_gap && $a < $x2 + $bus_gap} { set free 0; break }
                 }
-            }
-            if {!$placed} {
-                lappend packed [list $entry]
-                lappend ends $x2
+                if {$free} { set chosen $r; break }
             }
         }
-        foreach entry $alone { lappend packed [list $entry] }
-        lappend rows {*}$packed
+        if {$chosen < 0} {
+            set chosen [expr {max($lowest, [llength $rows])}]
+            while {[llength $rows] <= $chosen} {
+                lappend rows {}
+                lappend ends {}
+                lappend alone 0
+            }
+            lset alone $chosen [expr {[lindex $entry 0] in $quiet}]
+        }
+        lset rows $chosen [concat [lindex $rows $chosen] [list $entry]]
+        lset ends $chosen [concat [lindex $ends $chosen] [list [list $x1 $x2]]]
+        dict set row_of $entry $chosen
     }
 
-    # free rows beside a quiet row, unless the neighbour is quiet too
+    set rows [settle_rows $rows $below $quiet $steady]
+    return [list [spaced_rows $rows $quiet $steady] $spans]
+}
+
+# free rows beside a quiet row, unless the neighbour holds only quiet or
+# steady nets
+proc layout::spaced_rows {rows quiet steady} {
     set result {}
     set count [llength $rows]
     for {set r 0} {$r < $count} {incr r} {
         set row [lindex $rows $r]
         set here [expr {[lindex $row 0 0] in $quiet}]
-        set before [expr {$r > 0 && [lindex $rows $r-1 0 0] in $quiet}]
-        set after [expr {$r < $count - 1 && [lindex $rows $r+1 0 0] in $quiet}]
+        set before [expr {$r > 0 && [still_row [lindex $rows $r-1] [concat $quiet $steady]]}]
+        set after [expr {$r < $count - 1 && [still_row [lindex $rows $r+1] [concat $quiet $steady]]}]
         if {$here && !$before} { lappend result {} }
         lappend result $row
         if {$here && !$after} { lappend result {} }
     }
-    return [list $result $spans]
+    return $result
+}
+
+# rows moved, one at a time, beside a quiet row wherever that saves a free
+# row and keeps every entry above those that must lie under it
+proc layout::settle_rows {rows below quiet steady} {
+    set best [llength [spaced_rows $rows $quiet $steady]]
+    set improved 1
+    while {$improved} {
+        set improved 0
+        set count [llength $rows]
+        for {set from 0} {$from < $count && !$improved} {incr from} {
+            set rest [lreplace $rows $from $from]
+            set targets {}
+            set r 0
+            foreach row $rest {
+                if {[lindex $row 0 0] in $quiet} { lappend targets $r [expr {$r + 1}] }
+                incr r
+            }
+            foreach to [lsort -integer -unique $targets] {
+                set trial [linsert $rest $to [lindex $rows $from]]
+                set size [llength [spaced_rows $trial $quiet $steady]]
+                if {$size < $best && [rows_ordered $trial $below]} {
+                    set rows $trial
+                    set best $size
+                    set improved 1
+                    break
+                }
+            }
+        }
+    }
+    return $rows
+}
+
+proc layout::rows_ordered {rows below} {
+    set row_of {}
+    set r 0
+    foreach row $rows {
+        foreach entry $row { dict set row_of $entry $r }
+        incr r
+    }
+    dict for {upper lowers} $below {
+        foreach lower $lowers {
+            if {[dict get $row_of $upper] <= [dict get $row_of $lower]} { return 0 }
+        }
+    }
+    return 1
+}
+
+proc layout::still_row {row nets} {
+    foreach entry $row {
+        if {[lindex $entry 0] ni $nets} { return 0 }
+    }
+    return 1
 }
 
 # the floor: tabs for the capacitors, the NMOS block, its buses, the PMOS
 # buses and the PMOS block, from the bottom up
 proc layout::floor {cell blocks} {
+    variable tab_clear
     variable bus_width
     variable bus_pitch
     variable region_clear
@@ -260,13 +314,17 @@ proc layout::floor {cell blocks} {
 
     set labelled [concat [set ${cell}::ports] [set ${cell}::labels]]
     set quiet [expr {[info exists ${cell}::quiet] ? [set ${cell}::quiet] : {}}]
+    set steady [expr {[info exists ${cell}::steady] ? [set ${cell}::steady] : {}}]
     set buses [bus_nets $blocks $labelled]
     set block_x $region_clear
     set band [band $blocks $block_x $buses $quiet]
     set riser_x [riser_positions $blocks $block_x [dict get $band split] [dict get $band xs]]
-    lassign [band_rows $band $riser_x $quiet] rows spans
+    lassign [band_rows $band $riser_x $quiet $steady] rows spans
 
-    set n_y [expr {3 * $tab_pitch + $region_clear}]
+    # the tabs run in metal 3 over the bottom of the NMOS block, under the
+    # MIM array
+    set n_y 0
+    set array_y [expr {$n_y + 3 * $tab_pitch + $tab_clear}]
     set y [expr {$n_y + [dict get $blocks n height] + $region_clear + $bus_width / 2}]
     set bus_y {}
     foreach row $rows {
@@ -277,7 +335,7 @@ proc layout::floor {cell blocks} {
     set top [expr {$p_y + [dict get $blocks p height]}]
     set right [expr {$block_x + max([dict get $blocks n width], [dict get $blocks p width])}]
 
-    return [dict create blocks $blocks block_x $block_x n_y $n_y p_y $p_y bus_y $bus_y spans $spans \
+    return [dict create blocks $blocks block_x $block_x n_y $n_y array_y $array_y p_y $p_y bus_y $bus_y spans $spans \
         riser_x $riser_x labelled $labelled top $top right $right]
 }
 
@@ -292,6 +350,7 @@ proc layout::bus_entry {bus_y net kind} {
 # everything the blocks and buses draw, in cell coordinates
 proc layout::floor_shapes {cell floor} {
     variable via
+    variable enclosure
     variable track
     variable metal2_space
     variable bus_width
@@ -331,7 +390,6 @@ proc layout::floor_shapes {cell floor} {
                 set yb [dict get $bus_y $entry]
                 set y1 [expr {min($y1, $yb)}]
                 set y2 [expr {max($y2, $yb)}]
-                lappend rects [box via1 $x $yb [expr {$via / 2}]]
                 dict lappend reach $entry $x
             }
             if {$net eq $supply} {
@@ -344,14 +402,20 @@ proc layout::floor_shapes {cell floor} {
     }
 
     # tracks of one net from both blocks that meet their bus closer than
-    # the metal-2 spacing are joined there, to leave no notch
+    # the metal-2 spacing are joined there, to leave no notch, with one via
+    # where two would be closer than the via spacing
     dict for {entry xs} $reach {
+        set yb [dict get $bus_y $entry]
         set xs [lsort -integer -unique $xs]
-        foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
-            if {$x2 - $x1 - $track < $metal2_space} {
-                set yb [dict get $bus_y $entry]
-                lappend rects [list metal2 [expr {$x1 - $track / 2}] [expr {$yb - 200}] \
-                    [expr {$x2 + $track / 2}] [expr {$yb + 200}]]
+        set kept ""
+        foreach x1 [concat {{}} [lrange $xs 0 end-1]] x2 $xs {
+            if {$x1 ne "" && $x2 - $x1 - $track < $metal2_space} {
+                lappend rects [list metal2 [expr {$x1 - $track / 2}] [expr {$yb - $via / 2 - $enclosure}] \
+                    [expr {$x2 + $track / 2}] [expr {$yb + $via / 2 + $enclosure}]]
+            }
+            if {$kept eq "" || $x2 - $kept >= $via + 60} {
+                lappend rects [box via1 $x2 $yb [expr {$via / 2}]]
+                set kept $x2
             }
         }
     }
@@ -364,8 +428,9 @@ proc layout::floor_shapes {cell floor} {
     dict for {net x} $riser_x {
         set y1 [dict get $bus_y [list $net n]]
         set y2 [dict get $bus_y [list $net p]]
-        lappend rects [list metal2 [expr {$x - $track / 2}] [expr {min($y1, $y2) - 200}] \
-            [expr {$x + $track / 2}] [expr {max($y1, $y2) + 200}]]
+        set end [expr {$via / 2 + $enclosure}]
+        lappend rects [list metal2 [expr {$x - $track / 2}] [expr {min($y1, $y2) - $end}] \
+            [expr {$x + $track / 2}] [expr {max($y1, $y2) + $end}]]
         lappend rects [box via1 $x $y1 [expr {$via / 2}]]
         lappend rects [box via1 $x $y2 [expr {$via / 2}]]
     }

@@ -9,6 +9,9 @@ namespace eval size {
     variable nmos_groups {MA MB MF MAC MAX MBC}
     variable pmos_groups {MPB MPS MPR}
 
+    # model of each set of candidate units
+    variable unit_models {nmos_unit nfet_01v8_lvt pmos_bank pfet_01v8_lvt mirror_unit pfet_01v8_lvt}
+
 
     # MBH length is tuned from half to one and a half times the length of
     # the NMOS unit, on a grid in um
@@ -159,8 +162,28 @@ proc size::point_candidates {name args} {
         if {$name ne "k1" && [llength $candidate] != 2} {
             error "candidates $name: '$candidate' is not a pair of W and L"
         }
+        if {$name ne "k1"} {
+            unit_in_tables $name $candidate
+        }
     }
     dict set point candidates $name $args
+}
+
+# a candidate unit lies on a width of its tables and within their lengths,
+# because a table is never scaled to another W
+proc size::unit_in_tables {name unit} {
+    variable unit_models
+    set model [dict get $unit_models $name]
+    set plan [tables::device_plan $model]
+    lassign $unit w l
+    set widths [dict get $plan widths]
+    if {[lsearch -exact -real $widths $w] < 0} {
+        error "candidates $name: W = $w um is not a unit width of the $model tables ([join $widths {, }] um)"
+    }
+    set lengths [dict get $plan lengths]
+    if {$l < [lindex $lengths 0] || $l > [lindex $lengths end]} {
+        error "candidates $name: L = $l um lies outside the $model tables ([lindex $lengths 0] um to [lindex $lengths end] um)"
+    }
 }
 
 proc size::point_fixed {text} {
@@ -375,10 +398,11 @@ proc size::worst {figures iref} {
     return [list $squarer $exponential]
 }
 
-# the best of several scored candidates {name tier area shortfall}: tier 2
+# the best of several scored candidates {name tier area shortfall}, area
+# being that of the box of the layout generator's plan in um2: tier 2
 # meets every check, tier 1 meets all but the wake-up, tier 0 misses a
 # margin or the mismatch. The highest tier wins; in tier 2 the smallest
-# area, with areas within 1 % taken as equal and the larger margin (the
+# box, with areas within 1 % taken as equal and the larger margin (the
 # smaller shortfall) deciding; in a lower tier the smallest shortfall
 proc size::pick {scored} {
     set best {}
@@ -395,8 +419,7 @@ proc size::pick {scored} {
             }
             continue
         }
-        set equal [expr {abs($area - $best_area) <= 0.01 * min($area, $best_area)}]
-        if {$tier == 2 && !$equal} {
+        if {$tier == 2 && ![same_area $area $best_area]} {
             if {$area < $best_area} {
                 set best $entry
             }
@@ -657,17 +680,9 @@ proc size::injection_check {design vdd} {
     return [dict create step $step charge [expr {$step * 1e-3 * $ct}] ct $ct]
 }
 
-# the whole sizing: candidates, MBH, and the transient checks of those that
-# meet the margins; returns the design text, the report lines, the table of
-# predicted figures and the chosen candidate's checks, and writes nothing
-proc size::run {point jobs command} {
-    set iref [dict get $point iref]
-    set margin [dict get $point margin]
-    set squarer_limit [expr {5.0 - [dict get $margin squarer]}]
-    set exponential_limit [expr {0.75 - [dict get $margin exponential]}]
-    set report {}
-    set scored {}
-    set texts [dict create]
+# every combination of the candidate sets as {index name choice k1 ...}
+proc size::candidates {point} {
+    set result {}
     set index 0
     foreach nmos [dict get $point candidates nmos_unit] {
         foreach pmos [dict get $point candidates pmos_bank] {
@@ -677,72 +692,218 @@ proc size::run {point jobs command} {
                     set name "candidate $index (NMOS unit $nmos, PMOS unit $pmos, MP1 and MPA $mirror, k1 $k1)"
                     set choice [dict create nmos_unit $nmos pmos_bank $pmos mirror_unit $mirror \
                         mbh_w 0.9 mbh_l [lindex $nmos 1] c1_side 20 c2_side 20 cp_gate_ff 0]
-                    if {[catch {
-                        set design [design_of [design_text $point $choice $command]]
-                        lassign [capacitor_sides $point $design $k1] side side2 cgg
-                        dict set choice c1_side $side
-                        dict set choice c2_side $side2
-                        dict set choice cp_gate_ff $cgg
-                        set text [design_text $point $choice $command]
-                        set figures [evaluate_all $text $jobs [cases $point]]
-                        set errors {}
-                        dict for {key entry} $figures {
-                            if {[lindex $entry 0] eq "error"} {
-                                lappend errors [lindex $entry 1]
-                            }
-                        }
-                        if {[llength $errors]} {
-                            error [lindex $errors 0]
-                        }
-                        lassign [tune_mbh $figures 0.9 [dict get $point counts MBH] $iref [lindex $nmos 1]] mbh_l
-                        dict set choice mbh_l $mbh_l
-                        set text [design_text $point $choice $command]
-                        set figures [evaluate_all $text $jobs [cases $point]]
-                        dict for {key entry} $figures {
-                            if {[lindex $entry 0] eq "error"} {
-                                error [lindex $entry 1]
-                            }
-                        }
-                        lassign [worst $figures $iref] squarer exponential
-                        set area [gate_area [design_of $text]]
-                    } message]} {
-                        lappend report "$name: no solution, $message"
-                        lappend scored [list $index 0 1e9 1e9]
-                        continue
-                    }
-                    set short [expr {max((abs([lindex $squarer 0]) - $squarer_limit) / $squarer_limit,
-                        (abs([lindex $exponential 0]) - $exponential_limit) / $exponential_limit)}]
-                    set line [format "%s: MBH L %s um, C1 and C2 sides %s um and %s um, worst squarer %+.2f %% at %s, worst exponential %+.3f dB at %s x = %s, gate area %.0f um2" \
-                        $name $mbh_l [dict get $choice c1_side] [dict get $choice c2_side] [lindex $squarer 0] [lindex $squarer 1] \
-                        [lindex $exponential 0] [lindex $exponential 1] [lindex $exponential 2] $area]
-                    # the transient checks only for a candidate whose
-                    # prediction meets the margins
-                    set checks {}
-                    set tier 0
-                    set note ", misses"
-                    if {$short <= 0} {
-                        set checks [checks $point [design_of $text] $jobs]
-                        lassign [check_shortfall $checks] mismatch wake injection
-                        append line ", [check_text $checks]"
-                        if {$mismatch > 0 || $injection > 0} {
-                            set short [expr {max($mismatch, $injection)}]
-                        } elseif {$wake > 0} {
-                            set tier 1
-                            set short $wake
-                            set note ", misses the wake-up"
-                        } else {
-                            set tier 2
-                            set short [expr {max($short, $mismatch, $wake, $injection)}]
-                            set note ""
-                        }
-                    }
-                    lappend report "$line$note"
-                    lappend scored [list $index $tier $area $short]
-                    dict set texts $index [list $text $squarer $exponential $name $figures $checks]
+                    lappend result $index $name $choice $k1
                 }
             }
         }
     }
+    return $result
+}
+
+# the box of the layout generator's plan for a design, {width height} in um
+proc size::plan_box {design} {
+    lassign [dict get [layout::plan pseudoexp $design] box] x1 y1 x2 y2
+    return [list [expr {($x2 - $x1) / 1000.0}] [expr {($y2 - $y1) / 1000.0}]]
+}
+
+# the figures of a design text at every case; the first case that fails
+# stops them
+proc size::solved_figures {text jobs cases} {
+    set figures [evaluate_all $text $jobs $cases]
+    dict for {key entry} $figures {
+        if {[lindex $entry 0] eq "error"} {
+            error [lindex $entry 1]
+        }
+    }
+    return $figures
+}
+
+# the prediction of one candidate: capacitor sides, MBH length, the worst
+# figures, the gate area and the box of its plan
+proc size::predict_candidate {point choice k1 jobs command} {
+    set iref [dict get $point iref]
+    set cases [cases $point]
+    set design [design_of [design_text $point $choice $command]]
+    lassign [capacitor_sides $point $design $k1] side side2 cgg
+    dict set choice c1_side $side
+    dict set choice c2_side $side2
+    dict set choice cp_gate_ff $cgg
+    set figures [solved_figures [design_text $point $choice $command] $jobs $cases]
+
+    # MBH length, then solved again
+    lassign [tune_mbh $figures [dict get $choice mbh_w] [dict get $point counts MBH] $iref \
+        [lindex [dict get $choice nmos_unit] 1]] mbh_l
+    dict set choice mbh_l $mbh_l
+    set text [design_text $point $choice $command]
+    set figures [solved_figures $text $jobs $cases]
+    lassign [worst $figures $iref] squarer exponential
+
+    set design [design_of $text]
+    lassign [plan_box $design] width height
+    return [dict create choice $choice text $text figures $figures squarer $squarer \
+        exponential $exponential gate [gate_area $design] width $width height $height \
+        area [expr {$width * $height}]]
+}
+
+proc size::prediction_text {name result} {
+    dict with result {}
+    return [format "%s: MBH L %s um, C1 and C2 sides %s um and %s um, worst squarer %+.2f %% at %s, worst exponential %+.3f dB at %s x = %s, gate area %.0f um2, box %.1f um by %.1f um (%.0f um2)" \
+        $name [dict get $choice mbh_l] [dict get $choice c1_side] [dict get $choice c2_side] \
+        [lindex $squarer 0] [lindex $squarer 1] [lindex $exponential 0] [lindex $exponential 1] \
+        [lindex $exponential 2] $gate $width $height $area]
+}
+
+# areas within 1 % count as equal, in the pick and in the order of checks
+proc size::same_area {one two} {
+    return [expr {abs($one - $two) <= 0.01 * min($one, $two)}]
+}
+
+# the candidates to check, from entries {index area eligible}: the eligible
+# ones in ascending order of box area, equal areas by index
+proc size::check_order {entries} {
+    if {![llength $entries]} {
+        fail "no candidates to order for the transient checks"
+    }
+    foreach entry $entries {
+        lassign $entry index area eligible
+        if {![string is double -strict $area] || $area <= 0} {
+            fail "candidate $index: box area '$area' is not an area in um2"
+        }
+        if {![string is boolean -strict $eligible]} {
+            fail "candidate $index: eligibility '$eligible' is not a boolean"
+        }
+    }
+    set order {}
+    foreach entry [lsort -real -index 1 [lsort -integer -index 0 $entries]] {
+        if {[lindex $entry 2]} {
+            lappend order [lindex $entry 0]
+        }
+    }
+    return $order
+}
+
+# whether the checks can stop: checked holds {index area tier ...} and
+# remaining the box areas still to check, ascending. They stop once a
+# checked candidate meets every check and no remaining box is within 1 %
+# of the least such one; returns that candidate's index, or an empty
+# string while the checks go on
+proc size::checks_done {checked remaining} {
+    set least {}
+    foreach entry $checked {
+        lassign $entry index area tier
+        if {$tier == 2 && (![llength $least] || $area < [lindex $least 1])} {
+            set least [list $index $area]
+        }
+    }
+    if {![llength $least]} {
+        return ""
+    }
+    foreach area $remaining {
+        if {[same_area $area [lindex $least 1]]} {
+            return ""
+        }
+    }
+    return [lindex $least 0]
+}
+
+# the transient checks in ascending order of box: check is a command prefix
+# that takes a candidate's index and returns {tier ...}; returns the checked
+# ones as {index area tier ...} and the index of the candidate that ended
+# the checks, empty when every eligible one was checked
+proc size::checks_in_order {entries check} {
+    set order [check_order $entries]
+    foreach entry $entries {
+        set areas([lindex $entry 0]) [lindex $entry 1]
+    }
+    set checked {}
+    for {set position 0} {$position < [llength $order]} {incr position} {
+        set remaining [lmap index [lrange $order $position end] {set areas($index)}]
+        set reference [checks_done $checked $remaining]
+        if {$reference ne ""} {
+            return [list $checked $reference]
+        }
+        set index [lindex $order $position]
+        lappend checked [list $index $areas($index) {*}[{*}$check $index]]
+    }
+    return [list $checked ""]
+}
+
+# the transient checks of one predicted candidate as {tier shortfall note
+# checks}: tier 2 meets every check, tier 1 misses only the wake-up, tier 0
+# the mismatch or the injection
+proc size::check_candidate {point jobs predicted index} {
+    set result [dict get $predicted $index]
+    set checks [checks $point [design_of [dict get $result text]] $jobs]
+    lassign [check_shortfall $checks] mismatch wake injection
+    if {$mismatch > 0 || $injection > 0} {
+        return [list 0 [expr {max($mismatch, $injection)}] ", misses" $checks]
+    }
+    if {$wake > 0} {
+        return [list 1 $wake ", misses the wake-up" $checks]
+    }
+    return [list 2 [expr {max([dict get $result short], $mismatch, $wake, $injection)}] "" $checks]
+}
+
+# the whole sizing: the prediction of every candidate, then the transient
+# checks of those that meet the margins in ascending order of box; returns
+# the design text, the report lines, the table of predicted figures and the
+# chosen candidate's checks, and writes nothing
+proc size::run {point jobs command} {
+    set margin [dict get $point margin]
+    set squarer_limit [expr {5.0 - [dict get $margin squarer]}]
+    set exponential_limit [expr {0.75 - [dict get $margin exponential]}]
+    set scored {}
+    set entries {}
+    set lines [dict create]
+    set texts [dict create]
+    set predicted [dict create]
+
+    # predictions
+    foreach {index name choice k1} [candidates $point] {
+        if {[catch {predict_candidate $point $choice $k1 $jobs $command} result]} {
+            dict set lines $index "$name: no solution, $result"
+            lappend scored [list $index 0 1e9 1e9]
+            continue
+        }
+        set squarer [lindex [dict get $result squarer] 0]
+        set exponential [lindex [dict get $result exponential] 0]
+        set short [expr {max((abs($squarer) - $squarer_limit) / $squarer_limit,
+            (abs($exponential) - $exponential_limit) / $exponential_limit)}]
+        dict set result short $short
+        dict set predicted $index $result
+        dict set lines $index [prediction_text $name $result]
+        dict set texts $index [list [dict get $result text] [dict get $result squarer] \
+            [dict get $result exponential] $name [dict get $result figures] {}]
+        lappend entries [list $index [dict get $result area] [expr {$short <= 0}]]
+        if {$short > 0} {
+            dict append lines $index ", misses"
+            lappend scored [list $index 0 [dict get $result area] $short]
+        }
+    }
+
+    # transient checks in ascending order of box
+    set checked {}
+    set reference ""
+    if {[llength $entries]} {
+        lassign [checks_in_order $entries [list size::check_candidate $point $jobs $predicted]] checked reference
+    }
+    foreach entry $checked {
+        lassign $entry index area tier short note checks
+        dict append lines $index ", [check_text $checks]$note"
+        dict set texts $index [lreplace [dict get $texts $index] end end $checks]
+        lappend scored [list $index $tier $area $short]
+    }
+
+    # an eligible candidate left unchecked stays out of scored, so that the
+    # pick can never prefer it to the checked one that meets every check
+    set done [lmap entry $checked {lindex $entry 0}]
+    foreach entry $entries {
+        lassign $entry index area eligible
+        if {$eligible && $index ni $done} {
+            dict append lines $index ", transient checks not run, because its box is more than 1 % larger than that of candidate $reference, which meets every check"
+        }
+    }
+    set report [lmap index [lsort -integer [dict keys $lines]] {dict get $lines $index}]
     lassign [pick $scored] best tier area shortfall
     if {![dict exists $texts $best]} {
         fail "no candidate has a solution:\n  [join $report "\n  "]"
@@ -763,12 +924,18 @@ proc size::run {point jobs command} {
             [lindex $exponential 0] [lindex $exponential 1] [join $report "\n  "]]
     }
     lappend report "chosen: $name"
+    return [list $text $report [figures_table $point $figures] $checks]
+}
+
+# the predicted figures of the chosen candidate at every case, as table lines
+proc size::figures_table {point figures} {
+    set iref [dict get $point iref]
     set table [list "| corner | VDD (V) | squarer at x = +0.5 (%) | exponential, least (dB) | exponential, greatest (dB) |" "|---|---|---|---|---|"]
     foreach {corner vdd} [cases $point] {
         set entry [dict get $figures [list $corner $vdd]]
         set errors {}
-        foreach point [lindex $entry 1] {
-            lassign $point x iexp iout
+        foreach row [lindex $entry 1] {
+            lassign $row x iexp iout
             lappend errors [exp_error $iexp $iref $x]
             if {abs($x - 0.5) < 1e-9} {
                 set value [expr {100 * ($iout / (0.25 * $iref * 2.25) - 1)}]
@@ -777,7 +944,7 @@ proc size::run {point jobs command} {
         lappend table [format "| %s | %s | %+.2f | %+.3f | %+.3f |" $corner $vdd $value \
             [tcl::mathfunc::min {*}$errors] [tcl::mathfunc::max {*}$errors]]
     }
-    return [list $text $report $table $checks]
+    return $table
 }
 
 # process, temperature and the resistor and capacitor settings of every

@@ -73,24 +73,126 @@ test layout-lef-pins {the LEF has a pin for each of the eight ports} -setup {
     discard $dir
 } -result [lsort $ports]
 
-# the quiet nets go to the facing edges of the two bus stacks, in either
-# order of the buses found, and the other buses keep theirs
-foreach {name buses} {
-    fg-first  {FG D1 A PB VH}
-    fg-last   {VH PB A D1 FG}
+# an odd grid leaves its centre, its own mirror, to a leftover unit only
+test layout-grid-odd-even {eight units on a 3 x 3 grid leave the centre empty} -body {
+    set grid [layout::symmetric_grid 3 3 {{P Q}} {P 4 Q 4}]
+    list [lindex $grid 1 1] [llength [lsearch -all [concat {*}$grid] P]] [llength [lsearch -all [concat {*}$grid] Q]]
+} -result {{} 4 4}
+
+test layout-grid-odd-leftover {nine units on a 3 x 3 grid put the odd one in the centre} -body {
+    set grid [layout::symmetric_grid 3 3 {{P Q}} {P 5 Q 4}]
+    list [lindex $grid 1 1] [llength [lsearch -all [concat {*}$grid] P]] [llength [lsearch -all [concat {*}$grid] Q]]
+} -result {P 5 4}
+
+test layout-grid-full {ten units do not fit a 3 x 3 grid} -body {
+    layout::symmetric_grid 3 3 {{P Q}} {P 6 Q 4}
+} -returnCodes error -match glob -result {grid is too small for *}
+
+# stubs that meet on one track: joined below the metal-1 spacing, one via
+# below the via spacing; the limits are 400 nm and 320 nm between centres
+proc via_count {rects} { llength [lsearch -all -index 0 $rects via1] }
+proc patch_count {rects} { llength [lsearch -all -index 0 $rects metal1] }
+foreach {name ys vias patches} {
+    apart      {1000 1400} 2 0
+    join       {1000 1399} 2 1
+    one-via    {1000 1319} 1 1
+    two-vias   {1000 1320} 2 1
 } {
-    test layout-quiet-$name "quiet buses at the facing edges ($name)" -body {
-        list [layout::quiet_order n $buses {FG A}] [layout::quiet_order p $buses {FG A}]
-    } -result [list [concat [lsearch -all -inline -not -regexp $buses {^(FG|A)$}] A FG] \
-        [concat FG A [lsearch -all -inline -not -regexp $buses {^(FG|A)$}]]]
+    test layout-track-vias-$name "stubs on one track ($name), in both orders" -body {
+        set one [layout::track_vias [dict create 5000 $ys]]
+        set other [layout::track_vias [dict create 5000 [lreverse $ys]]]
+        list [via_count $one] [patch_count $one] [expr {$one eq $other}]
+    } -result [list $vias $patches 1]
 }
 
-test layout-quiet-absent {a quiet net without a bus on a stack is left out} -body {
-    layout::quiet_order p {PB VH A} {FG A}
-} -result {A PB VH}
+# tracks of one channel: a pitch within a half, the wider pitch where the
+# stubs of the two sides meet
+test layout-channel-pitch {the change of half takes the wider pitch} -body {
+    lassign [layout::channel_tracks 0 {A B} {C D}] positions
+    list [expr {[dict get $positions L,B] - [dict get $positions L,A]}] \
+        [expr {[dict get $positions R,C] - [dict get $positions L,B]}] \
+        [expr {[dict get $positions R,D] - [dict get $positions R,C]}]
+} -result [list $layout::pitch $layout::split_pitch $layout::pitch]
 
-test layout-quiet-stack {a stack that is neither n nor p stops} -body {
-    layout::quiet_order x {FG A} {FG A}
-} -returnCodes error -result {bus stack 'x' is neither n nor p}
+test layout-channel-shared {a supply on both sides takes one track between the halves} -body {
+    lassign [layout::channel_tracks 0 {A VSS} {VSS D}] positions
+    list [expr {[dict get $positions L,VSS] == [dict get $positions R,VSS]}] \
+        [expr {[dict get $positions L,VSS] - [dict get $positions L,A]}] \
+        [expr {[dict get $positions R,D] - [dict get $positions R,VSS]}]
+} -result [list 1 $layout::split_pitch $layout::split_pitch]
+
+# bus rows: an entry that must lie above another takes a higher row even
+# where a lower one is free; a quiet row keeps a free row beside it unless
+# the neighbour holds only steady or quiet nets
+proc band_of {entries spans below} {
+    set xs {}
+    foreach entry $entries span $spans {
+        lassign $span x1 x2
+        dict set xs [lindex $entry 0],n [list [expr {$x1 + 130}] [expr {$x2 - 130}]]
+    }
+    set levels {}
+    foreach entry $entries { dict set levels $entry 0 }
+    dict for {upper lowers} $below {
+        dict set levels $upper 1
+    }
+    return [dict create entries $entries levels $levels below $below split {} xs $xs]
+}
+
+test layout-band-order {a bus that must lie above another does, both orders} -body {
+    set entries {{P a} {Q a}}
+    set spans {{0 5000} {10000 15000}}
+    set one [lindex [layout::band_rows [band_of $entries $spans {{Q a} {{P a}}}] {} {}] 0]
+    set other [lindex [layout::band_rows [band_of [lreverse $entries] [lreverse $spans] {{Q a} {{P a}}}] {} {}] 0]
+    list $one $other
+} -result {{{{P a}} {{Q a}}} {{{P a}} {{Q a}}}}
+
+test layout-band-share {buses apart in x share a row} -body {
+    lindex [layout::band_rows [band_of {{P a} {Q a}} {{0 5000} {10000 15000}} {}] {} {}] 0
+} -result {{{P a} {Q a}}}
+
+test layout-band-quiet {a quiet bus keeps free rows beside a switching one} -body {
+    lindex [layout::band_rows [band_of {{S a} {FG a}} {{0 5000} {0 5000}} {{FG a} {{S a}}}] {} FG] 0
+} -result {{{S a}} {} {{FG a}} {}}
+
+test layout-band-steady {a steady bus may run beside a quiet one} -body {
+    lindex [layout::band_rows [band_of {{S a} {FG a}} {{0 5000} {0 5000}} {{FG a} {{S a}}}] {} FG S] 0
+} -result {{{S a}} {{FG a}} {}}
+
+# the row of small devices: each inside a column's footprint with its three
+# tracks, what finds no room handed back
+set small {INV1 {{INV1_1 nfet_01v8 0.42 0.5 OUT IN VSS VSS}} OUT IN VSS}
+test layout-row-fit {a device wider than every column comes back} -body {
+    set width [layout::row_width $small]
+    set placed [layout::place_row [list $small $small] [list [list 0 [expr {$width - 5}]] [list 10000 [expr {10000 + $width}]]] 0]
+    list [llength [dict get $placed leftover]] [llength [dict get $placed cells]] \
+        [lsort -unique [lmap t [dict get $placed tracks] {expr {[lindex $t 1] > 10000 && [lindex $t 1] < 10000 + $width}}]]
+} -result {1 1 1}
+
+test layout-row-tracks {the drain, gate and source tracks of a row device, a pitch or more apart} -body {
+    set placed [layout::place_row [list $small] {{0 5000}} 0]
+    lassign [dict get $placed tracks] drain gate source
+    list [lindex $drain 0] [lindex $gate 0] [lindex $source 0] \
+        [expr {[lindex $gate 1] - [lindex $drain 1] >= $layout::pitch}] \
+        [expr {[lindex $source 1] - [lindex $gate 1] >= $layout::pitch}]
+} -result {OUT IN VSS 1 1}
+
+# the box of the plan against the box that Magic writes into the LEF
+test layout-box-lef {the plan's box is the LEF's size within 0.2 um} -setup {
+    set dir [scratch]
+} -body {
+    set result [magic_run $dir]
+    set lef [file join $dir pseudoexp.lef]
+    if {![file exists $lef]} {
+        error "no LEF written\n[dict get $result stdout][dict get $result stderr]"
+    }
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [read_text $lef] - width height]} {
+        error "the LEF has no SIZE line"
+    }
+    set design [design::read [file join $root design pseudoexp.tcl] [pseudoexp::role_names] [pseudoexp::capacitor_names]]
+    lassign [dict get [layout::plan pseudoexp $design] box] x1 y1 x2 y2
+    list [expr {abs($width - ($x2 - $x1) / 1000.0) < 0.2}] [expr {abs($height - ($y2 - $y1) / 1000.0) < 0.2}]
+} -cleanup {
+    discard $dir
+} -result {1 1}
 
 cleanupTests

@@ -1,5 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
-foreach part {util design pseudoexp netlist tables predict measure size} {
+foreach part {util design pseudoexp netlist layout tables predict measure size} {
     source [file join $root lib $part.tcl]
 }
 
@@ -20,6 +20,74 @@ foreach {name scored expected} {
         list [lindex [size::pick $scored] 0] [lindex [size::pick [lreverse $scored]] 0]
     } -result [list $expected $expected]
 }
+
+# the order of the transient checks from {index area eligible}: ascending
+# box area, the same in both input orders, candidates that miss a margin
+# left out
+test size-order-both {unequal boxes give the same order in both input orders} -body {
+    set entries {{1 3900.5 1} {2 3700.2 1} {3 4100.0 1} {4 3500.0 0}}
+    list [size::check_order $entries] [size::check_order [lreverse $entries]]
+} -result {{2 1 3} {2 1 3}}
+
+test size-order-garbled {a box area that is not a number stops} -body {
+    size::check_order {{1 3900 1} {2 61.2x63.5 1}}
+} -returnCodes error -result {candidate 2: box area '61.2x63.5' is not an area in um2}
+
+test size-order-empty {an empty candidate list stops} -body {
+    size::check_order {}
+} -returnCodes error -result {no candidates to order for the transient checks}
+
+# the checks stop once one candidate meets every check and no box left is
+# within 1 % of its box; tiers stand in for the transient checks
+proc checked_order {entries tiers} {
+    lassign [size::checks_in_order $entries [list apply {{tiers index} {dict get $tiers $index}} $tiers]] checked reference
+    list [lmap entry $checked {lindex $entry 0}] $reference
+}
+
+foreach {name entries tiers expected} {
+    within-1-percent {{1 1000 1} {2 1009 1} {3 1015 1}} {1 2 2 2 3 2} {{1 2} 1}
+    just-past        {{1 1000 1} {2 1011 1}}            {1 2 2 2}     {1 1}
+    one-and-a-half   {{1 1000 1} {2 1015 1}}            {1 2 2 2}     {1 1}
+    no-tier-2        {{1 1000 1} {2 1500 1} {3 900 0}}  {1 1 2 0}     {{1 2} {}}
+    first-misses     {{1 1000 1} {2 1200 1} {3 1300 1}} {1 0 2 2 3 2} {{1 2} 2}
+} {
+    test size-checks-$name "the candidates checked ($name), both input orders" -body {
+        list [checked_order $entries $tiers] [checked_order [lreverse $entries] $tiers]
+    } -result [list $expected $expected]
+}
+
+# the least box that meets every check is the reference, whatever the order
+# of the checked ones: 1012 um2 is within 1 % of 1005 um2 but not of 1000 um2
+test size-checks-least {the least tier-2 box ends the checks in both orders} -body {
+    set checked {{4 1005 2} {2 1000 2}}
+    list [size::checks_done $checked {1012}] [size::checks_done [lreverse $checked] {1012}]
+} -result {2 2}
+
+# the box of a candidate against the plan's own floor and capacitor array:
+# the box holds both, with the array placed from the block's corner
+test size-plan-box {the box of a candidate is that of the layout plan} -body {
+    set design [design::read [file join $cases units_one.tcl] [pseudoexp::role_names] [pseudoexp::capacitor_names]]
+    lassign [size::plan_box $design] width height
+    set plan [layout::plan pseudoexp $design]
+    lassign [dict get $plan floor] floor_w floor_h
+    lassign [dict get $plan array] array_w array_h
+    set floor [dict get $plan floorplan]
+    set expected_w [expr {max($floor_w, [dict get $floor block_x] + $array_w)}]
+    set expected_h [expr {max($floor_h, [dict get $floor n_y] + $array_h)}]
+    list [expr {abs($width * 1000 - $expected_w) < 1e-6}] [expr {abs($height * 1000 - $expected_h) < 1e-6}] \
+        [expr {abs($width * $height - $expected_w * $expected_h / 1e6) < 1e-6}]
+} -result {1 1 1}
+
+# candidate units on the widths and within the lengths of the tables
+test size-unit-width {a unit width that the tables lack stops, one that they hold passes} -body {
+    list [catch {size::unit_in_tables mirror_unit {3 4}}] \
+        [catch {size::unit_in_tables mirror_unit {4 4}} message] $message
+} -result {0 1 {candidates mirror_unit: W = 4 um is not a unit width of the pfet_01v8_lvt tables (0.42, 1, 2, 3, 5, 7, 9.2, 10 um)}}
+
+test size-unit-length {a unit length just past the tables stops, one at their end passes} -body {
+    list [catch {size::unit_in_tables mirror_unit {3 12}}] \
+        [catch {size::unit_in_tables mirror_unit {3 12.01}} message] $message
+} -result {0 1 {candidates mirror_unit: L = 12.01 um lies outside the pfet_01v8_lvt tables (0.35 um to 12 um)}}
 
 # the case of the wake-up check farthest from its final value, both orders,
 # and a check that gave nothing or a garbled figure

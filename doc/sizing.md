@@ -4,15 +4,15 @@
 
 ## Method
 
-1. Every combination of the candidate NMOS unit, PMOS bank unit, MP1 and MPA unit and k1 is one candidate. The unit counts are held in their ratios: MA, MB, MF, MAC, MAX and MBC at 4, 4, 16, 4, 8 and 8 (MBC as four strings of two), MBH at 2, and MPB, MPS and MPR at 2, 8 and 4, with MP1 and MPA at 5 each and REP, the level detector of the bank-gate pull-down, at 6 bank units. Every W lies on a width of the tables.
+1. Every combination of the candidate NMOS unit, PMOS bank unit, MP1 and MPA unit and k1 is one candidate. The unit counts are held in their ratios: MA, MB, MF, MAC, MAX and MBC at 4, 4, 16, 4, 8 and 8 (MBC as four strings of two), MBH at 2, and MPB, MPS and MPR at 2, 8 and 4, with MP1 and MPA at 5 each and REP, the level detector of the bank-gate pull-down, at 6 bank units. Every W must lie on a width of the tables and every L within their lengths, or the tool stops on the design point.
 2. C_T is the smallest total that keeps C_P/C_T at the ratio of the design point, with C_P the gate capacitance of MF from the tables at the reset point and the floating gate's wiring to nets other than A and IREF. The wiring to A adds to C1 and the wiring to IREF adds to C2, so C1 gives the k1 asked for at tt with k1 = (C1 + W_A + C_GD)/C_T, and C2 is what is left after W_B. The three wiring terms come from an extraction of the layout (`saaexpsizer wiring pseudoexp -netlist FILE`, which compares them with the design file within 10 %). C1 and C2 are drawn as square units on a 0.02 um grid.
 3. The prediction solves each candidate at tt, ss_cold and ff_hot at both supplies and at the six crossings at 1.35 V, at the 11 values of x, in parallel worker processes. A candidate without headroom at any of them drops out with the path that lacks it.
-4. The length of MBH is tuned, on a 0.05 um grid from half to one and a half times the length of the NMOS unit, so that the exponential error is centred over every case, with I_MBH recomputed from the tables at the solved V_B and V_IEXP. The candidate is then solved again with that length.
-5. A candidate meets the margins when the squarer at x = +0.5 lies within 5 % less the squarer margin and every exponential error within 0.75 dB less its margin, at every case. Only such a candidate gets the transient checks of steps 6 to 8.
+4. The length of MBH is tuned, on a 0.05 um grid from half to one and a half times the length of the NMOS unit, so that the exponential error is centred over every case, with I_MBH recomputed from the tables at the solved V_B and V_IEXP. The candidate is then solved again with that length. Its area is that of the bounding box of the layout generator's plan for it (`layout::plan`), and a candidate whose plan fails drops out with the generator's message. The report gives the gate area of the sized units beside the box.
+5. A candidate meets the margins when the squarer at x = +0.5 lies within 5 % less the squarer margin and every exponential error within 0.75 dB less its margin, at every case. Only such a candidate gets the transient checks of steps 6 to 8. They run after the prediction of every candidate, in ascending order of box area, and stop once a candidate meets every check and every candidate whose box is within 1 % of its box has been checked. The report marks each candidate left unchecked, and the pick never takes one. When no candidate meets every check, every candidate that meets the margins is checked.
 6. The mismatch weights come from paired transients on the schematic at tt, 1.5 V and x = 0, after the specified wake-up, at the accurate tolerances. One run has a 1 mV source in the gate lead of every unit of one group, and one run has none. The sigma of I_EXP is the root sum of each weight times the group's V_T sigma, A_VT / sqrt(W L N), with A_VT of 5.456 mV um (nfet_01v8_lvt) and 10.89 mV um (pfet_01v8_lvt). The mean gain error comes from the prediction, and the mean plus 3 sigma must stay under 0.6 dB less the gain margin. With the counts held, the report gives the smallest NMOS and PMOS unit areas that meet the same budget, from the Lagrange condition over the two unit areas.
 7. The wake-up check runs the schematic at every case with the reset held 4 us, and compares V_FG 1 us after EN, when RST falls in the specified wake-up, with V_FG at the end of the long reset. The architecture asks for 0.1 mV.
 8. The injection check runs the schematic at tt and the highest supply, x = 0, after the specified wake-up, and reads V_FG, V_A and V_B 2 ns before RST falls and 20 ns after. The step of V_FG less k1 dV_A and k2 dV_B, with k1 and k2 from the MIM units and MF's gate as the schematic has them, is what SR1 injected and fed through. The architecture allows 0.4 mV.
-9. The pick ranks the candidates in three tiers: those that meet the margins, the mismatch, the injection and the wake-up; those that miss only the wake-up; and the rest. In the first tier the smallest gate area wins, areas within 1 % count as equal, and the larger margin then decides. In a lower tier the smallest shortfall wins, each shortfall counted in parts of its own limit. When the best candidate misses a margin, the mismatch or the injection, the tool stops with its figures and writes nothing. When it misses only the wake-up, the tool writes the design and the report says so.
+9. The pick ranks the candidates in three tiers: those that meet the margins, the mismatch, the injection and the wake-up; those that miss only the wake-up; and the rest. In the first tier the smallest box wins, areas within 1 % count as equal, and the larger margin then decides. In a lower tier the smallest shortfall wins, each shortfall counted in parts of its own limit. When the best candidate misses a margin, the mismatch or the injection, the tool stops with its figures and writes nothing. When it misses only the wake-up, the tool writes the design and the report says so.
 10. The report gives the headroom of every device on a path of the architecture's headroom table at ss_cold and the lowest supply (V_DS less V_DSAT, the least over the reset and x = -0.5 and +0.5), C_P/C_T and k1 at both MIM corners, the droop at ff_hot from the predicted leakage of SR1, the charge injection of SR1 by simulation and, for comparison, as half the channel charge of each device, and the wake-up figure of every case.
 
 The tool sizes the level detector REP with the bank unit. The rest of the logic, the load of the detector and the switches come from the design point's fixed block.
