@@ -138,35 +138,6 @@ proc layout::item_geometry {item} {
     return $geometry
 }
 
-# items of one kind stacked into columns no taller than the limit; chains of
-# one string alternate in sense, so that the node between two of them stays
-# on one side of the column
-proc layout::stack_columns {items height_limit} {
-    variable column_gap
-    set columns {}
-    set column {}
-    set used 0
-    set previous ""
-    foreach item $items {
-        set geometry [item_geometry $item]
-        set height [expr {[dict get $geometry top] - [dict get $geometry bottom] + $column_gap}]
-        if {[llength $column] && $used + $height > $height_limit} {
-            lappend columns $column
-            set column {}
-            set used 0
-        }
-        set flip 0
-        if {[llength $column] && [lindex $column end 0 0] eq [lindex $item 0]
-                && [lindex $column end 0 4] eq [lindex $item 2]} {
-            set flip [expr {![lindex $column end 1]}]
-        }
-        lappend column [list $item $flip]
-        incr used $height
-    }
-    if {[llength $column]} { lappend columns $column }
-    return $columns
-}
-
 # positions of the items of one column, centred on x = 0, from y = 0 up
 proc layout::column_shape {column} {
     variable column_gap
@@ -266,7 +237,7 @@ proc layout::channel_tracks {x left right} {
 # its own short tracks. Returns rects, cells {model w l x y name}, tracks
 # {net x y1 y2}, taps, the column interiors, the size and the row devices
 # that found no room
-proc layout::block {columns {row {}} {row_side top}} {
+proc layout::block {columns {row {}} {row_side top} {quiet {}}} {
     variable ring_clear
     variable ring_width
     variable column_gap
@@ -318,7 +289,7 @@ proc layout::block {columns {row {}} {row_side top}} {
             set y0 [expr {$base + $row_height + $column_gap}]
         }
     }
-    set placed [place_row $row $ranges [expr {[llength $row] ? $row_y : 0}]]
+    set placed [place_row $row $ranges [expr {[llength $row] ? $row_y : 0}] $quiet]
     set body [column_wiring $sides $column_x $track_x $y0]
     set rects [concat [dict get $body rects] [dict get $placed rects]]
     set cells [concat [dict get $body cells] [dict get $placed cells]]
@@ -465,16 +436,24 @@ proc layout::row_height {row} {
 # a drain track on the left, the gate track over the device and a source
 # track on the right, every track inside the column's footprint, where the
 # channels have none
-proc layout::row_width {item} {
-    variable pitch
+proc layout::row_width {item {quiet {}}} {
     variable via
     variable enclosure
     variable metal2_space
-    set half [expr {max([dict get [item_geometry $item] side], $pitch)}]
+    set half [row_half $item $quiet]
     return [expr {2 * ($half + $via / 2 + $enclosure) + $metal2_space}]
 }
 
-proc layout::place_row {row ranges row_y} {
+# distance from the gate track to the drain and source tracks; a device on
+# a quiet net keeps its gate, which switches, a further pitch away
+proc layout::row_half {item quiet} {
+    variable pitch
+    lassign $item role units drain gate source
+    set least [expr {($drain in $quiet || $source in $quiet) ? 2 * $pitch : $pitch}]
+    return [expr {max([dict get [item_geometry $item] side], $least)}]
+}
+
+proc layout::place_row {row ranges row_y {quiet {}}} {
     variable pitch
     variable via
     variable enclosure
@@ -488,7 +467,7 @@ proc layout::place_row {row ranges row_y} {
     set tracks {}
     set leftover {}
     foreach item $row {
-        set width [row_width $item]
+        set width [row_width $item $quiet]
         set slot -1
         for {set i 0} {$i < [llength $ranges]} {incr i} {
             if {[lindex $cursors $i] + $width <= [lindex $ranges $i 1]} {
@@ -505,7 +484,7 @@ proc layout::place_row {row ranges row_y} {
 
         lassign $item role units drain gate source
         set geometry [item_geometry $item]
-        set half [expr {max([dict get $geometry side], $pitch)}]
+        set half [row_half $item $quiet]
         set xd [snap [expr {$left + $metal2_space / 2 + $end}]]
         set xc [expr {$xd + $half}]
         set xs [expr {$xc + $half}]

@@ -7,13 +7,17 @@ namespace eval layout {
     variable split_pitch 460
     variable column_gap 300
     variable edge_clear 300
-    variable bus_width 320
-    variable bus_pitch 460
+    variable bus_width 260
+    variable bus_pitch 400
     variable bus_gap 400
+    # least distance in bus rows from a quiet bus to one that moves at the
+    # release of the reset
+    variable switch_distance 3
     variable ring_width 600
-    variable ring_clear 300
+    variable ring_clear 200
     variable region_clear 400
     variable well_overhang 400
+    variable implant_overhang 125
     variable tap_width 420
     # metal-3 tabs from the capacitor plates to their tracks
     variable tab_width 600
@@ -111,6 +115,7 @@ proc layout::choices {arrays} {
 # of the rest columns, those that no other block beats in both width and height
 proc layout::block_options {cell kind items arrays} {
     variable stretches
+    set quiet [expr {[info exists ${cell}::quiet] ? [set ${cell}::quiet] : {}}]
     set options {}
     set side [expr {$kind eq "n" ? "top" : "bottom"}]
     foreach choice [choices $arrays] {
@@ -118,7 +123,7 @@ proc layout::block_options {cell kind items arrays} {
             # row devices that find no room go back to the columns
             set row [row_devices $kind $items $choice]
             while 1 {
-                set block [block [block_columns $cell $kind $items $choice $stretch $row] $row $side]
+                set block [block [block_columns $cell $kind $items $choice $stretch $row] $row $side $quiet]
                 set leftover [dict get $block leftover]
                 if {![llength $leftover]} break
                 set row [lmap item $row { expr {$item in $leftover ? [continue] : $item} }]
@@ -145,6 +150,7 @@ proc layout::block_options {cell kind items arrays} {
 # tried
 proc layout::plan {cell design} {
     variable well_overhang
+    variable implant_overhang
     set items [items $cell [${cell}::instances $design]]
     foreach kind {n p} {
         set options($kind) [block_options $cell $kind $items [dict get [set ${cell}::arrays] $kind]]
@@ -158,18 +164,19 @@ proc layout::plan {cell design} {
                 lappend reasons $floor
                 continue
             }
-            # the PMOS well stands out of its ring
+            # the PMOS well and the implant of the NMOS ring stand out of
+            # their rings, the implant below the floor's origin
             set block_x [dict get $floor block_x]
-            set floor_w [expr {$block_x + max([dict get $floor blocks n width],
+            set floor_w [expr {$block_x + max([dict get $floor blocks n width] + $implant_overhang,
                 [dict get $floor blocks p width] + $well_overhang)}]
-            set floor_h [expr {[dict get $floor top] + $well_overhang}]
+            set floor_h [expr {[dict get $floor top] + $well_overhang + $implant_overhang}]
             foreach rows {1 2 3 4} {
                 if {[catch {capacitor_plan $design [dict get $floor block_x] [dict get $floor array_y] $rows} caps]} {
                     lappend reasons $caps
                     continue
                 }
                 set width [expr {max($floor_w, [dict get $caps right])}]
-                set height [expr {max($floor_h, [dict get $caps top])}]
+                set height [expr {max($floor_h, [dict get $caps top] + $implant_overhang)}]
                 set area [expr {double($width) * $height}]
                 if {$best eq "" || $area < [lindex $best 0]} {
                     set best [list $area $floor $caps $rows $choice $width $height $floor_w $floor_h]

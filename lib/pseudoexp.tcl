@@ -9,9 +9,14 @@ namespace eval pseudoexp {
     # whose coupling to it only adds to C1
     variable quiet {FG A}
 
-    # nets that hold still once the reset is released; a bus of one may run
-    # beside the floating gate, as its coupling only adds to C_P
-    variable steady {IREF PB D1 VH}
+    # nets that hold still once the reset is released, whatever x; a bus of
+    # one may run beside the floating gate, as its coupling only adds to C_P.
+    # D1 follows I_OUT, so it is not among them
+    variable steady {IREF PB VH}
+
+    # nets that move when the reset is released, after SR1 has opened or
+    # while it opens; their buses keep away from the floating gate's
+    variable switching {RST RSTB RSTI RDL1 RDL2 RSTDB RSTD RD}
 
     variable roles {
         MA     D1    A      VSS

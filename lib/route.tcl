@@ -161,12 +161,16 @@ proc layout::riser_positions {blocks block_x split xs} {
     return $riser_x
 }
 
-# rows of the band, bottom first: the levels in turn, each packed by the
-# left-edge rule; a quiet net has a row of its own with a free row on each
-# side unless another quiet net lies there
-proc layout::band_rows {band riser_x quiet {steady {}}} {
+# rows of the band, bottom first, with the spans of their buses; classes
+# names the quiet, steady and switching nets of the cell
+proc layout::band_rows {band riser_x {classes {}}} {
     variable track
+    variable via
+    variable enclosure
     variable bus_gap
+    foreach class {quiet steady switching} {
+        set $class [expr {[dict exists $classes $class] ? [dict get $classes $class] : {}}]
+    }
     set spans {}
     foreach entry [dict get $band entries] {
         lassign $entry net part
@@ -177,14 +181,15 @@ proc layout::band_rows {band riser_x quiet {steady {}}} {
             }
         }
         if {[dict exists $riser_x $net]} { lappend list [dict get $riser_x $net] }
-        set x1 [expr {[tcl::mathfunc::min {*}$list] - $track / 2}]
-        set x2 [expr {max([tcl::mathfunc::max {*}$list] + $track / 2, $x1 + 400 + $track)}]
+        set x1 [expr {[tcl::mathfunc::min {*}$list] - $via / 2 - $enclosure}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$list] + $via / 2 + $enclosure, $x1 + 400 + $track)}]
         dict set spans $entry [list $x1 $x2]
     }
 
     # by the left-edge rule, lowest level first: each entry takes the lowest
     # row above every entry that must lie under it where its span is free;
-    # a quiet net takes a row of its own
+    # a quiet net takes a row of its own, and steady nets share rows only
+    # with each other, so that such a row can stand beside a quiet one
     set levels [dict get $band levels]
     set below [dict get $band below]
     set order {}
@@ -193,20 +198,22 @@ proc layout::band_rows {band riser_x quiet {steady {}}} {
     }
     set rows {}
     set ends {}
-    set alone {}
+    set kinds {}
     set row_of {}
     foreach item [lsort -integer -index 1 [lsort -integer -index 2 $order]] {
         lassign $item entry level x1 x2
+        set net [lindex $entry 0]
+        set kind [expr {$net in $quiet ? "quiet" : ($net in $steady ? "steady" : "other")}]
         set lowest 0
         if {[dict exists $below $entry]} {
             foreach lower [dict get $below $entry] {
-                set lowest [expr {max($lowest, [dict get $row_of $lower] + 1)}]
+                set lowest [expr {max($lowest, [dict get $row_of $lower] + [order_gap])}]
             }
         }
         set chosen -1
-        if {[lindex $entry 0] ni $quiet} {
+        if {$kind ne "quiet"} {
             for {set r $lowest} {$r < [llength $rows]} {incr r} {
-                if {[lindex $alone $r]} continue
+                if {[lindex $kinds $r] ni [list $kind empty]} continue
                 set free 1
                 foreach span [lindex $ends $r] {
                     lassign $span a b
@@ -220,40 +227,62 @@ proc layout::band_rows {band riser_x quiet {steady {}}} {
             while {[llength $rows] <= $chosen} {
                 lappend rows {}
                 lappend ends {}
-                lappend alone 0
+                lappend kinds empty
             }
-            lset alone $chosen [expr {[lindex $entry 0] in $quiet}]
         }
+        lset kinds $chosen $kind
         lset rows $chosen [concat [lindex $rows $chosen] [list $entry]]
         lset ends $chosen [concat [lindex $ends $chosen] [list [list $x1 $x2]]]
         dict set row_of $entry $chosen
     }
 
-    set rows [settle_rows $rows $below $quiet $steady]
-    return [list [spaced_rows $rows $quiet $steady] $spans]
+    set rows [settle_rows $rows $below $classes]
+    return [list [spaced_rows $rows $classes] $spans]
 }
 
-# free rows beside a quiet row, unless the neighbour holds only quiet or
-# steady nets
-proc layout::spaced_rows {rows quiet steady} {
-    set result {}
-    set count [llength $rows]
-    for {set r 0} {$r < $count} {incr r} {
-        set row [lindex $rows $r]
-        set here [expr {[lindex $row 0 0] in $quiet}]
-        set before [expr {$r > 0 && [still_row [lindex $rows $r-1] [concat $quiet $steady]]}]
-        set after [expr {$r < $count - 1 && [still_row [lindex $rows $r+1] [concat $quiet $steady]]}]
-        if {$here && !$before} { lappend result {} }
-        lappend result $row
-        if {$here && !$after} { lappend result {} }
+# free rows around a quiet row: its neighbours hold only quiet or steady
+# nets, and no net that moves when the reset is released comes closer than
+# the switching distance in rows
+proc layout::spaced_rows {rows classes} {
+    variable switch_distance
+    foreach class {quiet steady switching} {
+        set $class [expr {[dict exists $classes $class] ? [dict get $classes $class] : {}}]
     }
+    set still [concat $quiet $steady]
+    set result {}
+    set last_quiet -1
+    set last_switching -1
+    foreach row $rows {
+        set here [expr {[llength $row] && [lindex $row 0 0] in $quiet}]
+        set moving 0
+        foreach entry $row {
+            if {[lindex $entry 0] in $switching} { set moving 1 }
+        }
+        set count [llength $result]
+        if {$here} {
+            if {!$count || ![still_row [lindex $result end] $still]} { lappend result {} }
+            while {$last_switching >= 0 && [llength $result] - $last_switching < $switch_distance} {
+                lappend result {}
+            }
+        } elseif {$last_quiet >= 0} {
+            if {$last_quiet == $count - 1 && ![still_row $row $still]} { lappend result {} }
+            while {$moving && [llength $result] - $last_quiet < $switch_distance} {
+                lappend result {}
+            }
+        }
+        if {$here} { set last_quiet [llength $result] }
+        if {$moving} { set last_switching [llength $result] }
+        lappend result $row
+    }
+    if {$last_quiet >= 0 && $last_quiet == [llength $result] - 1} { lappend result {} }
     return $result
 }
 
 # rows moved, one at a time, beside a quiet row wherever that saves a free
 # row and keeps every entry above those that must lie under it
-proc layout::settle_rows {rows below quiet steady} {
-    set best [llength [spaced_rows $rows $quiet $steady]]
+proc layout::settle_rows {rows below classes} {
+    set quiet [expr {[dict exists $classes quiet] ? [dict get $classes quiet] : {}}]
+    set best [llength [spaced_rows $rows $classes]]
     set improved 1
     while {$improved} {
         set improved 0
@@ -268,7 +297,7 @@ proc layout::settle_rows {rows below quiet steady} {
             }
             foreach to [lsort -integer -unique $targets] {
                 set trial [linsert $rest $to [lindex $rows $from]]
-                set size [llength [spaced_rows $trial $quiet $steady]]
+                set size [llength [spaced_rows $trial $classes]]
                 if {$size < $best && [rows_ordered $trial $below]} {
                     set rows $trial
                     set best $size
@@ -281,6 +310,17 @@ proc layout::settle_rows {rows below quiet steady} {
     return $rows
 }
 
+# rows between a bus and one that must lie under it: the ends of two near
+# tracks, each past its via by the enclosure, keep the metal-2 spacing
+proc layout::order_gap {} {
+    variable bus_pitch
+    variable via
+    variable enclosure
+    variable metal2_space
+    set need [expr {$via + 2 * $enclosure + $metal2_space}]
+    return [expr {($need + $bus_pitch - 1) / $bus_pitch}]
+}
+
 proc layout::rows_ordered {rows below} {
     set row_of {}
     set r 0
@@ -290,7 +330,7 @@ proc layout::rows_ordered {rows below} {
     }
     dict for {upper lowers} $below {
         foreach lower $lowers {
-            if {[dict get $row_of $upper] <= [dict get $row_of $lower]} { return 0 }
+            if {[dict get $row_of $upper] - [dict get $row_of $lower] < [order_gap]} { return 0 }
         }
     }
     return 1
@@ -313,13 +353,16 @@ proc layout::floor {cell blocks} {
     variable tab_pitch
 
     set labelled [concat [set ${cell}::ports] [set ${cell}::labels]]
-    set quiet [expr {[info exists ${cell}::quiet] ? [set ${cell}::quiet] : {}}]
-    set steady [expr {[info exists ${cell}::steady] ? [set ${cell}::steady] : {}}]
+    set classes {}
+    foreach class {quiet steady switching} {
+        dict set classes $class [expr {[info exists ${cell}::$class] ? [set ${cell}::$class] : {}}]
+    }
+    set quiet [dict get $classes quiet]
     set buses [bus_nets $blocks $labelled]
     set block_x $region_clear
     set band [band $blocks $block_x $buses $quiet]
     set riser_x [riser_positions $blocks $block_x [dict get $band split] [dict get $band xs]]
-    lassign [band_rows $band $riser_x $quiet $steady] rows spans
+    lassign [band_rows $band $riser_x $classes] rows spans
 
     # the tabs run in metal 3 over the bottom of the NMOS block, under the
     # MIM array

@@ -141,22 +141,47 @@ proc band_of {entries spans below} {
 test layout-band-order {a bus that must lie above another does, both orders} -body {
     set entries {{P a} {Q a}}
     set spans {{0 5000} {10000 15000}}
-    set one [lindex [layout::band_rows [band_of $entries $spans {{Q a} {{P a}}}] {} {}] 0]
-    set other [lindex [layout::band_rows [band_of [lreverse $entries] [lreverse $spans] {{Q a} {{P a}}}] {} {}] 0]
+    set one [lindex [layout::band_rows [band_of $entries $spans {{Q a} {{P a}}}] {}] 0]
+    set other [lindex [layout::band_rows [band_of [lreverse $entries] [lreverse $spans] {{Q a} {{P a}}}] {}] 0]
     list $one $other
-} -result {{{{P a}} {{Q a}}} {{{P a}} {{Q a}}}}
+} -result [lrepeat 2 [concat {{{P a}}} [lrepeat [expr {[layout::order_gap] - 1}] {}] {{{Q a}}}]]
 
 test layout-band-share {buses apart in x share a row} -body {
-    lindex [layout::band_rows [band_of {{P a} {Q a}} {{0 5000} {10000 15000}} {}] {} {}] 0
+    lindex [layout::band_rows [band_of {{P a} {Q a}} {{0 5000} {10000 15000}} {}] {}] 0
 } -result {{{P a} {Q a}}}
 
-test layout-band-quiet {a quiet bus keeps free rows beside a switching one} -body {
-    lindex [layout::band_rows [band_of {{S a} {FG a}} {{0 5000} {0 5000}} {{FG a} {{S a}}}] {} FG] 0
+test layout-band-quiet {a quiet bus keeps free rows beside another one} -body {
+    lindex [layout::band_rows [band_of {{S a} {FG a}} {{0 5000} {0 5000}} {}] {} {quiet FG}] 0
 } -result {{{S a}} {} {{FG a}} {}}
 
 test layout-band-steady {a steady bus may run beside a quiet one} -body {
-    lindex [layout::band_rows [band_of {{S a} {FG a}} {{0 5000} {0 5000}} {{FG a} {{S a}}}] {} FG S] 0
+    lindex [layout::band_rows [band_of {{S a} {FG a}} {{0 5000} {0 5000}} {}] {} {quiet FG steady S}] 0
 } -result {{{S a}} {{FG a}} {}}
+
+# a bus that moves at the release stays the switching distance from a quiet
+# one, below it and above it
+test layout-band-switching {a switching bus keeps its distance from a quiet one} -body {
+    set classes {quiet FG switching R}
+    set below [layout::spaced_rows {{{R a}} {{FG a}}} $classes]
+    set above [layout::spaced_rows {{{FG a}} {{R a}}} $classes]
+    list [expr {[lsearch $below {{FG a}}] - [lsearch $below {{R a}}]}] \
+        [expr {[lsearch $above {{R a}}] - [lsearch $above {{FG a}}]}]
+} -result [list $layout::switch_distance $layout::switch_distance]
+
+test layout-band-switching-far {a switching bus already far enough gets no free row} -body {
+    layout::spaced_rows {{{R a}} {{S a}} {{T a}} {{FG a}}} {quiet FG steady T switching R}
+} -result {{{R a}} {{S a}} {{T a}} {{FG a}} {}}
+
+test layout-order-gap {two rows keep apart the ends of near tracks at a 400 nm bus pitch} -body {
+    set saved $layout::bus_pitch
+    set gaps {}
+    foreach pitch {400 460} {
+        set layout::bus_pitch $pitch
+        lappend gaps [layout::order_gap]
+    }
+    set layout::bus_pitch $saved
+    set gaps
+} -result {2 1}
 
 # the row of small devices: each inside a column's footprint with its three
 # tracks, what finds no room handed back
@@ -167,6 +192,13 @@ test layout-row-fit {a device wider than every column comes back} -body {
     list [llength [dict get $placed leftover]] [llength [dict get $placed cells]] \
         [lsort -unique [lmap t [dict get $placed tracks] {expr {[lindex $t 1] > 10000 && [lindex $t 1] < 10000 + $width}}]]
 } -result {1 1 1}
+
+test layout-row-quiet {a row device on a quiet net keeps its gate track two pitches away} -body {
+    set placed [layout::place_row [list $small] {{0 5000}} 0 OUT]
+    lassign [dict get $placed tracks] drain gate source
+    list [expr {[lindex $gate 1] - [lindex $drain 1] >= 2 * $layout::pitch}] \
+        [expr {[layout::row_width $small OUT] > [layout::row_width $small]}]
+} -result {1 1}
 
 test layout-row-tracks {the drain, gate and source tracks of a row device, a pitch or more apart} -body {
     set placed [layout::place_row [list $small] {{0 5000}} 0]
