@@ -24,6 +24,10 @@ namespace eval size {
     # allowance of the charge injection and clock feedthrough of SR1 on
     # the floating gate (architecture, Systematic error budget), mV
     variable injection_limit 0.4
+
+    # current into VDD while EN is high, during the reset and after it
+    # (specification, supply_enabled), A
+    variable supply_limit 60e-6
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -100,8 +104,8 @@ proc size::point_supply {args} {
 
 proc size::point_margin {name value} {
     variable point
-    if {$name ni {squarer exponential gain}} {
-        error "margin: unknown row '$name' (squarer, exponential, gain)"
+    if {$name ni {squarer exponential gain supply}} {
+        error "margin: unknown row '$name' (squarer, exponential, gain, supply)"
     }
     if {[number $value "margin $name"] < 0} {
         error "margin $name: a margin is not negative"
@@ -209,7 +213,7 @@ proc size::design_text {point choice command} {
     foreach role {MA MB MF MAC MAX MBC} {
         lappend lines [format "device %-4s nfet_01v8_lvt w %s l %s units %d" $role $nw $nl [dict get $counts $role]]
     }
-    lappend lines "" "# constant copy, its length tuned on the predicted curve"
+    lappend lines "" "# constant copy, its length centred on the schematic's transfer"
     lappend lines [format "device %-4s nfet_01v8_lvt w %s l %s units %d" MBH $mbh_w $mbh_l [dict get $counts MBH]]
     lappend lines "" "# PMOS banks"
     foreach role {MPB MPS MPR} {
@@ -570,18 +574,30 @@ proc size::headroom {design corner vdd} {
 
 # the checks of a candidate that the prediction alone cannot make: the
 # mismatch from the paired transients and the wake-up on the schematic
-proc size::checks {point design jobs} {
+proc size::checks {point design jobs {simulated {}}} {
     lassign [weights $design $jobs] nominal weights
     set sigma [sigma $design $weights]
     set sigma_db [expr {20 * log10(1 + $sigma / 100)}]
     set rows [predict::corner $design tt 1.5 {0}]
     set mean [expr {20 * log10([dict get [lindex $rows 0] i_iexp] / [dict get $design params iref])}]
+    set source prediction
+    if {[dict exists $simulated {tt 1.5}]} {
+        set current [simulated_at [dict get $simulated {tt 1.5}] 0]
+        if {![string is double -strict $current] || $current <= 0} {
+            fail "the simulated transfer gave no I_EXP at tt, 1.5 V and x = 0"
+        }
+        set mean [exp_error $current [dict get $design params iref] 0]
+        set source schematic
+    }
     set total [expr {abs($mean) + 3 * $sigma_db}]
     set limit [expr {0.6 - [dict get $point margin gain]}]
     set wake [wake_check $design [cases $point] $jobs]
     set injection [injection_check $design [tcl::mathfunc::max {*}[dict get $point supply]]]
+    set supply [supply_check $design [cases $point] $jobs]
     return [dict create weights $weights sigma $sigma sigma_db $sigma_db mean $mean total $total \
-        limit $limit rows $rows wake $wake wake_worst [wake_worst $wake] injection $injection]
+        limit $limit rows $rows wake $wake wake_worst [wake_worst $wake] injection $injection \
+        mean_source $source supply $supply supply_worst [supply_worst $supply] \
+        supply_limit [supply_limit $point]]
 }
 
 # the case of a wake-up check {corner vdd error ...} farthest from its final
@@ -602,22 +618,108 @@ proc size::wake_worst {wake} {
     return $worst
 }
 
-# how far a candidate's checks miss, as {mismatch wake injection}: each
-# the excess over its limit in parts of that limit, zero or less when met;
-# the injection counts by its size, whatever its sign
+# how far a candidate's checks miss, as {mismatch wake injection supply}:
+# each the excess over its limit in parts of that limit, zero or less when
+# met; the injection counts by its size, whatever its sign
 proc size::check_shortfall {checks} {
     variable wake_limit
     variable injection_limit
     set mismatch [expr {([dict get $checks total] - [dict get $checks limit]) / [dict get $checks limit]}]
     set wake [expr {(abs([lindex [dict get $checks wake_worst] 0]) - $wake_limit) / $wake_limit}]
     set injection [expr {(abs([dict get $checks injection step]) - $injection_limit) / $injection_limit}]
-    return [list $mismatch $wake $injection]
+    set limit [dict get $checks supply_limit]
+    set supply [expr {([lindex [dict get $checks supply_worst] 0] - $limit) / $limit}]
+    return [list $mismatch $wake $injection $supply]
 }
 
 proc size::check_text {checks} {
     lassign [dict get $checks wake_worst] error corner vdd
-    return [format "mean plus 3 sigma of the gain error %.3f dB (limit %.3f dB), reset %+.3f mV from its final gate voltage at %s %s V, SR1 injects %+.3f mV" \
-        [dict get $checks total] [dict get $checks limit] $error $corner $vdd [dict get $checks injection step]]
+    lassign [dict get $checks supply_worst] current supply_corner supply_vdd
+    return [format "mean plus 3 sigma of the gain error %.3f dB (limit %.3f dB), reset %+.3f mV from its final gate voltage at %s %s V, SR1 injects %+.3f mV, supply current up to %.2f uA at %s %s V (limit %.2f uA)" \
+        [dict get $checks total] [dict get $checks limit] $error $corner $vdd [dict get $checks injection step] \
+        [expr {1e6 * $current}] $supply_corner $supply_vdd [expr {1e6 * [dict get $checks supply_limit]}]]
+}
+
+# the supply limit less the point's margin in uA (none when it names none), A
+proc size::supply_limit {point} {
+    variable supply_limit
+    set margin 0
+    if {[dict exists $point margin supply]} {
+        set margin [dict get $point margin supply]
+    }
+    return [expr {$supply_limit - 1e-6 * $margin}]
+}
+
+# the supply bench on the schematic at every case, read as its post-run
+# script reads it: the largest 100 ns mean of the current into VDD from EN
+# to the release, and the means at the ends of the three steps of x after
+# it. Returns a dict of {corner vdd} -> the largest of these, in A
+proc size::supply_check {design cases jobs} {
+    set bench [concat [list ".param xmin=-0.5 xmax=0.5"] [bench_lines supply]]
+    set dir [exec mktemp -d /tmp/saaexpsizer-supply.XXXXXX]
+    netlist::write pseudoexp $design [file join $dir cell.spice]
+    set commands {}
+    foreach {corner vdd} $cases {
+        set run [file join $dir $corner-$vdd]
+        file mkdir $run
+        util::write_file [file join $run deck.sp] [check_deck "supply at $corner, $vdd V" \
+            $corner $vdd [dict get $design params iref] ../cell.spice $bench \
+            {{tran 1n $&c_tstop 0 5n} {let idd = -i(vdd)} {set wr_singlescale}
+             {set wr_vecnames} {wrdata supply.dat idd}
+             {echo "ten $&c_ten trel $&c_trel tpoint $&c_tpoint" > supply.sched}}]
+        lappend commands [list $corner $vdd] [list sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1} sh $run]
+    }
+    set outputs [util::pool $commands $jobs]
+    set result {}
+    foreach {corner vdd} $cases {
+        set run [file join $dir $corner-$vdd]
+        if {[lindex [dict get $outputs [list $corner $vdd]] 0] ne ""
+                || [catch {supply_points $run} current]} {
+            file delete -force $dir
+            fail "the supply check at $corner, $vdd V failed in ngspice"
+        }
+        dict set result [list $corner $vdd] $current
+    }
+    file delete -force $dir
+    return $result
+}
+
+# the largest enabled supply current of one supply run, in A
+proc size::supply_points {run} {
+    set data [measure::read_data [file join $run supply.dat]]
+    set schedule [measure::read_schedule [file join $run supply.sched] {ten trel tpoint}]
+    dict with schedule {}
+    set times [measure::column $data time]
+    set idd [measure::column $data idd]
+    set readings [list [measure::largest_reading $times $idd $ten $trel]]
+    for {set k 1} {$k <= 3} {incr k} {
+        lappend readings [measure::reading $times $idd [expr {$trel + $k * $tpoint}]]
+    }
+    foreach value $readings {
+        if {![string is double -strict $value] || [catch {expr {$value + 0}}]} {
+            fail "the supply run in $run gave '$value', not a current"
+        }
+    }
+    return [tcl::mathfunc::max {*}$readings]
+}
+
+# the case of a supply check with the largest current, as {current corner
+# vdd}; the first of equal ones
+proc size::supply_worst {supply} {
+    if {![dict size $supply]} {
+        fail "the supply check gave no cases"
+    }
+    set worst {}
+    dict for {key current} $supply {
+        lassign $key corner vdd
+        if {![string is double -strict $current] || [catch {expr {$current + 0}}]} {
+            fail "the supply check at $corner, $vdd V gave '$current', not a current"
+        }
+        if {![llength $worst] || $current > [lindex $worst 0]} {
+            set worst [list $current $corner $vdd]
+        }
+    }
+    return $worst
 }
 
 # the step that SR1 puts on the floating gate as it opens, from the gate,
@@ -833,15 +935,30 @@ proc size::checks_in_order {entries check} {
 # the mismatch or the injection
 proc size::check_candidate {point jobs predicted index} {
     set result [dict get $predicted $index]
-    set checks [checks $point [design_of [dict get $result text]] $jobs]
-    lassign [check_shortfall $checks] mismatch wake injection
-    if {$mismatch > 0 || $injection > 0} {
-        return [list 0 [expr {max($mismatch, $injection)}] ", misses" $checks]
+    set tuned [centre_on_schematic $point $result $jobs]
+    set checks [checks $point [design_of [dict get $tuned text]] $jobs [dict get $tuned after]]
+    dict set checks tuned $tuned
+
+    # the margins, held now against the schematic's transfer
+    set margin [dict get $point margin]
+    set squarer_limit [expr {5.0 - [dict get $margin squarer]}]
+    set exponential_limit [expr {0.75 - [dict get $margin exponential]}]
+    lassign [dict get $tuned worst] squarer exponential
+    set short [expr {max((abs([lindex $squarer 0]) - $squarer_limit) / $squarer_limit,
+        (abs([lindex $exponential 0]) - $exponential_limit) / $exponential_limit)}]
+    if {$short > 0} {
+        return [list 0 $short ", misses on the schematic" $checks]
+    }
+    dict set result short $short
+
+    lassign [check_shortfall $checks] mismatch wake injection supply
+    if {$mismatch > 0 || $injection > 0 || $supply > 0} {
+        return [list 0 [expr {max($mismatch, $injection, $supply)}] ", misses" $checks]
     }
     if {$wake > 0} {
         return [list 1 $wake ", misses the wake-up" $checks]
     }
-    return [list 2 [expr {max([dict get $result short], $mismatch, $wake, $injection)}] "" $checks]
+    return [list 2 [expr {max([dict get $result short], $mismatch, $wake, $injection, $supply)}] "" $checks]
 }
 
 # the whole sizing: the prediction of every candidate, then the transient
@@ -889,8 +1006,11 @@ proc size::run {point jobs command} {
     }
     foreach entry $checked {
         lassign $entry index area tier short note checks
-        dict append lines $index ", [check_text $checks]$note"
-        dict set texts $index [lreplace [dict get $texts $index] end end $checks]
+        dict append lines $index ", [tuned_text [dict get $checks tuned]], [check_text $checks]$note"
+        lassign [dict get $texts $index] text squarer exponential name figures
+        set tuned [dict get $checks tuned]
+        lassign [worst [dict get $tuned figures] [dict get $point iref]] squarer exponential
+        dict set texts $index [list [dict get $tuned text] $squarer $exponential $name [dict get $tuned figures] $checks]
         lappend scored [list $index $tier $area $short]
     }
 
@@ -910,10 +1030,18 @@ proc size::run {point jobs command} {
     }
     lassign [dict get $texts $best] text squarer exponential name figures checks
     if {$tier == 0 && [llength $checks]} {
-        lassign [check_shortfall $checks] mismatch wake injection
+        lassign [check_shortfall $checks] mismatch wake injection supply
         if {$mismatch > 0} {
             fail [format "row gain_mismatch: no candidate keeps the mean plus 3 sigma within %.3f dB; the best, %s, reaches a %s:\n  %s" \
                 [dict get $checks limit] $name [check_text $checks] [join $report "\n  "]]
+        }
+        if {$supply > 0} {
+            fail [format "row supply_enabled: no candidate keeps the supply current within %.2f uA; the best, %s, reaches a %s:\n  %s" \
+                [expr {1e6 * [dict get $checks supply_limit]}] $name [check_text $checks] [join $report "\n  "]]
+        }
+        if {$injection <= 0} {
+            fail [format "no candidate meets the margins on the schematic's transfer; the best, %s, reaches a %s:\n  %s" \
+                $name [check_text $checks] [join $report "\n  "]]
         }
         fail [format "no candidate keeps the charge injection of SR1 within %s mV; the best, %s, reaches a %s:\n  %s" \
             $size::injection_limit $name [check_text $checks] [join $report "\n  "]]
@@ -985,8 +1113,14 @@ proc size::header {corner} {
 # before its control block: the wake-up, the sources and the load, which
 # the checks on the schematic share with the mismatch bench
 proc size::mismatch_bench {} {
+    return [bench_lines mismatch]
+}
+
+# the bench part of benches/NAME.sp, from its schedule line to the line
+# before its control block
+proc size::bench_lines {name} {
     variable root
-    set path [file join $root benches mismatch.sp]
+    set path [file join $root benches $name.sp]
     set body [split [util::read_file $path] \n]
     set start [lsearch -glob $body ".param ten=*"]
     set control [lsearch -exact $body ".control"]
@@ -1018,6 +1152,163 @@ proc size::mf_gate {design va} {
 proc size::mim_nominal {design role} {
     set cap [dict get $design capacitors $role]
     return [expr {[dict get $cap units] * [predict::mim nom [dict get $cap w] [dict get $cap l]]}]
+}
+
+# the transfer bench on the schematic at every case, read as its post-run
+# script reads it: I_EXP at the 11 points of x and I_OUT at x = +0.5, each
+# the mean over the 100 ns before the end of its step. Returns a dict of
+# {corner vdd} -> {{x iexp} ...} and {corner vdd squarer} -> I_OUT
+proc size::transfer_check {design cases jobs} {
+    set bench [concat [list ".param xmin=-0.5 xmax=0.5"] [bench_lines transfer]]
+    set dir [exec mktemp -d /tmp/saaexpsizer-transfer.XXXXXX]
+    netlist::write pseudoexp $design [file join $dir cell.spice]
+    set commands {}
+    foreach {corner vdd} $cases {
+        set run [file join $dir $corner-$vdd]
+        file mkdir $run
+        util::write_file [file join $run deck.sp] [check_deck "transfer at $corner, $vdd V" \
+            $corner $vdd [dict get $design params iref] ../cell.spice $bench \
+            {{tran 1n $&c_tstop 0 5n} {let iexp = i(viexp)} {let iout = i(viout)} {set wr_singlescale}
+             {set wr_vecnames} {wrdata transfer.dat iexp iout}
+             {echo "tx0 $&c_tx0 tpoint $&c_tpoint" > transfer.sched}}]
+        lappend commands [list $corner $vdd] [list sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1} sh $run]
+    }
+    set outputs [util::pool $commands $jobs]
+    set result {}
+    foreach {corner vdd} $cases {
+        set run [file join $dir $corner-$vdd]
+        if {[lindex [dict get $outputs [list $corner $vdd]] 0] ne ""
+                || [catch {transfer_points $run} points]} {
+            file delete -force $dir
+            fail "the transfer check at $corner, $vdd V failed in ngspice"
+        }
+        dict set result [list $corner $vdd] [lindex $points 0]
+        dict set result [list $corner $vdd squarer] [lindex $points 1]
+    }
+    file delete -force $dir
+    return $result
+}
+
+proc size::transfer_points {run} {
+    set data [measure::read_data [file join $run transfer.dat]]
+    set schedule [measure::read_schedule [file join $run transfer.sched] {tx0 tpoint}]
+    set times [measure::column $data time]
+    set iexp [measure::column $data iexp]
+    set iout [measure::column $data iout]
+    set points {}
+    for {set k 0} {$k <= 10} {incr k} {
+        set t [expr {[dict get $schedule tx0] + ($k + 1) * [dict get $schedule tpoint]}]
+        lappend points [list [expr {round(100 * (-0.5 + 0.1 * $k)) / 100.0}] [measure::reading $times $iexp $t]]
+    }
+    return [list $points [measure::reading $times $iout $t]]
+}
+
+# the MBH length that centres the simulated exponential error: I_EXP of
+# the schematic at each case and x, with I_MBH changed as the tables give it
+# at the predicted V_B and V_IEXP. The worst exponential error and the mean
+# plus 3 sigma of the gain error at tt, 1.5 V and x = 0, each in parts of
+# its limit, are kept as small as they can be together. Returns {length
+# score least greatest gain}
+proc size::tune_mbh_simulated {figures simulated mbh_w mbh_units iref unit_l sigma_db limits} {
+    lassign $limits exponential_limit gain_limit
+    lassign [mbh_lengths $unit_l] low high step
+    set best {}
+    for {set l $low} {$l <= $high + 1e-9} {set l [expr {$l + $step}]} {
+        set l [expr {round($l * 100) / 100.0}]
+        set least 1e9
+        set greatest -1e9
+        set gain ""
+        dict for {key entry} $figures {
+            lassign $key corner vdd
+            if {![dict exists $simulated $key]} {
+                fail "the simulated transfer has no case $corner, $vdd V"
+            }
+            set table_corner [dict get [predict::setting $corner] tables]
+            foreach point [lindex $entry 1] {
+                lassign $point x iexp iout vb viexp imbh
+                set current [simulated_at [dict get $simulated $key] $x]
+                if {![string is double -strict $current] || $current <= 0} {
+                    fail "the simulated transfer at $corner, $vdd V gave no I_EXP at x = $x"
+                }
+                set new [expr {$mbh_units * $mbh_w * [tables::current nfet_01v8_lvt $table_corner $mbh_w $l $viexp $vb]}]
+                set error [exp_error [expr {$current - $imbh + $new}] $iref $x]
+                set least [expr {min($least, $error)}]
+                set greatest [expr {max($greatest, $error)}]
+                if {$corner eq "tt" && abs($vdd - 1.5) < 1e-9 && abs($x) < 1e-9} {
+                    set gain [expr {abs($error) + 3 * $sigma_db}]
+                }
+            }
+        }
+        if {$gain eq ""} {
+            fail "the simulated transfer has no point at tt, 1.5 V and x = 0"
+        }
+        set score [expr {max(max(abs($least), abs($greatest)) / $exponential_limit, $gain / $gain_limit)}]
+        if {![llength $best] || $score < [lindex $best 1]} {
+            set best [list $l $score $least $greatest $gain]
+        }
+    }
+    return $best
+}
+
+# I_EXP of a simulated transfer at x, or nothing
+proc size::simulated_at {points x} {
+    foreach point $points {
+        if {abs([lindex $point 0] - $x) < 1e-6} { return [lindex $point 1] }
+    }
+    return ""
+}
+
+# worst squarer and exponential errors of a simulated transfer
+proc size::simulated_worst {simulated cases iref} {
+    set squarer {0 ""}
+    set exponential {0 "" ""}
+    foreach {corner vdd} $cases {
+        set value [expr {100 * ([dict get $simulated [list $corner $vdd squarer]] / (0.25 * $iref * 2.25) - 1)}]
+        if {abs($value) > abs([lindex $squarer 0])} { set squarer [list $value "$corner $vdd"] }
+        foreach point [dict get $simulated [list $corner $vdd]] {
+            lassign $point x current
+            set error [exp_error $current $iref $x]
+            if {abs($error) > abs([lindex $exponential 0])} { set exponential [list $error "$corner $vdd" $x] }
+        }
+    }
+    return [list $squarer $exponential]
+}
+
+# MBH centred on the schematic's transfer at every case, the prediction
+# being a few tenths of a dB off at some: the transfer bench before and
+# after, the new design text and its prediction
+proc size::centre_on_schematic {point result jobs} {
+    set iref [dict get $point iref]
+    set cases [cases $point]
+    set choice [dict get $result choice]
+    set design [design_of [dict get $result text]]
+    set before [transfer_check $design $cases $jobs]
+    lassign [weights $design $jobs] nominal weights
+    set sigma_db [expr {20 * log10(1 + [sigma $design $weights] / 100)}]
+    set margin [dict get $point margin]
+    set limits [list [expr {0.75 - [dict get $margin exponential]}] [expr {0.6 - [dict get $margin gain]}]]
+    set old [dict get $choice mbh_l]
+    lassign [tune_mbh_simulated [dict get $result figures] $before [dict get $choice mbh_w] \
+        [dict get $point counts MBH] $iref [lindex [dict get $choice nmos_unit] 1] $sigma_db $limits] length
+    set text [dict get $result text]
+    if {![regsub -line {^(device MBH\s+\S+\s+w\s+\S+\s+l\s+)\S+} $text "\\1$length" text]} {
+        fail "the design text has no MBH line to set its length in"
+    }
+    set figures [solved_figures $text $jobs $cases]
+    set after [transfer_check [design_of $text] $cases $jobs]
+    return [dict create text $text figures $figures before $before after $after \
+        predicted_length $old length $length worst [simulated_worst $after $cases $iref] \
+        worst_before [simulated_worst $before $cases $iref] box [plan_box [design_of $text]]]
+}
+
+proc size::tuned_text {tuned} {
+    dict with tuned {}
+    lassign $worst_before squarer_before exponential_before
+    lassign $worst squarer exponential
+    lassign $box width height
+    return [format "on the schematic worst squarer %+.2f %% at %s and worst exponential %+.3f dB at %s x = %s, MBH L %s um centred there, then worst squarer %+.2f %% at %s and worst exponential %+.3f dB at %s x = %s, box %.1f um by %.1f um (%.0f um2)" \
+        {*}$squarer_before {*}$exponential_before $length {*}$squarer {*}$exponential \
+        $width $height [expr {$width * $height}]]
 }
 
 # the stored gate voltage against its final value: the reset is held 4 us,
@@ -1088,8 +1379,29 @@ proc size::finish {point design checks report table} {
     }
     set budget [expr {100 * (10 ** (($limit - abs($mean)) / 3 / 20) - 1)}]
     lassign [unit_areas $design $weights $budget] a_n a_p
-    lappend lines "" [format "The weights give a sigma of I_EXP of %.3f %% (%.4f dB) with the chosen units. The prediction puts the mean gain error at x = 0 at %+.3f dB (tt, 1.5 V), so the mean plus 3 sigma is %.3f dB against %.3f dB (the limit of 0.6 dB less the margin). With the unit counts held, that budget is met by NMOS units of at least %.2f um2 and PMOS bank units of at least %.2f um2." \
-        $sigma $sigma_db $mean $total $limit $a_n $a_p]
+    set said [expr {$mean_source eq "schematic" ? "The transfer bench on the schematic puts" : "The prediction puts"}]
+    lappend lines "" [format "The weights give a sigma of I_EXP of %.3f %% (%.4f dB) with the chosen units. %s the mean gain error at x = 0 at %+.3f dB (tt, 1.5 V), so the mean plus 3 sigma is %.3f dB against %.3f dB (the limit of 0.6 dB less the margin). With the unit counts held, that budget is met by NMOS units of at least %.2f um2 and PMOS bank units of at least %.2f um2." \
+        $sigma $sigma_db $said $mean $total $limit $a_n $a_p]
+
+    # transfer on the schematic
+    if {[info exists tuned]} {
+        set iref [dict get $point iref]
+        lappend lines "" "## Transfer on the schematic" "" \
+            [format "The transfer bench on the schematic, at every case, before and after MBH was centred on it (L %s um from the prediction, %s um on the schematic):" \
+                [dict get $tuned predicted_length] [dict get $tuned length]] "" \
+            "| corner | VDD (V) | squarer before (%) | exponential before (dB) | squarer after (%) | exponential after (dB) |" \
+            "|---|---|---|---|---|---|"
+        foreach {corner vdd} [cases $point] {
+            set row [list $corner $vdd]
+            foreach set {before after} {
+                set simulated [dict get $tuned $set]
+                lappend row [expr {100 * ([dict get $simulated [list $corner $vdd squarer]] / (0.25 * $iref * 2.25) - 1)}]
+                set errors [lmap point [dict get $simulated [list $corner $vdd]] {exp_error [lindex $point 1] $iref [lindex $point 0]}]
+                lappend row [tcl::mathfunc::min {*}$errors] [tcl::mathfunc::max {*}$errors]
+            }
+            lappend lines [format "| %s | %s | %+.2f | %+.3f to %+.3f | %+.2f | %+.3f to %+.3f |" {*}$row]
+        }
+    }
 
     # headroom at ss_cold and the lowest supply
     set vdd [tcl::mathfunc::min {*}[dict get $point supply]]

@@ -133,24 +133,45 @@ foreach {name text expected} {
 }
 
 # the transient checks against their limits: just inside and just past the
-# wake-up's 0.1 mV, the mismatch limit and the injection's 0.4 mV (either
-# sign), each in parts of its limit
-foreach {name total wake injection expected} {
-    all-inside         0.549 0.099  0.399  {0 0 0}
-    wake-past          0.549 -0.101 0.399  {0 1 0}
-    mismatch-past      0.551 0.099  -0.399 {1 0 0}
-    injection-past     0.549 0.099  0.401  {0 0 1}
-    injection-negative 0.549 0.099  -0.401 {0 0 1}
+# wake-up's 0.1 mV, the mismatch limit, the injection's 0.4 mV (either
+# sign) and the supply's 58 uA, each in parts of its limit
+foreach {name total wake injection supply expected} {
+    all-inside         0.549 0.099  0.399  57.9e-6 {0 0 0 0}
+    wake-past          0.549 -0.101 0.399  57.9e-6 {0 1 0 0}
+    mismatch-past      0.551 0.099  -0.399 57.9e-6 {1 0 0 0}
+    injection-past     0.549 0.099  0.401  57.9e-6 {0 0 1 0}
+    injection-negative 0.549 0.099  -0.401 57.9e-6 {0 0 1 0}
+    supply-past        0.549 0.099  0.399  58.1e-6 {0 0 0 1}
 } {
     test size-check-$name "the transient checks ($name)" -body {
-        set checks [dict create total $total limit 0.55 wake_worst [list $wake tt 1.5] injection [dict create step $injection]]
+        set checks [dict create total $total limit 0.55 wake_worst [list $wake tt 1.5] injection [dict create step $injection] \
+            supply_worst [list $supply ss_cold 1.5] supply_limit 58e-6]
         lmap part [size::check_shortfall $checks] {expr {$part > 0}}
     } -result $expected
 }
 
 test size-check-parts {each excess is in parts of its own limit} -body {
-    lmap part [size::check_shortfall [dict create total 0.66 limit 0.55 wake_worst {0.15 tt 1.5} injection {step 0.6}]] {format %.3f $part}
-} -result {0.200 0.500 0.500}
+    lmap part [size::check_shortfall [dict create total 0.66 limit 0.55 wake_worst {0.15 tt 1.5} injection {step 0.6} \
+        supply_worst {72e-6 ss_cold 1.5} supply_limit 60e-6]] {format %.3f $part}
+} -result {0.200 0.500 0.500 0.200}
+
+# the supply limit less the point's margin, and the limit alone without one
+test size-supply-limit {the supply margin comes off the specification's 60 uA} -body {
+    list [format %.1f [expr {1e6 * [size::supply_limit {margin {supply 2.5}}]}]] \
+        [format %.1f [expr {1e6 * [size::supply_limit {margin {}}]}]]
+} -result {57.5 60.0}
+
+# the case with the largest supply current, both orders, and garbled input
+test size-supply-worst {the largest supply case wins in both orders} -body {
+    set one [dict create {tt 1.5} 41e-6 {ss_cold 1.5} 58e-6 {ff_hot 1.35} 44e-6]
+    set other [dict create {ff_hot 1.35} 44e-6 {ss_cold 1.5} 58e-6 {tt 1.5} 41e-6]
+    list [size::supply_worst $one] [size::supply_worst $other]
+} -result {{58e-6 ss_cold 1.5} {58e-6 ss_cold 1.5}}
+
+test size-supply-garbled {a supply check without cases or with a garbled current stops} -body {
+    list [catch {size::supply_worst {}} one] $one \
+        [catch {size::supply_worst {{tt 1.5} 41e-6 {ss_cold 1.5} nan}} other] $other
+} -result {1 {the supply check gave no cases} 1 {the supply check at ss_cold, 1.5 V gave 'nan', not a current}}
 
 # the injected step by hand: V_FG rises 1.52 mV, A 1.60 mV and B 1.23 mV
 # across the release; with k1 = 0.49 and k2 = 0.40 the coupled part is
@@ -255,5 +276,138 @@ test size-no-headroom {a supply that leaves no headroom stops with the path} -se
 } -cleanup {
     discard $dir
 } -result {1 1 1 1}
+
+
+# the transfer read by the sizing against the bench's own post-run script,
+# on one synthetic run: I_EXP steps through the 11 points, I_OUT at the last
+proc synthetic_transfer {dir} {
+    set lines [list "time iexp iout"]
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$k * 10e-9}]
+        set step [expr {int(floor(($t - 4e-6) / 1e-6))}]
+        set iexp [expr {$step < 0 ? 9e-6 : 6e-6 + 1e-6 * min($step, 10)}]
+        lappend lines [format "%.9e %.6e %.6e" $t $iexp [expr {5e-6 + 1e-7 * max($step, 0)}]]
+    }
+    write_text [file join $dir transfer.dat] [join $lines \n]\n
+    write_text [file join $dir transfer.sched] "iref 1e-05 xmin -0.5 xmax 0.5 tx0 3e-06 tpoint 1e-06\n"
+}
+
+test size-transfer-post {the sizing reads the transfer as the bench's post-run script does} -setup {
+    set dir [scratch]
+    synthetic_transfer $dir
+} -body {
+    lassign [size::transfer_points $dir] points iout
+    set ours {}
+    foreach point $points {
+        lassign $point x current
+        lappend ours [format %.4f [size::exp_error $current 10e-6 $x]]
+    }
+    lappend ours [format %.4f [expr {100 * ($iout / (0.25 * 10e-6 * 2.25) - 1)}]]
+    set result [run [info nameofexecutable] [file join $root benches post.tcl] transfer $dir]
+    set theirs [lmap {name value} [regexp -all -inline {=\s*(\S+)} [dict get $result stdout]] {format %.4f $value}]
+    list [llength $ours] [expr {$ours eq $theirs}]
+} -cleanup {
+    discard $dir
+} -result {12 1}
+
+test size-transfer-missing {a run without its data stops the reading} -setup {
+    set dir [scratch]
+} -body {
+    size::transfer_points $dir
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {no data file *transfer.dat}
+
+# a supply run whose current peaks at the wake-up: 30 uA with a 100 ns
+# step to 61 uA after EN (60.845 uA in the 100 ns window over it, as the
+# samples are 1 ns apart and the last one falls back to 30 uA), then 35, 40 and 45 uA at the three points of x.
+# The sizing and the bench's post-run script must read the same readings
+proc synthetic_supply {dir} {
+    set lines {{time idd}}
+    for {set k 0} {$k <= 4200} {incr k} {
+        set t [expr {$k * 1e-9}]
+        if {$t < 200e-9} {
+            set i 1e-10
+        } elseif {$t >= 400e-9 && $t < 500e-9} {
+            set i 61e-6
+        } elseif {$t < 1200e-9} {
+            set i 30e-6
+        } elseif {$t < 2200e-9} {
+            set i 35e-6
+        } elseif {$t < 3200e-9} {
+            set i 40e-6
+        } else {
+            set i 45e-6
+        }
+        lappend lines [format "%.9e %.9e" $t $i]
+    }
+    write_text [file join $dir supply.dat] [join $lines \n]\n
+    write_text [file join $dir supply.sched] "ten 2e-07 trel 1.2e-06 tpoint 1e-06\n"
+}
+
+test size-supply-post {the sizing reads the supply as the bench's post-run script does} -setup {
+    set dir [scratch]
+    synthetic_supply $dir
+} -body {
+    set ours [format %.3f [expr {1e6 * [size::supply_points $dir]}]]
+    set result [run [info nameofexecutable] [file join $root benches post.tcl] supply $dir]
+    set theirs [lmap {name value} [regexp -all -inline {idd_on_ua\s*=\s*(\S+)} [dict get $result stdout]] {format %.3f $value}]
+    list $ours [expr {$ours == [tcl::mathfunc::max {*}$theirs]}] [llength $theirs]
+} -cleanup {
+    discard $dir
+} -result {60.845 1 4}
+
+test size-supply-missing {a supply run without its schedule stops the reading} -setup {
+    set dir [scratch]
+    synthetic_supply $dir
+    file delete [file join $dir supply.sched]
+} -body {
+    size::supply_points $dir
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {*supply.sched*}
+
+# the worst of a simulated transfer, both orders of the cases
+test size-simulated-worst {the largest errors of a simulated transfer, in both orders} -body {
+    set simulated [dict create {tt 1.5} {{-0.5 6.0e-6} {0.0 9.5e-6}} {tt 1.5 squarer} 5.4e-6 \
+        {ff_hot 1.35} {{-0.5 6.1e-6} {0.0 9.0e-6}} {ff_hot 1.35 squarer} 5.7e-6]
+    set one [size::simulated_worst $simulated {tt 1.5 ff_hot 1.35} 10e-6]
+    set other [size::simulated_worst $simulated {ff_hot 1.35 tt 1.5} 10e-6]
+    list [expr {$one eq $other}] [lindex $one 0 1] [lindex $one 1 1] [lindex $one 1 2]
+} -result {1 {tt 1.5} {ff_hot 1.35} 0.0}
+
+# MBH centred on a simulated transfer: the schematic reading low asks for
+# more MBH current, so a shorter MBH, and reading high for a longer one
+proc mbh_figures {length} {
+    set points {}
+    foreach x {-0.5 -0.4 -0.3 -0.2 -0.1 0.0 0.1 0.2 0.3 0.4 0.5} {
+        set imbh [expr {2 * 0.9 * [tables::current nfet_01v8_lvt tt 0.9 $length 0.6 0.75]}]
+        lappend points [list $x [expr {10e-6 * exp($x)}] 0 0.75 0.6 $imbh]
+    }
+    return [dict create {tt 1.5} [list ok $points]]
+}
+proc mbh_simulated {factor} {
+    set points {}
+    foreach x {-0.5 -0.4 -0.3 -0.2 -0.1 0.0 0.1 0.2 0.3 0.4 0.5} {
+        lappend points [list $x [expr {10e-6 * exp($x) * $factor}]]
+    }
+    return [dict create {tt 1.5} $points]
+}
+foreach {name factor sense} {low 0.96 shorter high 1.04 longer} {
+    test size-mbh-simulated-$name "a schematic reading $name moves MBH $sense" -body {
+        set length [lindex [size::tune_mbh_simulated [mbh_figures 4] [mbh_simulated $factor] 0.9 2 10e-6 4 0.1 {0.7 0.55}] 0]
+        expr {$sense eq "shorter" ? $length < 4 : $length > 4}
+    } -result 1
+}
+
+test size-mbh-simulated-case {a case missing from the simulation stops the centring} -body {
+    size::tune_mbh_simulated [mbh_figures 4] [dict create {ss_cold 1.35} {}] 0.9 2 10e-6 4 0.1 {0.7 0.55}
+} -returnCodes error -result {the simulated transfer has no case tt, 1.5 V}
+
+test size-mbh-simulated-garbled {a garbled simulated current stops the centring} -body {
+    set simulated [mbh_simulated 1.0]
+    dict set simulated {tt 1.5} [lreplace [dict get $simulated {tt 1.5}] 5 5 {0.0 nan?}]
+    size::tune_mbh_simulated [mbh_figures 4] $simulated 0.9 2 10e-6 4 0.1 {0.7 0.55}
+} -returnCodes error -result {the simulated transfer at tt, 1.5 V gave no I_EXP at x = 0.0}
 
 cleanupTests
