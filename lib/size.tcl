@@ -1396,7 +1396,7 @@ proc size::finish {point design checks report table} {
             foreach set {before after} {
                 set simulated [dict get $tuned $set]
                 lappend row [expr {100 * ([dict get $simulated [list $corner $vdd squarer]] / (0.25 * $iref * 2.25) - 1)}]
-                set errors [lmap point [dict get $simulated [list $corner $vdd]] {exp_error [lindex $point 1] $iref [lindex $point 0]}]
+                set errors [lmap sample [dict get $simulated [list $corner $vdd]] {exp_error [lindex $sample 1] $iref [lindex $sample 0]}]
                 lappend row [tcl::mathfunc::min {*}$errors] [tcl::mathfunc::max {*}$errors]
             }
             lappend lines [format "| %s | %s | %+.2f | %+.3f to %+.3f | %+.2f | %+.3f to %+.3f |" {*}$row]

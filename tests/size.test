@@ -410,4 +410,30 @@ test size-mbh-simulated-garbled {a garbled simulated current stops the centring}
     size::tune_mbh_simulated [mbh_figures 4] $simulated 0.9 2 10e-6 4 0.1 {0.7 0.55}
 } -returnCodes error -result {the simulated transfer at tt, 1.5 V gave no I_EXP at x = 0.0}
 
+
+# the report of a sizing from made-up checks on the committed design: the
+# transfer table on the schematic once overwrote the design point, and the
+# headroom section after it stopped on the point's supply
+test size-finish-point {the report keeps the design point through its transfer table} -body {
+    set design [design::read [file join $root design pseudoexp.tcl] [pseudoexp::role_names] [pseudoexp::capacitor_names]]
+    set point [dict create iref 10e-6 supply {1.35 1.5} margin {squarer 0.3 exponential 0.05 gain 0.05 supply 2}]
+    set simulated {}
+    foreach {corner vdd} [size::cases $point] {
+        dict set simulated [list $corner $vdd] [lmap x {-0.5 -0.4 -0.3 -0.2 -0.1 0.0 0.1 0.2 0.3 0.4 0.5} {list $x [expr {10e-6 * exp($x)}]}]
+        dict set simulated [list $corner $vdd squarer] [expr {0.25 * 10e-6 * 2.25}]
+    }
+    set weights {}
+    foreach group {MA MB MF MAC MAX MBC MBH MPB MPS MPR MP1 MPA} {
+        dict set weights $group 0.05
+    }
+    set checks [dict create weights $weights sigma 1.0 sigma_db 0.086 mean 0.0 total 0.26 limit 0.55 \
+        rows [predict::corner $design tt 1.5 {0}] wake {tt 1.5 0.001} wake_worst {0.001 tt 1.5} \
+        injection {step 0.2 charge 7e-16 ct 3.5e-12} mean_source schematic \
+        supply {{tt 1.5} 4e-5} supply_worst {4e-5 tt 1.5} supply_limit 58e-6 \
+        tuned [dict create predicted_length 4.1 length 3.85 before $simulated after $simulated]]
+    set lines [size::finish $point $design $checks {"candidate 1" "chosen: candidate 1"} {}]
+    list [expr {"## Transfer on the schematic" in $lines}] [expr {"## Headroom at ss_cold, 1.35 V" in $lines}] \
+        [expr {"| tt | 1.5 | +0.00 | +0.000 to +0.000 | +0.00 | +0.000 to +0.000 |" in $lines}]
+} -result {1 1 1}
+
 cleanupTests
