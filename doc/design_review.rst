@@ -31,13 +31,19 @@ from power-down with the specified wake-up. The measurements are Tcl code in
 ``signoff/crossings.toml``. The report "Characterisation of pseudoexp" gives
 the bench figures of the earlier cell, whose sizes were chosen by hand.
 
+Entries 24 and 29 come from the third round, a review of the sized cell
+before its floorplan, which a probe and a random draw of mutations
+extended. Entries 25 to 28 of that round (the OTA's gm tracking, the fit
+of the Verilog-A model, the floating gate's drift over a long active window
+and a late I_O) are not listed yet.
+
 Unless a row names another run, the figures of the sized cell come from one
 sign-off run on its extracted netlist (``signoff run signoff/dblinear.toml``)
-at every corner and both supplies, run on 24 December 2026 in the session
-that wrote the design file. That run met the squarer, exponential,
-settling, droop, gain_mismatch, supply_enabled and supply_powerdown rows,
-and the faults coupling_cap_small and sigma_ratio were caught by their rows.
-The prediction and area rows miss there. Every row that misses stays an
+at every corner and both supplies, run on 25 December 2026 in the session
+that wrote the design file of the compact floor. That run met the area,
+squarer, exponential, settling, droop, gain_mismatch, supply_enabled and
+supply_powerdown rows, DRC and LVS were clean, and all four faults were
+caught. The prediction row misses there. Every row that misses stays an
 open item of sign-off, named by its key in the last column. A fix marked as
 drawn is in the layout, and its cover states whether its rows are met. The
 following are not built yet:
@@ -390,9 +396,9 @@ listed as minor.
        node A was still 40 mV below V_B when RST fell. A bench that starts
        from an operating point with EN high does not show this.
      - Every bench starts from power-down with the specified wake-up. The
-       sizing tool chose PMOS bank units of 5 um by 3 um and NMOS units of
-       1 um by 5 um, which cut the capacitance of PB and B that sets the
-       speed of the reset loop. The pull-down of the bank gate ends on the
+       sizing tool chose smaller units (PMOS bank units of 5 um by 4 um and
+       NMOS units of 0.9 um by 3.6 um in the present cell), which cut the
+       capacitance of PB and B that sets the speed of the reset loop. The pull-down of the bank gate ends on the
        level of PB: six bank units (REP) with their gates on PB pull the
        node LV up once they carry more than a switched load, and the NOR
        that drives KICK then ends the pull-down. The delay from EN that
@@ -400,11 +406,13 @@ listed as minor.
        extracted netlist against 50 ns on the schematic and overshot PB.
        The sizing tool compares the stored gate voltage 1 us after EN with
        its value after a 4 us reset at every corner and crossing: worst
-       +0.010 mV on the schematic and -0.018 mV on the extracted netlist
-       (sf_cold, 1.35 V), against the 0.1 mV asked, and the reset draws at
-       most 56.94 uA (ss_cold, 1.5 V) against the 60 uA of the supply row
-       (report "Sizing of pseudoexp", sections Wake-up and Wake-up
-       attempts).
+       -0.001 mV on the schematic and -0.002 mV on the extracted netlist
+       (ff_hot_highc, 1.35 V), against the 0.1 mV asked. It also runs the
+       supply bench on the schematic, because the pull-down draws its
+       largest current in the wake-up: 57.20 uA on the schematic and
+       58.25 uA extracted (ss_cold, 1.5 V) against the 60 uA of the supply
+       row (report "Sizing of pseudoexp", sections Wake-up, Wake-up
+       attempts and Supply attempts).
      - Transfer, wake and supply benches from power-down at every corner and
        supply, which measure the result (rows squarer, exponential,
        settling and supply_enabled, met in the sign-off run of the sized
@@ -430,19 +438,20 @@ listed as minor.
      - The rule for C1 includes the k1 term and holds C_P/C_T at 0.12 or
        less. ``saaexpsizer size`` counts the floating gate's wiring to A
        in C1 and its wiring to IREF in C2, from an extraction of the
-       layout, and draws C1 as four units of 15.24 um and C2 as three units
-       of 15.88 um for k1 = 0.4903 at tt. With C1 = 1.895 pF, C2 = 1.542 pF,
-       141 fF and 82 fF of wiring to A and IREF and C_P = 0.499 pF,
-       C_P/C_T is 0.120, and k1 moves to 0.4949 with every MIM capacitor
-       11.5 % high and to 0.4831 with every one 11.5 % low. SR1 injects
-       +0.77 fC by simulation, +0.198 mV on the schematic's C_T, within the
+       layout, and draws C1 as four units of 12.18 um and C2 as three units
+       of 12.64 um for k1 = 0.4903 at tt. With C1 = 1.216 pF, C2 = 0.982 pF,
+       78 fF and 51 fF of wiring to A and IREF and C_P = 0.317 pF,
+       C_P/C_T is 0.120, and k1 moves to 0.4951 with every MIM capacitor
+       11.5 % high and to 0.4828 with every one 11.5 % low. SR1 injects
+       +0.62 fC by simulation, +0.249 mV on the schematic's C_T, within the
        0.4 mV allowance.
      - The crossings of ``signoff/crossings.toml`` outside CI: one run of
        ``signoff sim signoff/crossings.toml transfer wake supply`` on the
-       extracted netlist of the sized cell at the six crossings and 1.35 V
-       met every row, with the squarer at +3.21 % at ff_hot_highc and the
-       exponential at -0.460 dB at ss_cold_lowc. The k1 figures at both MIM
-       corners and the injection are in the report "Sizing of pseudoexp".
+       extracted netlist of the compact floor at the six crossings and
+       1.35 V met every row but the squarer at ss_cold_lowc, -5.65 %
+       (open item release1:crossings); the exponential reached -0.582 dB
+       there. The k1 figures at both MIM corners and the injection are in
+       the report "Sizing of pseudoexp".
    * - 23 Optimal-area figure ignored the fixed unit counts
      - minor
      - Areas in proportion to each group's weight cannot be drawn, because
@@ -450,9 +459,44 @@ listed as minor.
        PMOS bank one unit in the ratio 2:8:4. With the counts held, a sigma
        of 1.8 % needs about 236 um2 of gate, not 180 um2.
      - ``saaexpsizer size`` finds the smallest two unit areas with the
-       counts held. The budget needs NMOS units of at least 3.17 um2 and
-       PMOS bank units of at least 12.11 um2. The drawn 5 um2 and 15 um2
-       are set by the squarer's accuracy, the headroom and the wake-up,
-       not by mismatch.
+       counts held. For the present cell the pair of least gate area that
+       meets the budget is NMOS units of 3.49 um2 with PMOS bank units of
+       10.50 um2; the drawn 3.24 um2 and 20 um2 meet it as well (0.509 dB
+       against 0.55 dB on the schematic). The bank
+       unit is set by the wake-up current, not by mismatch.
      - ``tests/size.test``, which checks the smallest unit areas against a
        hand calculation, and the report "Sizing of pseudoexp".
+   * - 24 The floor, not the devices, made the area three times the limit
+     - serious
+     - The first sized cell measured 12282 um2 against 4000 um2. Its MIM
+       array already sat over the bus band; the PMOS well alone was 73 um
+       by 62 um, 55 metal-1 buses ran the whole width in a band about 31 um
+       high (13 of them only for the inner nodes of series strings), and
+       tracks and clearances took about 80 % of the floor.
+     - The floor is compacted: series strings abut, so their inner nodes
+       need no track; each block holds its common-centroid arrays in
+       columns with a row of small switches and logic next to the bus
+       band; a bus runs only over the span of the tracks it joins, steady
+       and switching nets keep their rows apart from the floating gate's,
+       and crossings between columns go on metal 2. The PMOS bank, MP1 and
+       MPA share one N well in one ring. The sizing offers NMOS units down
+       to 0.9 um by 3.6 um and MP1 and MPA down to 3 um by 8 um, ranks the
+       candidates by the bounding box of the generator's plan
+       (``layout::plan``) and checks them in that order. Units of several
+       fingers with shared diffusion were not drawn: every unit is still
+       its own device. The chosen cell's box is 65.02 um by 59.97 um.
+     - The area row of the whole sign-off run (3898.9 um2, met); the box
+       of every candidate in the report "Sizing of pseudoexp", sections
+       Candidates and Floorplan; ``tests/layout.test``, which holds the
+       plan's box to the LEF's outline.
+   * - 29 The generated Magic script wrote its GDS and LEF by absolute path
+     - serious for every fault run
+     - A copy of a built tree, rebuilt with ``make``, kept the old script,
+       whose sources were not newer, and Magic wrote the mutant's layout
+       into the original tree. Every fault of sign-off builds in a copy.
+     - The script names its GDS and LEF relative to the project root, where
+       Magic runs, so a script copied with the tree writes into its own
+       copy.
+     - ``tests/layout_copy.test``: a copy built with its stale script
+       writes its own GDS and leaves the original's byte-equal, and the
+       script names no absolute path.

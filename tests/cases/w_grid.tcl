@@ -4,31 +4,31 @@ kit sky130A
 
 param iref 10e-6
 param vdd_min 1.35
-param cp_gate_ff 436
-param cp_wiring_ff 63
-param c1_wiring_ff 141
-param c2_wiring_ff 82
+param cp_gate_ff 281
+param cp_wiring_ff 36
+param c1_wiring_ff 78
+param c2_wiring_ff 51
 
 # matched NMOS array, one unit device
-device MA nfet_01v8_lvt w 1.01 l 5 units 4
-device MB   nfet_01v8_lvt w 1 l 5 units 4
-device MF   nfet_01v8_lvt w 1 l 5 units 16
-device MAC  nfet_01v8_lvt w 1 l 5 units 4
-device MAX  nfet_01v8_lvt w 1 l 5 units 8
-device MBC  nfet_01v8_lvt w 1 l 5 units 8
+device MA nfet_01v8_lvt w 1.01 l 3.6 units 4
+device MB   nfet_01v8_lvt w 0.9 l 3.6 units 4
+device MF   nfet_01v8_lvt w 0.9 l 3.6 units 16
+device MAC  nfet_01v8_lvt w 0.9 l 3.6 units 4
+device MAX  nfet_01v8_lvt w 0.9 l 3.6 units 8
+device MBC  nfet_01v8_lvt w 0.9 l 3.6 units 8
 
-# constant copy, its length tuned on the predicted curve
-device MBH  nfet_01v8_lvt w 0.9 l 4.9 units 2
+# constant copy, its length centred on the schematic's transfer
+device MBH  nfet_01v8_lvt w 0.9 l 3.8 units 2
 
 # PMOS banks
-device MPB  pfet_01v8_lvt w 5 l 3 units 2
-device MPS  pfet_01v8_lvt w 5 l 3 units 8
-device MPR  pfet_01v8_lvt w 5 l 3 units 4
-device MP1  pfet_01v8_lvt w 9.2 l 9.2 units 5
-device MPA  pfet_01v8_lvt w 9.2 l 9.2 units 5
+device MPB  pfet_01v8_lvt w 5 l 4 units 2
+device MPS  pfet_01v8_lvt w 5 l 4 units 8
+device MPR  pfet_01v8_lvt w 5 l 4 units 4
+device MP1  pfet_01v8_lvt w 3 l 8 units 5
+device MPA  pfet_01v8_lvt w 3 l 8 units 5
 
 # level detector that ends the PB pull-down: bank units on PB
-device REP  pfet_01v8_lvt w 5 l 3 units 6
+device REP  pfet_01v8_lvt w 5 l 4 units 6
 
 # switches, header and logic, as the design point gives them
 # supply header
@@ -93,5 +93,5 @@ device NORP1 pfet_01v8 w 0.84 l 0.15 units 1
 device NORP2 pfet_01v8 w 0.84 l 0.15 units 1
 
 # coupling capacitors, C1 from A and C2 from B to the floating gate
-capacitor C1 w 15.24 l 15.24 units 4
-capacitor C2 w 15.88 l 15.88 units 3
+capacitor C1 w 12.18 l 12.18 units 4
+capacitor C2 w 12.64 l 12.64 units 3

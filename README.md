@@ -19,7 +19,7 @@ Before each active window the cell is reset at x = +1. While RST is high, SR1 ti
 | IEXP | current output | I_EXP, sunk |
 | IOUT | current output | I_OUT, sunk |
 
-Every size is written once, in `design/pseudoexp.tcl`, which `saaexpsizer size pseudoexp` generates from the design point `design/pseudoexp.point`. The tool `bin/saaexpsizer` reads that file and writes the netlist `cells/pseudoexp.spice` and a Magic script that draws the whole cell with the kit's device generators, routes it in metal 1 and metal 2, and places the MIM capacitors over the devices. Magic writes the GDS under `build/` and the LEF. The netlist and the LEF are committed, and `make views` renews them.
+Every size is written once, in `design/pseudoexp.tcl`, which `saaexpsizer size pseudoexp` generates from the design point `design/pseudoexp.point`. The tool `bin/saaexpsizer` reads that file and writes the netlist `cells/pseudoexp.spice` and a Magic script that draws the whole cell with the kit's device generators, routes it in metal 1 and metal 2, and places the MIM capacitors over the devices. The NMOS devices sit in a P+ ring on VSS and every PMOS device in one N well with its N+ ring on VDD. Each block holds its common-centroid arrays in columns, the series strings abutted, and a row of the small switches and logic gates next to the bus band between the blocks, where their tracks are short. Buses run only over the span of the tracks they join, and the MIM array covers the NMOS block, the band and part of the well. The placement, the routing and the capacitor array are in `lib/floor.tcl`, `lib/route.tcl` and `lib/mim.tcl`. The script names the GDS and LEF that it writes relative to the project root, where Magic runs, so a copy of the tree builds into its own copy. Magic writes the GDS under `build/` and the LEF. The netlist and the LEF are committed, and `make views` renews them.
 
 The report "First sign-off run of pseudoexp" gives the checks, the area and the floating-gate wiring of the first layout, the report "Characterisation of pseudoexp" gives every figure of the specification with the run that made it, the manuals "gm/ID and V_T tables" and "Prediction of pseudoexp" describe the device tables and the prediction, and the table "Design review" lists each finding of the architecture's review with what covers it. All five are under `doc/`.
 
@@ -33,7 +33,7 @@ The report "First sign-off run of pseudoexp" gives the checks, the area and the 
 
 ## Sizing
 
-`saaexpsizer size pseudoexp` writes `design/pseudoexp.tcl` from the design point `design/pseudoexp.point` (I_O, the supply range, the margins asked for, the wiring of the floating gate, the unit counts, the candidate units and the switches, header and logic as they stand), the tables and the prediction. For every combination of candidate units it sizes C1 for the k1 asked for, solves the cell at every corner and supply and at the crossings, tunes the length of MBH on the predicted exponential curve and keeps the figures. It picks the smallest candidate that holds the squarer and exponential rows with the margins, then checks the mismatch row with weights from paired transients, checks the charge injection of SR1 and the reset's distance from its final gate voltage when RST falls by transients on the schematic, and reports the headroom at ss_cold and the lowest supply, the floating-gate capacitances with the wiring of the design point, the droop, the injection and the wake-up at every case. The report goes to `build/sizing/pseudoexp.md`, and nothing is written when the sizing fails. It takes about half an hour on 8 processors and is run by hand, not by `make`. `saaexpsizer wiring pseudoexp -netlist FILE` reads the floating gate's wiring to A, to IREF and to other nets from an extraction and compares it with the design file, which is how the wiring line of the design point is renewed. The manual "Sizing of pseudoexp" under `doc/` gives the method and the result.
+`saaexpsizer size pseudoexp` writes `design/pseudoexp.tcl` from the design point `design/pseudoexp.point` (I_O, the supply range, the margins asked for, the wiring of the floating gate, the unit counts, the candidate units and the switches, header and logic as they stand), the tables and the prediction. For every combination of candidate units it sizes C1 for the k1 asked for, solves the cell at every corner and supply and at the crossings, tunes the length of MBH on the predicted exponential curve, plans the layout and keeps the figures with the plan's bounding box. The candidates that hold the squarer and exponential rows with the margins are then checked in order of their box, smallest first, until one meets every check. For each, the transfer bench runs on the schematic at every case, MBH is centred on that transfer, because the prediction reads a few tenths of a dB off at some corners, and the squarer and exponential margins are held again on the schematic. The other checks are the mismatch row with weights from paired transients, and, by transients on the schematic, the charge injection of SR1, the reset's distance from its final gate voltage when RST falls, and the enabled supply current with the current that charges the banks' gates at the wake-up. The tool reports the headroom at ss_cold and the lowest supply, the floating-gate capacitances with the wiring of the design point, the droop, the injection and the wake-up at every case. The report goes to `build/sizing/pseudoexp.md`, and nothing is written when the sizing fails. It takes about half an hour on 8 processors and is run by hand, not by `make`. `saaexpsizer wiring pseudoexp -netlist FILE` reads the floating gate's wiring to A, to IREF and to other nets from an extraction and compares it with the design file, which is how the wiring line of the design point is renewed. The manual "Sizing of pseudoexp" under `doc/` gives the method and the result.
 
 ## Testbenches
 
