@@ -357,13 +357,14 @@ listed as minor.
        Mismatch budget). ``saaexpsizer size`` recomputes them with paired
        transients on the schematic of the sized cell at tt, 1.5 V and
        x = 0, as the change of I_EXP for +1 mV on the gate of every unit of
-       a group: MB -0.539 %, MF -0.558 %, MAX +0.571 %, MBH +0.266 %,
-       MBC +0.279 %, MPB +0.362 %, MPS -0.732 %, MPR +0.371 %, MA -0.003 %,
-       MAC 0.000 %, MP1 -0.061 % and MPA +0.061 %.
+       a group. For the present cell: MB -0.600 %, MF -0.604 %,
+       MAX +0.616 %, MBH +0.301 %, MBC +0.306 %, MPB +0.317 %,
+       MPS -0.630 %, MPR +0.314 %, MA -0.000 %, MAC +0.000 %,
+       MP1 -0.024 % and MPA +0.025 %.
      - Mismatch bench ``benches/mismatch.sp`` (row gain_mismatch, met in
-       the sign-off run of the sized cell) and ``tests/sigma.test``. The
-       area row stays open at 12282 um2, of which 1456 um2 are gate and
-       1686 um2 MIM (open item dblinear:spec:area).
+       the sign-off run of the compact floor at -0.581 dB on the low side)
+       and ``tests/sigma.test``. The area row is met at 3898.9 um2 in the
+       same run (entry 24).
    * - 19 MPR's drain switch leaked into node A at 125 C
      - serious
      - After release MPR pulled the source of its drain switch up to VH, so

@@ -65,7 +65,7 @@ Runs outside CI:
 
 ## Tests
 
-`make test` runs every `tests/*.test` file in a tclsh of its own and ends with one line 'N passed, N failed'. A measurement of the project is product code, so its tests hold a case just past each limit, unequal values in both orders wherever it picks the largest, and a missing or garbled input, which must fail. `tests/accuracy.test` runs the transfer bench again with the trapezoidal method and a ten times finer step. A test that fails on the present design stays in, listed with its reason among the known misses of `tests/all.tcl`, which count as failed but leave the exit status alone. Inputs written here are under `tests/cases/`, and the planted faults of sign-off, each a patch whose first lines say that it is a deliberate test bug, under `tests/faults/`.
+`make test` runs every `tests/*.test` file in a tclsh of its own and ends with one line 'N passed, N failed'. A measurement of the project is product code, so its tests hold a case just past each limit, unequal values in both orders wherever it picks the largest, and a missing or garbled input, which must fail. `tests/accuracy.test` runs the transfer bench again with the trapezoidal method and a ten times finer step. A test that fails on the present design stays in, listed with its reason among the known misses of `tests/all.tcl`, which count as failed but leave the exit status alone. Inputs written here are under `tests/cases/`, and the planted faults of sign-off, each a patch whose first lines say that it is a deliberate test bug, under `tests/faults/`. The two that change the design file, sigma_ratio and coupling_cap_small, are written against it by `sh tests/faults/make_design_faults.sh` after each sizing.
 
 ## Sign-off
 

@@ -273,7 +273,7 @@ Attempt 2: the end of the pull-down on that netlist. A shorter delay gave 72.8 u
 
 Attempt 3: units of 1 um by 6 um and 5 um by 4 um. 60.4 uA to 79.1 uA depending on the end of the pull-down, and the reset 0.17 mV to 1.02 mV short.
 
-Attempt 4, the present cell. The level detector is built into the cell and latches: its load LD is switched by KICK, so it lets go once the pull-down ends. On the extracted netlists of the small-unit layout, one REP unit gave 79.9 uA (the detector was too slow), four gave 60.4 uA, six gave 58.4 uA and eight left the reset 0.23 mV short at sf_cold. SR1P went from 2 um to 3 um wide for sf_cold. The floating gate's bus was moved away from the switching buses (section Chosen sizes), which took the extracted squarer back to within 1.8 points of its prediction. The figures of this cell are in the sections above.
+Attempt 4, the level detector of the present cell, first drawn on the previous floor. The level detector is built into the cell and latches: its load LD is switched by KICK, so it lets go once the pull-down ends. On the extracted netlists of the small-unit layout, one REP unit gave 79.9 uA (the detector was too slow), four gave 60.4 uA, six gave 58.4 uA and eight left the reset 0.23 mV short at sf_cold. SR1P went from 2 um to 3 um wide for sf_cold. On that floor the floating gate's bus was moved away from the switching buses, which took the extracted squarer back to within 1.8 points of its prediction; the compact floor keeps the switching buses three rows away (section Floorplan). The present cell keeps the detector, and its figures are in the sections above.
 
 ## Supply attempts
 
