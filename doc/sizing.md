@@ -23,7 +23,7 @@ The tool sizes the level detector REP with the bank unit. The rest of the logic,
 
 | device | size | reason |
 |---|---|---|
-| MA, MB, MF, MAC, MAX, MBC | W 0.9 um, L 3.6 um | the smallest NMOS unit offered, 3.24 um2, near the mismatch floor; with it C_P, C_T and the MIM array shrink. The units of 1 um by 4 um gave a box 26 um2 larger and missed the mismatch with k1 = 0.485 (candidate 8) |
+| MA, MB, MF, MAC, MAX, MBC | W 0.9 um, L 3.6 um | the smallest NMOS unit offered, 3.24 um2, near the mismatch floor; with it C_P, C_T and the MIM array shrink. The units of 1 um by 4 um gave a box 26 um2 larger and, with k1 = 0.485, missed the squarer margin on the schematic (-5.19 % at ss_cold_lowc) and the supply check (60.71 uA) (candidate 8) |
 | MPB, MPS, MPR, REP | W 5 um, L 4 um | the wake-up current: with the bank unit of 5 um by 3 um every candidate with the small MP1 and MPA drew 61.9 uA to 71.8 uA at ss_cold and 1.5 V on the schematic (section Supply attempts); the mismatch budget needs 10.50 um2 a unit with these NMOS units |
 | MP1, MPA | W 3 um, L 8 um | the smallest unit that keeps the wake-up current under the 58 uA of the supply check (57.20 uA at ss_cold, 1.5 V on the schematic); 3 um by 10 um leaves MA without headroom at sf_cold (candidates 3, 4, 9 and 10), and 5 um by 8 um gives a box of 4038 um2 and more |
 | MBH | 2 units, W 0.9 um, L 3.8 um | centred on the transfer of the schematic at every case (4.15 um on the prediction) |
