@@ -655,18 +655,26 @@ proc size::supply_limit {point} {
 # to the release, and the means at the ends of the three steps of x after
 # it. Returns a dict of {corner vdd} -> the largest of these, in A
 proc size::supply_check {design cases jobs} {
-    set bench [concat [list ".param xmin=-0.5 xmax=0.5"] [bench_lines supply]]
-    set dir [exec mktemp -d /tmp/saaexpsizer-supply.XXXXXX]
+    return [bench_at_cases supply $design $cases $jobs \
+        {{tran 1n $&c_tstop 0 5n} {let idd = -i(vdd)} {set wr_singlescale}
+         {set wr_vecnames} {wrdata supply.dat idd}
+         {echo "ten $&c_ten trel $&c_trel tpoint $&c_tpoint" > supply.sched}} size::supply_points]
+}
+
+# one bench of benches/NAME.sp on the schematic at every case, x from -0.5
+# to +0.5, each run in a folder of its own and read by the command prefix
+# reader with that folder; returns a dict of {corner vdd} -> its reading,
+# and stops on the first case that ngspice or the reader failed
+proc size::bench_at_cases {name design cases jobs control reader} {
+    set bench [concat [list ".param xmin=-0.5 xmax=0.5"] [bench_lines $name]]
+    set dir [exec mktemp -d /tmp/saaexpsizer-$name.XXXXXX]
     netlist::write pseudoexp $design [file join $dir cell.spice]
     set commands {}
     foreach {corner vdd} $cases {
         set run [file join $dir $corner-$vdd]
         file mkdir $run
-        util::write_file [file join $run deck.sp] [check_deck "supply at $corner, $vdd V" \
-            $corner $vdd [dict get $design params iref] ../cell.spice $bench \
-            {{tran 1n $&c_tstop 0 5n} {let idd = -i(vdd)} {set wr_singlescale}
-             {set wr_vecnames} {wrdata supply.dat idd}
-             {echo "ten $&c_ten trel $&c_trel tpoint $&c_tpoint" > supply.sched}}]
+        util::write_file [file join $run deck.sp] [check_deck "$name at $corner, $vdd V" \
+            $corner $vdd [dict get $design params iref] ../cell.spice $bench $control]
         lappend commands [list $corner $vdd] [list sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1} sh $run]
     }
     set outputs [util::pool $commands $jobs]
@@ -674,11 +682,11 @@ proc size::supply_check {design cases jobs} {
     foreach {corner vdd} $cases {
         set run [file join $dir $corner-$vdd]
         if {[lindex [dict get $outputs [list $corner $vdd]] 0] ne ""
-                || [catch {supply_points $run} current]} {
+                || [catch {{*}$reader $run} reading]} {
             file delete -force $dir
-            fail "the supply check at $corner, $vdd V failed in ngspice"
+            fail "the $name check at $corner, $vdd V failed in ngspice"
         }
-        dict set result [list $corner $vdd] $current
+        dict set result [list $corner $vdd] $reading
     }
     file delete -force $dir
     return $result
@@ -930,9 +938,20 @@ proc size::checks_in_order {entries check} {
     return [list $checked ""]
 }
 
+# how far a squarer (%) and an exponential error (dB) miss the margins of
+# the design point, in parts of the margined limit; zero or less when met
+proc size::margin_short {point squarer exponential} {
+    set margin [dict get $point margin]
+    set squarer_limit [expr {5.0 - [dict get $margin squarer]}]
+    set exponential_limit [expr {0.75 - [dict get $margin exponential]}]
+    return [expr {max((abs($squarer) - $squarer_limit) / $squarer_limit,
+        (abs($exponential) - $exponential_limit) / $exponential_limit)}]
+}
+
 # the transient checks of one predicted candidate as {tier shortfall note
 # checks}: tier 2 meets every check, tier 1 misses only the wake-up, tier 0
-# the mismatch or the injection
+# misses a margin on the schematic, the mismatch, the injection or the
+# supply current
 proc size::check_candidate {point jobs predicted index} {
     set result [dict get $predicted $index]
     set tuned [centre_on_schematic $point $result $jobs]
@@ -940,12 +959,8 @@ proc size::check_candidate {point jobs predicted index} {
     dict set checks tuned $tuned
 
     # the margins, held now against the schematic's transfer
-    set margin [dict get $point margin]
-    set squarer_limit [expr {5.0 - [dict get $margin squarer]}]
-    set exponential_limit [expr {0.75 - [dict get $margin exponential]}]
     lassign [dict get $tuned worst] squarer exponential
-    set short [expr {max((abs([lindex $squarer 0]) - $squarer_limit) / $squarer_limit,
-        (abs([lindex $exponential 0]) - $exponential_limit) / $exponential_limit)}]
+    set short [margin_short $point [lindex $squarer 0] [lindex $exponential 0]]
     if {$short > 0} {
         return [list 0 $short ", misses on the schematic" $checks]
     }
@@ -982,10 +997,7 @@ proc size::run {point jobs command} {
             lappend scored [list $index 0 1e9 1e9]
             continue
         }
-        set squarer [lindex [dict get $result squarer] 0]
-        set exponential [lindex [dict get $result exponential] 0]
-        set short [expr {max((abs($squarer) - $squarer_limit) / $squarer_limit,
-            (abs($exponential) - $exponential_limit) / $exponential_limit)}]
+        set short [margin_short $point [lindex [dict get $result squarer] 0] [lindex [dict get $result exponential] 0]]
         dict set result short $short
         dict set predicted $index $result
         dict set lines $index [prediction_text $name $result]
@@ -1159,33 +1171,15 @@ proc size::mim_nominal {design role} {
 # the mean over the 100 ns before the end of its step. Returns a dict of
 # {corner vdd} -> {{x iexp} ...} and {corner vdd squarer} -> I_OUT
 proc size::transfer_check {design cases jobs} {
-    set bench [concat [list ".param xmin=-0.5 xmax=0.5"] [bench_lines transfer]]
-    set dir [exec mktemp -d /tmp/saaexpsizer-transfer.XXXXXX]
-    netlist::write pseudoexp $design [file join $dir cell.spice]
-    set commands {}
-    foreach {corner vdd} $cases {
-        set run [file join $dir $corner-$vdd]
-        file mkdir $run
-        util::write_file [file join $run deck.sp] [check_deck "transfer at $corner, $vdd V" \
-            $corner $vdd [dict get $design params iref] ../cell.spice $bench \
-            {{tran 1n $&c_tstop 0 5n} {let iexp = i(viexp)} {let iout = i(viout)} {set wr_singlescale}
-             {set wr_vecnames} {wrdata transfer.dat iexp iout}
-             {echo "tx0 $&c_tx0 tpoint $&c_tpoint" > transfer.sched}}]
-        lappend commands [list $corner $vdd] [list sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1} sh $run]
-    }
-    set outputs [util::pool $commands $jobs]
+    set readings [bench_at_cases transfer $design $cases $jobs \
+        {{tran 1n $&c_tstop 0 5n} {let iexp = i(viexp)} {let iout = i(viout)} {set wr_singlescale}
+         {set wr_vecnames} {wrdata transfer.dat iexp iout}
+         {echo "tx0 $&c_tx0 tpoint $&c_tpoint" > transfer.sched}} size::transfer_points]
     set result {}
-    foreach {corner vdd} $cases {
-        set run [file join $dir $corner-$vdd]
-        if {[lindex [dict get $outputs [list $corner $vdd]] 0] ne ""
-                || [catch {transfer_points $run} points]} {
-            file delete -force $dir
-            fail "the transfer check at $corner, $vdd V failed in ngspice"
-        }
-        dict set result [list $corner $vdd] [lindex $points 0]
-        dict set result [list $corner $vdd squarer] [lindex $points 1]
+    dict for {key points} $readings {
+        dict set result $key [lindex $points 0]
+        dict set result [list {*}$key squarer] [lindex $points 1]
     }
-    file delete -force $dir
     return $result
 }
 
@@ -1263,7 +1257,7 @@ proc size::simulated_worst {simulated cases iref} {
     set squarer {0 ""}
     set exponential {0 "" ""}
     foreach {corner vdd} $cases {
-        set value [expr {100 * ([dict get $simulated [list $corner $vdd squarer]] / (0.25 * $iref * 2.25) - 1)}]
+        set value [measure::squarer_error_pct [dict get $simulated [list $corner $vdd squarer]] $iref 0.5]
         if {abs($value) > abs([lindex $squarer 0])} { set squarer [list $value "$corner $vdd"] }
         foreach point [dict get $simulated [list $corner $vdd]] {
             lassign $point x current
@@ -1395,7 +1389,7 @@ proc size::finish {point design checks report table} {
             set row [list $corner $vdd]
             foreach set {before after} {
                 set simulated [dict get $tuned $set]
-                lappend row [expr {100 * ([dict get $simulated [list $corner $vdd squarer]] / (0.25 * $iref * 2.25) - 1)}]
+                lappend row [measure::squarer_error_pct [dict get $simulated [list $corner $vdd squarer]] $iref 0.5]
                 set errors [lmap sample [dict get $simulated [list $corner $vdd]] {exp_error [lindex $sample 1] $iref [lindex $sample 0]}]
                 lappend row [tcl::mathfunc::min {*}$errors] [tcl::mathfunc::max {*}$errors]
             }

@@ -436,4 +436,12 @@ test size-finish-point {the report keeps the design point through its transfer t
         [expr {"| tt | 1.5 | +0.00 | +0.000 to +0.000 | +0.00 | +0.000 to +0.000 |" in $lines}]
 } -result {1 1 1}
 
+# the margins of the design point, just inside and just past each
+test size-margin-short {a squarer or an exponential just past its margined limit misses, either sign} -body {
+    set point {margin {squarer 0.3 exponential 0.05}}
+    lmap {squarer exponential} {4.69 0.699  -4.71 0.699  4.69 -0.701  0 0} {
+        expr {[size::margin_short $point $squarer $exponential] > 0}
+    }
+} -result {0 1 1 0}
+
 cleanupTests
