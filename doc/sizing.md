@@ -56,7 +56,7 @@ The sizing ranks the candidates by the box of this plan (`layout::plan`, with th
 | 11 | 1 by 4 | 5 by 8 | 0.49 | 4274 | not checked |
 | 12 | 1 by 4 | 5 by 8 | 0.485 | 4218 | not checked |
 
-The bank unit is 5 um by 4 um in every candidate. The chosen box is 65.02 um by 59.97 um, 3899 um2 (`tclsh` on `layout::plan` of the design file). The floor, the two blocks with the band and the rings, fills the whole box; the MIM array covers 51.50 um by 44.92 um of it, 2313 um2 or 59 %. Its units are 12.18 um and 12.64 um squares with capm's spacing and the taps of C1 and C2 beside them.
+The bank unit is 5 um by 4 um in every candidate. The chosen box is 65.02 um by 59.97 um, 3899 um2. The floor, the two blocks with the band and the rings, fills the whole box; the MIM array covers 51.50 um by 44.92 um of it, 2313 um2 or 59 %. These four figures were read from `layout::plan` of the design file by a short script in this session, which is not committed; the box agrees with the report above and with sign-off's 3898.9 um2. Its units are 12.18 um and 12.64 um squares with capm's spacing and the taps of C1 and C2 beside them.
 
 ![pseudoexp](floorplan/pseudoexp.png)
 
