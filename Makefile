@@ -4,8 +4,10 @@ CELL := pseudoexp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SOURCES := bin/saaexpsizer $(wildcard lib/*.tcl) design/$(CELL).tcl
+# the guard-ring check needs a Python with the klayout module
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist layout tables tabledoc predict views test clean
+.PHONY: all netlist layout guard_ring tables tabledoc predict views test clean
 
 all: netlist layout tables predict
 
@@ -24,6 +26,10 @@ build/gds/$(CELL).gds: build/layout/$(CELL).tcl
 	rm -f $@
 	$(MAGIC) $< > build/layout/$(CELL).log 2>&1 || { cat build/layout/$(CELL).log; exit 1; }
 	@test -s $@ || { cat build/layout/$(CELL).log; echo "magic wrote no $@"; exit 1; }
+
+# P+ guard ring on VSS around the input pair, read from the GDS
+guard_ring: build/gds/$(CELL).gds
+	$(PYTHON) checks/guard_ring.py $<
 
 # gm/ID tables of every device at every corner, one ngspice run each
 tables: build/tables/timing.txt

@@ -43,14 +43,15 @@ at every corner and both supplies, run on 25 December 2026 in the session
 that wrote the design file of the compact floor. That run met the area,
 squarer, exponential, settling, droop, gain_mismatch, supply_enabled and
 supply_powerdown rows, DRC and LVS were clean, and all four faults were
-caught. The prediction row misses there. Every row that misses stays an
+caught. The prediction row misses there. The guard-ring check and its fault
+came later, and the whole sign-off run on the commit that adds them caught
+five faults of five with the same figures. Every row that misses stays an
 open item of sign-off, named by its key in the last column. A fix marked as
 drawn is in the layout, and its cover states whether its rows are met. The
 following are not built yet:
 
 * the pin-voltage sweep for the datasheet (release1:views)
 * the OTA benches (release1:ota_sizing)
-* the guard-ring check and its fault (release1:fault:guard_ring)
 
 Severity follows the review, and the smaller faults of entries 11 and 16 are
 listed as minor.

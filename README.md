@@ -60,6 +60,7 @@ Runs outside CI:
     make          # netlist, layout script, GDS and LEF, tables and prediction under build/
     make tables   # the gm/ID tables alone
     make predict  # the prediction, from the tables
+    make guard_ring   # the guard-ring check on the built GDS
     make test     # unit tests, ending in one line 'N passed, N failed'
     make views    # renew the committed cells/pseudoexp.spice and lef/pseudoexp.lef
 
@@ -67,9 +68,26 @@ Runs outside CI:
 
 `make test` runs every `tests/*.test` file in a tclsh of its own and ends with one line 'N passed, N failed'. A measurement of the project is product code, so its tests hold a case just past each limit, unequal values in both orders wherever it picks the largest, and a missing or garbled input, which must fail. `tests/accuracy.test` runs the transfer bench again with the trapezoidal method and a ten times finer step. A test that fails on the present design stays in, listed with its reason among the known misses of `tests/all.tcl`, which count as failed but leave the exit status alone. Inputs written here are under `tests/cases/`, and the planted faults of sign-off, each a patch whose first lines say that it is a deliberate test bug, under `tests/faults/`. The two that change the design file, sigma_ratio and coupling_cap_small, are written against it by `sh tests/faults/make_design_faults.sh` after each sizing.
 
+## Guard-ring check
+
+The input pair MA and MB sits in the NMOS array inside a P+ ring on VSS. `make guard_ring` runs `checks/guard_ring.py`, KLayout Python, on `build/gds/pseudoexp.gds` with the Python that `PYTHON_EXE` names (`python3` otherwise), which must have the klayout module. The check extracts the flattened GDS with KLayout's own connectivity, from diffusion and poly up to metal 4 with the labels on metal 1, and takes as the pair every NMOS device whose gate is on the net labelled A or IREF. By connectivity alone these are MA and MB together with the mirrors that share their gates (MAC, MAX, MBH and MBC), 30 units in the present cell, and all of them are held. It passes when one merged shape of P+ tap (tap under psdm, outside the N well) has every unit's gate and diffusion inside its holes, and that shape's net carries the label VSS and reaches metal 1. Taps that meet only at a corner count as apart.
+
+| finding | printed | exit status |
+|---|---|---|
+| ring closed on VSS around the whole pair | `guard_ring: PASS`, with the ring's box and the unit counts | 0 |
+| gap | `gap in the P+ ring at x = ... um, y = ... um`, on the ring's outer edge | 1 |
+| ring on another net | the net's name, or `an unlabelled net` with KLayout's name | 1 |
+| ring without metal | `is not contacted to metal` | 1 |
+| unit outside the ring, over it, or in another ring | the unit's gate net and position | 1 |
+| no P+ ring around any unit | `no P+ tap ring surrounds the input pair` | 1 |
+| no net labelled A or IREF, or no gate on it | which of the two | 1 |
+| no GDS, a GDS that cannot be read, not one top cell | the reason | 2 |
+
+Where the ring around the pair has several holes (the tap columns of the array join it), a gap counts only where it opens a hole that holds a unit of the pair. On the sign-off cell the check takes 0.2 s and 90 MB, and 0.34 s to 0.43 s of wall time with Python's start (five runs on an 8-core machine of this project, commit that adds the check). `tests/guard_ring.test` runs it on small layouts that `tests/cases/guard_ring_cases.py` draws into `build/guard_ring/`, and the sign-off fault `guard_ring` leaves the P+ ring of the NMOS array out of the layout script.
+
 ## Sign-off
 
-Sign-off is `signoff run signoff/dblinear.toml`, run from the project root after `make`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items, each with its reason. `.ci/run` runs `make`, `make test` and the whole sign-off, then prints that list.
+Sign-off is `signoff run signoff/dblinear.toml`, run from the project root after `make`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items, each with its reason. `.ci/run` runs `make`, `make guard_ring`, `make test` and the whole sign-off, then prints that list.
 
 The files under `signoff/` that come from the locked specification (`dblinear.limits.toml` and the rows of `pending`) are copies, and `signoff lock` compares them with the originals.
 
@@ -81,10 +99,11 @@ The files under `signoff/` that come from the locked specification (`dblinear.li
 | Magic | 8.3.629 | the machine image |
 | Netgen | 1.5.321 | the machine image |
 | KLayout | 0.30.8 | the machine image |
+| klayout Python module | 0.30.12 | `$PYTHON_EXE` of the machine image, or PyPI into `build/venv` |
 | ngspice | 45 | the machine image |
 | tclsh and tcltest | 8.6 | Debian's `tcl` package |
 | tcllib (csv, for `doc/tabulate.tcl` only) | 2.0 | the machine image, or Debian's `tcllib` |
 | make, patch, coreutils (nproc, timeout) | | Debian's packages |
 | SKY130 PDK (sky130A) | | `$PDK_ROOT`, with its Magic technology and device generators |
 
-`.ci/run` installs the Debian packages that are missing and stops with a message when a tool of the machine image is missing.
+`.ci/run` installs the Debian packages that are missing, installs the klayout module from PyPI when no Python of the machine has it, and stops with a message when a tool of the machine image is missing.
