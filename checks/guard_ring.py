@@ -129,7 +129,7 @@ def pair_units(l2n, cell, ndiff, ngate):
         spot = db.Point(round(centre.x / dbu), round(centre.y / dbu))
         gate = min(gates, key=lambda g: (not g.inside(spot), g.bbox().center().distance(spot)))
         body = (db.Region(gate) + diffusions.interacting(db.Region(gate))).merged()
-        units.append({"net": "/".join(names), "body": body, "at": gate.bbox().center()})
+        units.append({"nets": names, "net": "/".join(names), "body": body, "at": gate.bbox().center()})
     return units
 
 
@@ -137,7 +137,7 @@ class Ring:
     def __init__(self, polygon):
         self.polygon = polygon
         self.box = polygon.bbox()
-        hull = db.Polygon([point for point in polygon.each_point_hull()])
+        hull = db.Polygon(list(polygon.each_point_hull()))
         self.holes = db.Region(hull) - db.Region(polygon)
         self.free = (db.Region(self.box) - db.Region(polygon)).merged()
         self.outline = db.Region(self.box).edges()
@@ -193,12 +193,12 @@ def check(path, cell_name):
     for name in PAIR_NETS:
         if name not in labelled:
             findings.append(f"no net is labelled {name}, so the input pair cannot be found")
-        elif not any(name in unit["net"].split("/") for unit in units):
+        elif not any(name in unit["nets"] for unit in units):
             findings.append(f"no input pair: no NMOS device has its gate on {name}")
     if findings:
         return findings, None, time.perf_counter() - start
 
-    counts = ", ".join(f"{sum(1 for u in units if name in u['net'].split('/'))} with gate on {name}"
+    counts = ", ".join(f"{sum(1 for unit in units if name in unit['nets'])} with gate on {name}"
                        for name in PAIR_NETS)
     # taps that meet only at a corner are not joined: a ring closed by a
     # corner point is open
@@ -226,11 +226,11 @@ def check(path, cell_name):
     for (x, y) in sorted(gaps):
         findings.append(f"gap in the P+ ring at {point_text(x, y, dbu)}"
                         f" (ring {where}, {len(gaps[(x, y)])} units of the pair open to it)")
-    for unit, (state, _) in zip(units, statuses):
+    for index, (unit, (state, _)) in enumerate(zip(units, statuses)):
         at = unit["at"]
         if state == "outside":
             others = [other for _, _, _, other, other_statuses in candidates[1:]
-                      if other_statuses[units.index(unit)][0] == "enclosed"]
+                      if other_statuses[index][0] == "enclosed"]
             if others:
                 findings.append(f"unit with gate on {unit['net']} at {point_text(at.x, at.y, dbu)}"
                                 f" is enclosed by another ring ({box_text(others[0].box, dbu)}),"
