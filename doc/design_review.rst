@@ -31,21 +31,20 @@ from power-down with the specified wake-up. The measurements are Tcl code in
 ``signoff/crossings.toml``. The report "Characterisation of pseudoexp" gives
 the bench figures of the earlier cell, whose sizes were chosen by hand.
 
-Entries 24 and 29 come from the third round, a review of the sized cell
-before its floorplan, which a probe and a random draw of mutations
-extended. Entries 25 to 28 of that round (the OTA's gm tracking, the fit
-of the Verilog-A model, the floating gate's drift over a long active window
-and a late I_O) are not listed yet.
+Entries 24, 27, 29 and 30 come from the third round, a review of the
+sized cell before its floorplan, which two probes and a random draw of
+mutations extended. Entry 27 is listed with the netlist part of its fix
+only. Entries 25, 26 and 28 of that round (the OTA's gm tracking, the fit
+of the Verilog-A model and a late I_O) are not listed yet.
 
 Unless a row names another run, the figures of the sized cell come from one
 sign-off run on its extracted netlist (``signoff run signoff/dblinear.toml``)
 at every corner and both supplies, run on 25 December 2026 in the session
-that wrote the design file of the compact floor. That run met the area,
-squarer, exponential, settling, droop, gain_mismatch, supply_enabled and
-supply_powerdown rows, DRC and LVS were clean, and all four faults were
-caught. The prediction row misses there. The guard-ring check and its fault
-came later, and the whole sign-off run on the commit that adds them caught
-five faults of five with the same figures. Every row that misses stays an
+that wrote the present design file, after the prediction took the body
+effect, the series strings and the floating gate's wiring to the nets that
+move at the release. That run met every row of the specification, the
+prediction among them, DRC and LVS were clean, and all five faults were
+caught. Every row that misses stays an
 open item of sign-off, named by its key in the last column. A fix marked as
 drawn is in the layout, and its cover states whether its rows are met. The
 following are not built yet:
@@ -149,11 +148,10 @@ listed as minor.
        solves the cell with every device at its own V_DS on the tables.
      - Transfer bench ``benches/transfer.sp`` at 3 corners and 2 supplies
        (rows squarer and exponential, met in the sign-off run of the sized
-       cell). The worst squarer there is -4.41 % at ff_hot and 1.5 V, and
-       the worst exponential -0.584 dB at ff_hot and 1.35 V. Predict bench
-       ``benches/predict.sp`` (open item dblinear:spec:prediction), which
-       reads I_OUT at x = -0.5 and 0 up to 6.3 % below the prediction at
-       ff_hot and 1.35 V.
+       cell). The worst squarer there is -1.60 % and the worst
+       exponential -0.484 dB, both at ff_hot and 1.35 V. Predict bench
+       ``benches/predict.sp`` (row prediction, met in the same run within
+       2.7 %, with every device at its own V_DS and V_SB).
    * - 7 Old trim broke the squarer at FF
      - moderate
      - The residual of the C1/C2 slope trim was budgeted at the TT overdrive.
@@ -172,7 +170,8 @@ listed as minor.
      - ``tests/tables.test``: one point off the grid in V_GS, V_DS and L
        against a direct ngspice run of the unit, for each polarity, and the
        refusal of a W that no table holds. Predict bench
-       ``benches/predict.sp`` (open item dblinear:spec:prediction).
+       ``benches/predict.sp`` (row prediction, met in the sign-off run of
+       the sized cell).
    * - 9 Prediction row not measurable after extraction
      - moderate
      - Sign-off renumbers the extracted devices, and a deck cannot read the
@@ -180,9 +179,11 @@ listed as minor.
      - The row compares the pin currents (VDD, IEXP, IOUT) and the labelled
        nets A, B, the floating gate and the two PMOS gate nets. Branch
        currents are compared on the schematic only.
-     - Predict bench ``benches/predict.sp`` on the extracted netlist (open
-       item dblinear:spec:prediction). Branch test on the schematic in
-       ``tests/predict.test``, whose misses are listed in ``tests/all.tcl``.
+     - Predict bench ``benches/predict.sp`` on the extracted netlist (row
+       prediction, met in the sign-off run of the sized cell, worst -2.66 %
+       in I_OUT at x = -0.5 at ff_hot and 1.35 V). Branch test on the
+       schematic at tt, 1.5 V and 1.35 V in ``tests/predict.test``, every
+       branch within 5 %.
    * - 10 Build steps read outputs of a later step
      - moderate
      - On a clean checkout the extracted wiring of C_P did not exist, and
@@ -358,13 +359,13 @@ listed as minor.
        Mismatch budget). ``saaexpsizer size`` recomputes them with paired
        transients on the schematic of the sized cell at tt, 1.5 V and
        x = 0, as the change of I_EXP for +1 mV on the gate of every unit of
-       a group. For the present cell: MB -0.600 %, MF -0.604 %,
-       MAX +0.616 %, MBH +0.301 %, MBC +0.306 %, MPB +0.317 %,
-       MPS -0.630 %, MPR +0.314 %, MA -0.000 %, MAC +0.000 %,
-       MP1 -0.024 % and MPA +0.025 %.
+       a group. For the present cell: MB -0.600 %, MF -0.635 %,
+       MAX +0.634 %, MBH +0.283 %, MBC +0.324 %, MPB +0.336 %,
+       MPS -0.646 %, MPR +0.311 %, MA +0.014 %, MAC +0.000 %,
+       MP1 -0.014 % and MPA +0.015 %.
      - Mismatch bench ``benches/mismatch.sp`` (row gain_mismatch, met in
-       the sign-off run of the compact floor at -0.581 dB on the low side)
-       and ``tests/sigma.test``. The area row is met at 3898.9 um2 in the
+       the sign-off run of the present cell at -0.585 dB on the low side)
+       and ``tests/sigma.test``. The area row is met at 3870.2 um2 in the
        same run (entry 24).
    * - 19 MPR's drain switch leaked into node A at 125 C
      - serious
@@ -382,7 +383,8 @@ listed as minor.
        -0.75 V. The active supply rises from 36 uA to 46 uA, and the reset
        at 55 uA stays the binding case. Drawn in this release.
        ``saaexpsizer predict`` carries the leakage of every off switch from
-       the tables, which hold V_GS down to -1.2 V.
+       the tables, which hold V_GS down to -1.8 V for the low-threshold
+       devices and -1.2 V for the others, at the switch's own V_SB.
      - Transfer bench ``benches/transfer.sp`` at FF, 125 C (rows squarer and
        exponential, met in the sign-off run of the sized cell). The crossings
        FS at 125 C and FF at 125 C with high capacitors of
@@ -411,8 +413,8 @@ listed as minor.
        -0.001 mV on the schematic and -0.002 mV on the extracted netlist
        (ff_hot_highc, 1.35 V), against the 0.1 mV asked. It also runs the
        supply bench on the schematic, because the pull-down draws its
-       largest current in the wake-up: 57.20 uA on the schematic and
-       58.25 uA extracted (ss_cold, 1.5 V) against the 60 uA of the supply
+       largest current in the wake-up: 57.22 uA on the schematic and
+       58.39 uA extracted (ss_cold, 1.5 V) against the 60 uA of the supply
        row (report "Sizing of pseudoexp", sections Wake-up, Wake-up
        attempts and Supply attempts).
      - Transfer, wake and supply benches from power-down at every corner and
@@ -440,20 +442,19 @@ listed as minor.
      - The rule for C1 includes the k1 term and holds C_P/C_T at 0.12 or
        less. ``saaexpsizer size`` counts the floating gate's wiring to A
        in C1 and its wiring to IREF in C2, from an extraction of the
-       layout, and draws C1 as four units of 12.18 um and C2 as three units
-       of 12.64 um for k1 = 0.4903 at tt. With C1 = 1.216 pF, C2 = 0.982 pF,
-       78 fF and 51 fF of wiring to A and IREF and C_P = 0.317 pF,
-       C_P/C_T is 0.120, and k1 moves to 0.4951 with every MIM capacitor
-       11.5 % high and to 0.4828 with every one 11.5 % low. SR1 injects
-       +0.62 fC by simulation, +0.249 mV on the schematic's C_T, within the
+       layout, and draws C1 as four units of 12.4 um and C2 as three units
+       of 12.58 um for k1 = 0.5001 at tt. With C1 = 1.260 pF, C2 = 0.972 pF,
+       84.1 fF and 52.6 fF of wiring to A and IREF and C_P = 0.323 pF,
+       C_P/C_T is 0.120, and k1 moves to 0.5050 with every MIM capacitor
+       11.5 % high and to 0.4925 with every one 11.5 % low. SR1 injects
+       +0.62 fC by simulation, +0.246 mV on the schematic's C_T, within the
        0.4 mV allowance.
      - The crossings of ``signoff/crossings.toml`` outside CI: one run of
-       ``signoff sim signoff/crossings.toml transfer wake supply`` on the
-       extracted netlist of the compact floor at the six crossings and
-       1.35 V met every row but the squarer at ss_cold_lowc, -5.65 %
-       (open item release1:crossings); the exponential reached -0.582 dB
-       there. The k1 figures at both MIM corners and the injection are in
-       the report "Sizing of pseudoexp".
+       ``signoff sim signoff/crossings.toml transfer wake supply predict``
+       on the extracted netlist of the present cell met every row at every
+       crossing. The squarer reached -4.18 % and the exponential -0.608 dB
+       at ss_cold_lowc and 1.35 V. The k1 figures at both MIM corners and
+       the injection are in the report "Sizing of pseudoexp".
    * - 23 Optimal-area figure ignored the fixed unit counts
      - minor
      - Areas in proportion to each group's weight cannot be drawn, because
@@ -486,11 +487,46 @@ listed as minor.
        candidates by the bounding box of the generator's plan
        (``layout::plan``) and checks them in that order. Units of several
        fingers with shared diffusion were not drawn: every unit is still
-       its own device. The chosen cell's box is 65.02 um by 59.97 um.
-     - The area row of the whole sign-off run (3898.9 um2, met); the box
+       its own device. The chosen cell's box is 56.6 um by 68.4 um.
+     - The area row of the whole sign-off run (3870.2 um2, met); the box
        of every candidate in the report "Sizing of pseudoexp", sections
        Candidates and Floorplan; ``tests/layout.test``, which holds the
        plan's box to the LEF's outline.
+   * - 27 Floating gate drifted over a long active window through SR1's
+       junctions
+     - serious
+     - In a probe of the review on the extracted cell at FF, 125 C and
+       1.35 V, I_EXP moved +0.40 %, +0.88 % and +1.06 % after 1 ms at
+       x = -0.5, 0 and +0.5, and left the 0.75 dB band after 15.7, 13.6 and
+       10.5 ms. At TT it drifted -9.3 % after 200 ms. The schematic moved
+       only +0.004 % after 1 ms, because its devices carried no source and
+       drain areas. Without the junctions of SR1N the drift was -2.0 % per
+       ms, and without those of SR1P +2.9 % per ms. The droop row looks only
+       at 100 us, and the specification sets no longest window.
+     - The netlist gives every transistor unit its drain and source areas
+       and perimeters as the layout draws them. The kit's cell has 0.29 um
+       of diffusion beside the gate, so each end of a unit is W x 0.29 um2
+       with a perimeter of 2 (W + 0.29) um. Two abutted units of a chain
+       take half each of the node they share, as Magic extracts it, and the
+       chains are those of the layout, which cuts a string into pieces no
+       wider than 20 um (the LD string of ten is drawn as five chains of
+       two). This netlist part of the fix is in this release. The
+       long-window bench on the extracted netlist, the longest window or
+       refresh interval at each corner in the datasheet and the design study
+       that balances SR1's junctions are not done yet. They stand with the
+       datasheet under open item release1:views.
+     - ``tests/netlist.test``, which holds a lone NMOS unit, a PMOS unit, an
+       MBC string and the inner nodes of the LD chain to a hand count, and
+       an MBC string at the longest L that fits a chain and one grid step
+       longer. In the extraction of the last sign-off run every transistor
+       agrees with the netlist in its areas and perimeters, except the
+       source of CDR, to which Magic gives the whole n-diffusion of VSS
+       (17.429 um2). Both terminals of CDR are on VSS, so that junction is
+       never biased. On the predict bench at tt and ff_hot, 1.35 V, the
+       junctions move the schematic's figures by 0.16 points at most and
+       close 4 % to 9 % of their gap to the extraction. The rest of that gap
+       comes from the wiring of the floating gate. The long-window bench is
+       not written yet.
    * - 29 The generated Magic script wrote its GDS and LEF by absolute path
      - serious for every fault run
      - A copy of a built tree, rebuilt with ``make``, kept the old script,
@@ -502,3 +538,19 @@ listed as minor.
      - ``tests/layout_copy.test``: a copy built with its stale script
        writes its own GDS and leaves the original's byte-equal, and the
        script names no absolute path.
+   * - 30 The prediction refused points that it could solve
+     - minor
+     - ``saaexpsizer predict pseudoexp -corner sf_cold`` was refused,
+       although the library solved the crossings for the sizing, and at a
+       1.8 V supply an off switch's V_GS of -1.206 V fell outside the
+       pfet_01v8_lvt table, whose sweep started at -1.2 V.
+     - The command answers every corner that the prediction knows: tt,
+       ss_cold and ff_hot, the process crossings sf_cold, sf_hot, fs_cold
+       and fs_hot, and the MIM crossings ff_hot_highc and ss_cold_lowc. The
+       sweeps of nfet_01v8_lvt and pfet_01v8_lvt start at -1.8 V, and a
+       supply up to the devices' 1.8 V rating is solved. A supply without
+       headroom is still refused with the path that lacks it.
+     - ``tests/predict.test``: sf_cold and ff_hot at 1.35 V and 1.8 V from
+       the command, a supply of 1.81 V refused, an unknown corner refused
+       with the list of known ones, and ss_cold at 1.1 V refused with the
+       path VDD, MH, MPB, MBC.

@@ -44,6 +44,23 @@ proc design::cmd_param {name value} {
     dict set current params $name [number $value "param $name"]
 }
 
+# the floating gate's wiring to one net that moves between the reset and the
+# active state, in fF, a part of cp_wiring_ff
+proc design::cmd_coupling {net value} {
+    variable current
+    if {[dict exists $current coupling $net]} {
+        error "coupling to $net is given twice"
+    }
+    if {$net in {FG A IREF}} {
+        error "coupling to $net: the wiring to A and IREF is c1_wiring_ff and c2_wiring_ff"
+    }
+    set value [number $value "coupling $net"]
+    if {$value < 0} {
+        error "coupling to $net: $value fF is negative"
+    }
+    dict set current coupling $net $value
+}
+
 proc design::options {what args} {
     if {[llength $args] % 2} {
         error "$what: options come in pairs, got '$args'"
@@ -117,14 +134,14 @@ proc design::read {path roles capacitors} {
     set text [::read $handle]
     close $handle
 
-    set current [dict create kit "" params {} devices {} capacitors {}]
+    set current [dict create kit "" params {} devices {} capacitors {} coupling {}]
     set interp [interp create -safe]
     foreach command [$interp eval {info commands}] {
         if {$command ni {if expr set}} {
             $interp hide $command
         }
     }
-    foreach command {kit param device capacitor} {
+    foreach command {kit param device capacitor coupling} {
         $interp alias $command design::cmd_$command
     }
     set status [catch {$interp eval $text} message options]
@@ -169,6 +186,13 @@ proc design::read {path roles capacitors} {
         if {![dict exists $current params $name]} {
             fail $path "no param $name"
         }
+    }
+    set moving 0.0
+    dict for {net value} [dict get $current coupling] {
+        set moving [expr {$moving + $value}]
+    }
+    if {$moving > [dict get $current params cp_wiring_ff] + 1e-9} {
+        fail $path "the couplings to moving nets add up to $moving fF, more than cp_wiring_ff"
     }
     return $current
 }

@@ -42,6 +42,8 @@ proc extract::net_capacitance {path net} {
 namespace eval wiring {
     # how far the extracted wiring term may stand from the design file's
     variable tolerance 0.10
+    # a moving net with less wiring to the floating gate stays in the fixed part
+    variable least_coupling 0.1
 }
 
 # the floating gate's capacitance outside the MIM devices, split by where
@@ -62,6 +64,7 @@ proc wiring::shares {coupling} {
 
 proc wiring::report {cell design path check} {
     variable tolerance
+    variable least_coupling
     lassign [shares [extract::net_capacitance $path FG]] c1 c2 rest
     puts [format "floating gate wiring from %s" $path]
     set misses {}
@@ -77,6 +80,34 @@ proc wiring::report {cell design path check} {
             $label $value $estimate $param $ratio]
         if {$ratio eq "-" || abs($value / $estimate - 1.0) > $tolerance} {
             lappend misses [format "%s %.1f fF against %s = %s fF" $label $value $param $estimate]
+        }
+    }
+
+    # nets that move at the release or with x, net by net
+    set extracted [dict create]
+    dict for {net value} [extract::net_capacitance $path FG] {
+        if {$net in {A IREF} || $net in [set ${cell}::still]} continue
+        dict set extracted $net [expr {$value * 1e15}]
+    }
+    set designed [dict get $design coupling]
+    set nets [lsort [dict keys [dict merge $extracted $designed]]]
+    foreach net $nets {
+        set value [expr {[dict exists $extracted $net] ? [dict get $extracted $net] : 0.0}]
+        if {![dict exists $designed $net]} {
+            if {$value < $least_coupling - 1e-9} continue
+            puts [format "  %-21s %8.2f fF, not in the design file" "to $net (moves)" $value]
+            lappend misses [format "to %s %.2f fF, which the design file does not couple" $net $value]
+            continue
+        }
+        set estimate [dict get $designed $net]
+        set ratio -
+        if {$estimate > 0} {
+            set ratio [format %.2f [expr {$value / $estimate}]]
+        }
+        puts [format "  %-21s %8.2f fF, design estimate %8.2f fF (coupling %s), extracted/estimate %s" \
+            "to $net (moves)" $value $estimate $net $ratio]
+        if {$ratio eq "-" || abs($value / $estimate - 1.0) > $tolerance} {
+            lappend misses [format "to %s %.2f fF against coupling %s = %s fF" $net $value $net $estimate]
         }
     }
     if {$check && [llength $misses]} {

@@ -97,6 +97,7 @@ proc layout::grid_pairs {pairs groups counts} {
 # nodes are shared diffusion; an item is {role units left gate right}
 proc layout::items {cell units} {
     variable chain_width
+    variable diffusion_length
     set series [set ${cell}::series]
     set items {}
     set strings {}
@@ -114,7 +115,7 @@ proc layout::items {cell units} {
     dict for {role list} $strings {
         set depth [dict get $series $role]
         lassign [lindex $list 0] name model w l
-        set per [expr {max(1, min($depth, ($chain_width - 290) / ([nm $l] + 290)))}]
+        set per [expr {max(1, min($depth, ($chain_width - $diffusion_length) / ([nm $l] + $diffusion_length)))}]
         while {$depth % $per} { incr per -1 }
         for {set first 0} {$first < [llength $list]} {incr first $per} {
             set chain [lrange $list $first [expr {$first + $per - 1}]]
@@ -124,12 +125,40 @@ proc layout::items {cell units} {
     return $items
 }
 
+# drain and source junctions of every unit as drawn, a dict from unit name
+# to {ad pd as ps} in um2 and um. Each of the two units on a shared inner
+# node of a chain gets half of its area and perimeter, because Magic
+# extracts them so
+proc layout::junctions {cell units} {
+    variable diffusion_length
+    set result {}
+    foreach item [items $cell $units] {
+        set chain [lindex $item 1]
+        set last [expr {[llength $chain] - 1}]
+        set index 0
+        foreach unit $chain {
+            lassign $unit name model w
+            set area [expr {[nm $w] * $diffusion_length}]
+            set perimeter [expr {2 * ([nm $w] + $diffusion_length)}]
+            set values {}
+            foreach {key shared} [list d [expr {$index > 0}] s [expr {$index < $last}]] {
+                set parts [expr {$shared ? 2 : 1}]
+                lappend values a$key [expr {$area / $parts / 1e6}] p$key [expr {$perimeter / $parts / 1e3}]
+            }
+            dict set result $name $values
+            incr index
+        }
+    }
+    return $result
+}
+
 proc layout::item_geometry {item} {
+    variable diffusion_length
     lassign $item role units
     lassign [lindex $units 0] name model w l
     set geometry [geometry $model $w $l]
     set count [llength $units]
-    set step [expr {[nm $l] + 290}]
+    set step [expr {[nm $l] + $diffusion_length}]
     set side [expr {[dict get $geometry side] + ($count - 1) * $step / 2}]
     dict set geometry side $side
     dict set geometry step $step

@@ -25,6 +25,9 @@ namespace eval layout {
     # the tabs keep the MIM spacing to unrelated metal 3 from the array
     variable tab_clear 800
     variable chain_width 20000
+    # source and drain diffusion of the kit's cell beside the gate, shared
+    # by abutted units of a chain
+    variable diffusion_length 290
     variable stretches {1 1.5 2 3}
     variable via 260
     variable enclosure 30

@@ -80,20 +80,28 @@ proc predict::mim {caps w l} {
     return [expr {$ca * ($w + $dw * 1e6) * ($l + $dw * 1e6)}]
 }
 
-# every role as one device: model, W, effective L, parallel count and pins;
-# a string of series units counts as one device of the string's length
+# every role as its devices: model, W, L, parallel count, pins and bulk. A
+# string of series units is one device for each level, the strings in
+# parallel, with its inner nodes named ROLE_M1, ROLE_M2 and on
 proc predict::devices {design} {
     set result {}
     foreach {role drain gate source} $pseudoexp::roles {
         set dev [dict get $design devices $role]
+        set model [dict get $dev model]
+        set bulk [expr {[polarity $model] > 0 ? "VSS" : "VDD"}]
         set depth [expr {[dict exists $pseudoexp::series $role] ? [dict get $pseudoexp::series $role] : 1}]
-        lappend result [dict create role $role model [dict get $dev model] \
-            w [dict get $dev w] l [expr {[dict get $dev l] * $depth}] \
-            count [expr {[dict get $dev units] / $depth}] \
-            d $drain g $gate s $source]
+        set count [expr {[dict get $dev units] / $depth}]
+        set top $drain
+        for {set level 1} {$level <= $depth} {incr level} {
+            set bottom [expr {$level == $depth ? $source : "${role}_M$level"}]
+            set name [expr {$level == 1 ? $role : "$role.$level"}]
+            lappend result [dict create role $name model $model w [dict get $dev w] l [dict get $dev l] \
+                count $count d $top g $gate s $bottom b $bulk]
+            set top $bottom
+        }
     }
     lassign $predict::load model w l count
-    lappend result [dict create role LOAD model $model w $w l $l count $count d IEXP g IEXP s VLOAD]
+    lappend result [dict create role LOAD model $model w $w l $l count $count d IEXP g IEXP s VLOAD b VLOAD]
     return $result
 }
 
@@ -102,7 +110,7 @@ proc predict::polarity {model} {
 }
 
 # current from drain to source of one device at its terminal voltages
-proc predict::device_current {device corner vd vg vs} {
+proc predict::device_current {device corner vd vg vs vb} {
     dict with device {}
     set sign [polarity $model]
     # the terminal that acts as source is the lower one of an NMOS
@@ -110,12 +118,17 @@ proc predict::device_current {device corner vd vg vs} {
     if {$forward} {
         set vgs [expr {$sign * ($vg - $vs)}]
         set vds [expr {$sign * ($vd - $vs)}]
+        set vsb [expr {$sign * ($vs - $vb)}]
     } else {
         set vgs [expr {$sign * ($vg - $vd)}]
         set vds [expr {$sign * ($vs - $vd)}]
+        set vsb [expr {$sign * ($vd - $vb)}]
     }
     if {$vds == 0} {
         return 0.0
+    }
+    if {$vsb < 0 && $vsb > -1e-9} {
+        set vsb 0.0
     }
     set grid [dict get [tables::describe $model $corner] vds]
     set lowest [lindex $grid 0]
@@ -125,7 +138,7 @@ proc predict::device_current {device corner vd vg vs} {
         set scale [expr {$vds / $lowest}]
         set vds $lowest
     }
-    if {[catch {tables::current $model $corner $w $l $vds $vgs} id_w]} {
+    if {[catch {tables::current $model $corner $w $l $vds $vgs "" $vsb} id_w]} {
         fail "$role: $id_w"
     }
     set magnitude [expr {$count * $w * $id_w * $scale}]
@@ -144,19 +157,18 @@ proc predict::voltage {node voltages} {
 
 # currents of every device and the sum leaving each node
 proc predict::currents {devices corner voltages} {
-    variable ties
+    set out [left_out $devices]
     set branch [dict create]
     set leaving [dict create]
     foreach device $devices {
         set d [dict get $device d]
-        set g [dict get $device g]
         set s [dict get $device s]
-        if {[dict exists $ties $d] || [dict exists $ties $s]} {
+        if {[device_base $device] in $out} {
             dict set branch [dict get $device role] 0.0
             continue
         }
-        set current [device_current $device $corner \
-            [voltage $d $voltages] [voltage $g $voltages] [voltage $s $voltages]]
+        set current [device_current $device $corner [voltage $d $voltages] \
+            [voltage [dict get $device g] $voltages] [voltage $s $voltages] [voltage [dict get $device b] $voltages]]
         dict set branch [dict get $device role] $current
         foreach node [list $d $s] {
             if {![dict exists $leaving $node]} {
@@ -211,51 +223,148 @@ proc predict::linear_solve {matrix vector} {
     return $result
 }
 
-# each tied net takes the voltage of the net that it is held at
-proc predict::tie {voltages ties} {
-    foreach {net to} $ties {
-        dict set voltages $net [dict get $voltages $to]
+# roles left out because a drain or source of one of their devices is on a
+# tied net; a string goes out whole
+proc predict::left_out {devices} {
+    variable ties
+    set result {}
+    foreach device $devices {
+        foreach node [list [dict get $device d] [dict get $device s]] {
+            if {[dict exists $ties $node]} {
+                lappend result [lindex [split [dict get $device role] .] 0]
+            }
+        }
+    }
+    return [lsort -unique $result]
+}
+
+proc predict::device_base {device} {
+    return [lindex [split [dict get $device role] .] 0]
+}
+
+# inner nodes of the strings that the solver keeps
+proc predict::inner_nodes {devices} {
+    set out [left_out $devices]
+    set result {}
+    foreach device $devices {
+        if {[device_base $device] in $out} continue
+        set s [dict get $device s]
+        if {[string match *_M\[0-9\]* $s] && $s ni $result} {
+            lappend result $s
+        }
+    }
+    return $result
+}
+
+# node voltages from the unknowns: a known node is a constant, a bound one
+# (the floating gate, a tied net, IOUT held at D1) a linear form of the
+# unknowns {offset {node coefficient ...}}
+proc predict::node_voltages {known unknowns values bound} {
+    set voltages $known
+    foreach node $unknowns value $values {
+        dict set voltages $node $value
+    }
+    dict for {node form} $bound {
+        lassign $form offset terms
+        set value $offset
+        foreach {other coefficient} $terms {
+            set value [expr {$value + $coefficient * [dict get $voltages $other]}]
+        }
+        dict set voltages $node $value
     }
     return $voltages
 }
 
-# Newton on the node equations; `bind` sets the dependent nodes (the
-# floating gate, or FG tied to A in reset) from the unknowns
-proc predict::solve {devices corner known unknowns guess inject bind} {
+# how a node moves with the unknowns, as {unknown coefficient ...}
+proc predict::sensitivity {node unknowns bound} {
+    if {$node in $unknowns} {
+        return [list $node 1.0]
+    }
+    if {[dict exists $bound $node]} {
+        set result {}
+        foreach {other coefficient} [lindex [dict get $bound $node] 1] {
+            foreach {unknown weight} [sensitivity $other $unknowns $bound] {
+                lappend result $unknown [expr {$coefficient * $weight}]
+            }
+        }
+        return $result
+    }
+    return {}
+}
+
+# Newton on the node equations; each device's partial derivatives come from
+# a step on its own terminals, so that a Jacobian costs a few lookups per
+# device and not a solve of the whole cell per unknown
+proc predict::solve {devices corner known unknowns guess inject bound} {
     variable ties
     variable iteration_limit
     variable voltage_tolerance
     variable step_limit
-    set residual {{devices corner known unknowns values inject bind ties} {
-        set voltages $known
-        foreach node $unknowns value $values {
-            dict set voltages $node $value
+    foreach {net to} [concat {IOUT D1} $ties] {
+        if {[dict exists $known $to] || $to in $unknowns} {
+            dict set bound $net [list 0 [list $to 1.0]]
         }
-        set voltages [{*}$bind [predict::tie $voltages $ties]]
-        lassign [predict::currents $devices $corner $voltages] branch leaving
-        set result {}
-        foreach node $unknowns {
-            set into [expr {[dict exists $inject $node] ? [dict get $inject $node] : 0.0}]
-            lappend result [expr {$into - [dict get $leaving $node]}]
+    }
+    set out [left_out $devices]
+    set index [dict create]
+    foreach node $unknowns position [lsearch -all $unknowns *] {
+        dict set index $node $position
+    }
+
+    # the devices that see an unknown, with the sensitivity of each terminal
+    set active {}
+    foreach device $devices {
+        if {[device_base $device] in $out} continue
+        set terminals {}
+        set moving 0
+        foreach terminal {d g s} {
+            set terms [sensitivity [dict get $device $terminal] $unknowns $bound]
+            lappend terminals $terms
+            if {[llength $terms]} { set moving 1 }
         }
-        return $result
-    }}
+        if {$moving} {
+            lappend active [list $device $terminals]
+        }
+    }
+
+    set size [llength $unknowns]
     set values $guess
     set supply [dict get $known VDD]
+    set h 1e-6
     for {set iteration 1} {$iteration <= $iteration_limit} {incr iteration} {
-        set f [apply $residual $devices $corner $known $unknowns $values $inject $bind $ties]
-        set jacobian {}
-        set columns {}
-        foreach node $unknowns index [lsearch -all $unknowns *] {
-            set shifted $values
-            lset shifted $index [expr {[lindex $values $index] + 1e-6}]
-            set g [apply $residual $devices $corner $known $unknowns $shifted $inject $bind $ties]
-            lappend columns [lmap a $g b $f {expr {($a - $b) / 1e-6}}]
+        set voltages [node_voltages $known $unknowns $values $bound]
+        set f [lmap node $unknowns {expr {[dict exists $inject $node] ? [dict get $inject $node] : 0.0}}]
+        set jacobian [lrepeat $size [lrepeat $size 0.0]]
+        foreach entry $active {
+            lassign $entry device terminals
+            set pins {}
+            foreach terminal {d g s b} {
+                lappend pins [voltage [dict get $device $terminal] $voltages]
+            }
+            set current [device_current $device $corner {*}$pins]
+            set rows {}
+            foreach node [list [dict get $device d] [dict get $device s]] sense {1.0 -1.0} {
+                if {[dict exists $index $node]} {
+                    set row [dict get $index $node]
+                    lset f $row [expr {[lindex $f $row] - $sense * $current}]
+                    lappend rows $row $sense
+                }
+            }
+            if {![llength $rows]} continue
+            foreach terms $terminals position {0 1 2} {
+                if {![llength $terms]} continue
+                set shifted $pins
+                lset shifted $position [expr {[lindex $pins $position] + $h}]
+                set slope [expr {([device_current $device $corner {*}$shifted] - $current) / $h}]
+                foreach {unknown coefficient} $terms {
+                    set column [dict get $index $unknown]
+                    foreach {row sense} $rows {
+                        lset jacobian $row $column [expr {[lindex $jacobian $row $column] + $sense * $slope * $coefficient}]
+                    }
+                }
+            }
         }
-        for {set row 0} {$row < [llength $unknowns]} {incr row} {
-            lappend jacobian [lmap column $columns {lindex $column $row}]
-        }
-        set step [linear_solve $jacobian [lmap value $f {expr {-$value}}]]
+        set step [linear_solve $jacobian $f]
         set largest 0.0
         foreach value $step {
             set largest [expr {max($largest, abs($value))}]
@@ -265,11 +374,7 @@ proc predict::solve {devices corner known unknowns guess inject bind} {
             expr {min($supply, max(0.0, $value + $damping * $change))}
         }]
         if {$largest < $voltage_tolerance} {
-            set voltages $known
-            foreach node $unknowns value $values {
-                dict set voltages $node $value
-            }
-            return [list [{*}$bind [tie $voltages $ties]] $iteration]
+            return [list [node_voltages $known $unknowns $values $bound] $iteration]
         }
     }
     fail "no convergence within $iteration_limit Newton iterations"
@@ -280,14 +385,6 @@ proc predict::logic_levels {state vdd} {
     set result [dict create VDD $vdd VSS 0.0 VLOAD $vdd]
     dict for {node level} [dict get $logic $state] {
         dict set result $node [expr {$level * $vdd}]
-    }
-    # inner nodes of series strings sit with their rail
-    foreach {role depth} $pseudoexp::series {
-        for {set string 1} {$string <= 64} {incr string} {
-            for {set level 1} {$level < $depth} {incr level} {
-                dict set result ${role}_S${string}_$level 0.0
-            }
-        }
     }
     return $result
 }
@@ -317,7 +414,8 @@ proc predict::saturation {device corner voltages} {
     set sign [polarity $model]
     set vgs [expr {$sign * ([voltage $g $voltages] - [voltage $s $voltages])}]
     set vds [expr {$sign * ([voltage $d $voltages] - [voltage $s $voltages])}]
-    set values [tables::at $model $corner $w $l [expr {max($vds, 0.01)}] $vgs]
+    set vsb [expr {max(0.0, $sign * ([voltage $s $voltages] - [voltage $b $voltages]))}]
+    set values [tables::at $model $corner $w $l [expr {max($vds, 0.01)}] $vgs "" $vsb]
     return [list $vds [dict get $values vdsat]]
 }
 
@@ -363,10 +461,16 @@ proc predict::corner {design corner vdd points} {
     # reset: MF diode-connected at A through SR1, x = 0 at IIN
     set where "$corner, $vdd V, reset"
     set known [logic_levels reset $vdd]
-    set unknowns {VH PB IREF A D1 RD IIN IEXP}
+    set inner [inner_nodes $devices]
+    set unknowns [concat {VH PB IREF A D1 RD IIN IEXP} $inner]
     set guess [list [expr {$vdd - 0.02}] [expr {$vdd - 0.8}] 0.85 0.85 [expr {$vdd - 0.7}] 0.85 0.85 [expr {$vdd - 0.7}]]
+    # inner nodes of the strings start 0.1 V off their rail
+    foreach node $inner {
+        set base [lindex [split $node _] 0]
+        lappend guess [expr {[polarity [dict get $design devices $base model]] > 0 ? 0.1 : $vdd - 0.1}]
+    }
     set inject [dict create IREF $iref IIN 0.0]
-    if {[catch {solve $devices $table_corner $known $unknowns $guess $inject {apply {{v} {dict set v FG [dict get $v A]}}}} result]} {
+    if {[catch {solve $devices $table_corner $known $unknowns $guess $inject {FG {0 {A 1.0}}}} result]} {
         fail "$where: $result"
     }
     lassign $result reset iterations
@@ -377,26 +481,30 @@ proc predict::corner {design corner vdd points} {
     set units_w [expr {[dict get $mf units] * [dict get $mf w]}]
 
     set rows {}
-    set guess_active [list [dict get $reset VH] [dict get $reset PB] $vb0 $va0 [dict get $reset D1] 0.02 $va0 [dict get $reset IEXP]]
+    set guess_active [concat [list [dict get $reset VH] [dict get $reset PB] $vb0 $va0 [dict get $reset D1] 0.02 $va0 [dict get $reset IEXP]] \
+        [lmap node $inner {dict get $reset $node}]]
     foreach x $points {
         set where "$corner, $vdd V, x = $x"
         set known [logic_levels active $vdd]
         set inject [dict create IREF $iref IIN [expr {$x * $iref}]]
-        # C_P from cgg of MF, averaged between reset and the active point
+        # C_P from cgg of MF, averaged between reset and the active point,
+        # until k1 holds still
         set gate_active $gate_reset
+        set k1 0
         for {set pass 0} {$pass < 3} {incr pass} {
+            set previous $k1
             set cgg [expr {$units_w * ([dict get $gate_reset cgg_w] + [dict get $gate_active cgg_w]) / 2}]
             set cgd [expr {$units_w * ([dict get $gate_reset cgd_w] + [dict get $gate_active cgd_w]) / 2}]
             set total [expr {[dict get $capacitance C1] + [dict get $capacitance C2] + $cgg + $wiring}]
             set k1 [expr {([dict get $capacitance C1] + $cgd) / $total}]
             set k2 [expr {[dict get $capacitance C2] / $total}]
-            set bind [list apply {{va0 vb0 k1 k2 v} {
-                dict set v FG [expr {$va0 + $k1 * ([dict get $v A] - $va0) + $k2 * ([dict get $v IREF] - $vb0)}]
-            }} $va0 $vb0 $k1 $k2]
-            if {[catch {solve $devices $table_corner $known $unknowns $guess_active $inject $bind} result]} {
+            set bound [dict create FG [floating_gate $design $reset $known $unknowns $total $k1 $k2]]
+            if {[catch {solve $devices $table_corner $known $unknowns $guess_active $inject $bound} result]} {
                 fail "$where: $result"
             }
             lassign $result active iterations
+            set guess_active [lmap node $unknowns {dict get $active $node}]
+            if {abs($k1 - $previous) < 1e-6} break
             set gate_active [tables::at [dict get $mf model] $table_corner [dict get $mf w] [dict get $mf l] \
                 [dict get $active A] [dict get $active FG]]
         }
@@ -413,6 +521,28 @@ proc predict::corner {design corner vdd points} {
         lappend rows $row
     }
     return $rows
+}
+
+# the floating gate as a linear form of the unknowns after the release:
+# its charge is that of the reset, shared by C1 and its wiring to A, C2 and
+# its wiring to IREF, and the wiring to every net that moves at the release
+proc predict::floating_gate {design reset known unknowns total k1 k2} {
+    set offset [expr {[dict get $reset A] * (1 - $k1) - $k2 * [dict get $reset IREF]}]
+    set terms [list A $k1 IREF $k2]
+    dict for {net value} [dict get $design coupling] {
+        set node [expr {[dict exists {IOUT D1 LV VH} $net] ? [dict get {IOUT D1 LV VH} $net] : $net}]
+        if {![dict exists $reset $node]} {
+            fail "the design couples the floating gate to $net, which is not a net of the cell"
+        }
+        set share [expr {$value * 1e-15 / $total}]
+        set offset [expr {$offset - $share * [dict get $reset $node]}]
+        if {$node in $unknowns} {
+            lappend terms $node $share
+        } else {
+            set offset [expr {$offset + $share * [dict get $known $node]}]
+        }
+    }
+    return [list $offset $terms]
 }
 
 proc predict::run {design corners supplies} {

@@ -14,6 +14,9 @@ namespace eval pseudoexp {
     # D1 follows I_OUT, so it is not among them
     variable steady {IREF PB VH}
 
+    # nets that hold one voltage in the reset and after it, whatever x
+    variable still {VDD VSS EN ENB KICK KNM}
+
     # nets that move when the reset is released, after SR1 has opened or
     # while it opens; their buses keep away from the floating gate's
     variable switching {RST RSTB RSTI RDL1 RDL2 RSTDB RSTD RD}

@@ -41,12 +41,12 @@ proc size::read_point {path} {
     if {![file isfile $path]} {
         fail "design point $path: no such file"
     }
-    set point [dict create fixed {} candidates {}]
+    set point [dict create fixed {} candidates {} coupling {}]
     set reader [interp create -safe]
     foreach command [$reader eval {info commands}] {
         $reader hide $command
     }
-    foreach command {kit iref supply margin wiring counts capacitors candidates fixed} {
+    foreach command {kit iref supply margin wiring coupling counts capacitors candidates fixed} {
         $reader alias $command size::point_$command
     }
     set status [catch {$reader eval [util::read_file $path]} message options]
@@ -121,6 +121,21 @@ proc size::point_wiring {args} {
         error "wiring: give the floating gate's wiring to other nets, to A and to IREF, in fF"
     }
     dict set point wiring [lmap value $args {number $value wiring}]
+}
+
+# the part of the wiring to other nets that goes to nets which move between
+# the reset and the active state, in fF, net by net
+proc size::point_coupling {args} {
+    variable point
+    if {![llength $args] || [llength $args] % 2} {
+        error "coupling: nets and fF come in pairs"
+    }
+    foreach {net value} $args {
+        if {[number $value "coupling $net"] < 0} {
+            error "coupling $net: $value fF is negative"
+        }
+        dict set point coupling $net $value
+    }
 }
 
 proc size::point_counts {args} {
@@ -209,6 +224,13 @@ proc size::design_text {point choice command} {
     lassign [dict get $point wiring] rest to_a to_b
     lappend lines "param cp_gate_ff [format %.0f $cp_gate_ff]" "param cp_wiring_ff $rest" \
         "param c1_wiring_ff $to_a" "param c2_wiring_ff $to_b" ""
+    if {[dict size [dict get $point coupling]]} {
+        lappend lines "# part of cp_wiring_ff on nets that move at the release, in fF"
+        dict for {net value} [dict get $point coupling] {
+            lappend lines "coupling $net $value"
+        }
+        lappend lines ""
+    }
     lappend lines "# matched NMOS array, one unit device"
     foreach role {MA MB MF MAC MAX MBC} {
         lappend lines [format "device %-4s nfet_01v8_lvt w %s l %s units %d" $role $nw $nl [dict get $counts $role]]

@@ -26,6 +26,10 @@ set rejected {
     role_twice     {device MB is given twice}
     param_missing  {no param cp_gate_ff}
     model_unknown  {unknown model 'nfet_nomodel'}
+    coupling_twice {coupling to D1 is given twice}
+    coupling_fg    {coupling to FG: the wiring to A and IREF is c1_wiring_ff and c2_wiring_ff}
+    coupling_negative {coupling to EN: -0.01 fF is negative}
+    coupling_over  {more than cp_wiring_ff}
 }
 
 # case file and the netlist line it must produce
@@ -38,6 +42,7 @@ set accepted {
     units_one {^XMA_1 }
     cap_w_min {^XC1_1 .* w=2 }
     cap_w_max {^XC1_1 .* w=30 }
+    coupling_full {^XMA_1 }
 }
 
 proc command_line {command dir} {

@@ -59,7 +59,8 @@ proc netlist_problems {design_path netlist_path} {
                 lappend problems "$role unit $unit: $key=[dict get $parameters $key], design [dict get $expect $key]"
             }
         }
-        if {[lsort [dict keys $parameters]] ne {l w}} {
+        set keys [expr {$nodes == 4 ? {ad as l pd ps w} : {l w}}]
+        if {[lsort [dict keys $parameters]] ne $keys} {
             lappend problems "$role unit $unit: parameters [dict keys $parameters]"
         }
         dict lappend found $role $unit
@@ -78,6 +79,65 @@ proc netlist_problems {design_path netlist_path} {
         }
     }
     return $problems
+}
+
+# a copy of the design file with keys of some devices changed, given as
+# {role {key value ...} ...}
+proc design_case {path changes} {
+    set lines {}
+    foreach line [split [read_text [file join $::root design pseudoexp.tcl]] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words kind role model
+        if {$kind eq "device" && [dict exists $changes $role]} {
+            set line "device $role $model [dict merge [lrange $words 3 end] [dict get $changes $role]]"
+        }
+        lappend lines $line
+    }
+    write_text $path [join $lines \n]
+}
+
+# junction parameters of named units against {unit {key value ...} ...}
+proc junction_problems {path expected} {
+    set found {}
+    foreach line [spice_lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        if {![dict exists $expected $name]} continue
+        set parameters {}
+        foreach word [lsearch -all -inline $words *=*] {
+            lassign [split $word =] key value
+            dict set parameters $key $value
+        }
+        dict set found $name $parameters
+    }
+    set problems {}
+    dict for {name values} $expected {
+        if {![dict exists $found $name]} {
+            lappend problems "$name: not in the netlist"
+            continue
+        }
+        dict for {key value} $values {
+            set parameters [dict get $found $name]
+            if {![dict exists $parameters $key]} {
+                lappend problems "$name: no $key"
+            } elseif {abs([dict get $parameters $key] - $value) > 1e-9} {
+                lappend problems "$name: $key=[dict get $parameters $key], by hand $value"
+            }
+        }
+    }
+    return $problems
+}
+
+# netlist of a design case in a scratch folder
+proc case_netlist {dir changes} {
+    set case [file join $dir case.tcl]
+    set output [file join $dir case.spice]
+    design_case $case $changes
+    set result [saaexpsizer -design $case netlist pseudoexp -o $output]
+    if {[dict get $result status] != 0} {
+        error "netlist of the case failed: [dict get $result stderr]"
+    }
+    return $output
 }
 
 # X lines with m=, and X lines that instance one of the given subcircuits with m=
@@ -205,6 +265,61 @@ test netlist-devices-follow {a netlist of another design file follows its counts
         }
     }
     set problems
+} -cleanup {
+    discard $dir
+} -result {}
+
+# by hand: the kit cell has 0.29 um of diffusion beside the gate, so a
+# junction at the end of a unit is W x 0.29 um2 with a perimeter of
+# 2 (W + 0.29) um, and two abutted units of a chain get half each of the
+# node they share
+test netlist-junctions {drain and source junctions of a lone unit, a PMOS unit, an MBC string and the LD chain, counted by hand} -setup {
+    set dir [scratch]
+} -body {
+    set output [case_netlist $dir {
+        MA  {w 0.9 l 3.6}
+        MPB {w 5 l 4}
+        MBC {w 0.9 l 3.6 units 8}
+        LD  {w 0.42 l 8 units 10}
+    }]
+
+    # LD units of 8 um go two to a chain, 16.87 um wide; three would
+    # exceed the 20 um of a chain, so LD_S1_2 joins two chains on metal
+    junction_problems $output {
+        XMA_1  {ad 0.261 pd 2.38 as 0.261 ps 2.38}
+        XMPB_1 {ad 1.45 pd 10.58 as 1.45 ps 10.58}
+        XMBC_1 {ad 0.261 pd 2.38 as 0.1305 ps 1.19}
+        XMBC_2 {ad 0.1305 pd 1.19 as 0.261 ps 2.38}
+        XLD_1  {ad 0.1218 pd 1.42 as 0.0609 ps 0.71}
+        XLD_2  {ad 0.0609 pd 0.71 as 0.1218 ps 1.42}
+        XLD_3  {ad 0.1218 pd 1.42 as 0.0609 ps 0.71}
+    }
+} -cleanup {
+    discard $dir
+} -result {}
+
+# two units of L in one chain take 2 L + 3 x 0.29 um, so 9.56 um is the
+# longest L on the 10 nm grid whose strings of two fit in the 20 um of a chain
+test netlist-junctions-chain-full {an MBC string of the longest L that fits a chain shares its inner node} -setup {
+    set dir [scratch]
+} -body {
+    set output [case_netlist $dir {MBC {w 0.9 l 9.56 units 8}}]
+    junction_problems $output {
+        XMBC_1 {ad 0.261 pd 2.38 as 0.1305 ps 1.19}
+        XMBC_2 {ad 0.1305 pd 1.19 as 0.261 ps 2.38}
+    }
+} -cleanup {
+    discard $dir
+} -result {}
+
+test netlist-junctions-chain-split {an MBC string one grid step too long for a chain is drawn as two units with no shared node} -setup {
+    set dir [scratch]
+} -body {
+    set output [case_netlist $dir {MBC {w 0.9 l 9.57 units 8}}]
+    junction_problems $output {
+        XMBC_1 {ad 0.261 pd 2.38 as 0.261 ps 2.38}
+        XMBC_2 {ad 0.261 pd 2.38 as 0.261 ps 2.38}
+    }
 } -cleanup {
     discard $dir
 } -result {}

@@ -112,8 +112,67 @@ foreach {name setting message} {
 test predict-corner-unknown {a corner that the prediction does not know is refused} -body {
     set result [saaexpsizer predict pseudoexp -corner ff_cold -o /nonexistent/out.tsv]
     list [dict get $result status] [dict get $result stderr]
-} -result {1 {saaexpsizer: unknown corner 'ff_cold' (the prediction knows tt, ss_cold, ff_hot)
+} -result {1 {saaexpsizer: unknown corner 'ff_cold' (the prediction knows tt, ss_cold, ff_hot, sf_cold, sf_hot, fs_cold, fs_hot, ff_hot_highc, ss_cold_lowc)
 }}
+
+# a crossing of the sizing and the top of the devices' rating: an off
+# switch sees V_GS = -1.2 V and more at 1.8 V
+test predict-crossing-supply {the command answers a crossing, and 1.8 V at ff_hot} -setup {
+    set dir [scratch]
+} -body {
+    set result [saaexpsizer predict pseudoexp -corner sf_cold,ff_hot -vdd 1.35,1.8 -o [file join $dir out.tsv]]
+    set rows {}
+    foreach line [split [read_text [file join $dir out.tsv]] \n] {
+        if {[regexp {^(sf_cold|ff_hot)\t(1\.35|1\.8)\t(\S+)\t(\S+)} $line - corner vdd x current]} {
+            lappend rows [list $corner $vdd $x [expr {$current > 30e-6 && $current < 60e-6}]]
+        }
+    }
+    list [dict get $result status] [llength $rows] [lsort -unique [lmap row $rows {lindex $row 3}]]
+} -cleanup {
+    discard $dir
+} -result {0 12 1}
+
+test predict-supply-over {a supply over the devices' 1.8 V rating is refused} -body {
+    set result [saaexpsizer predict pseudoexp -vdd 1.81 -o /nonexistent/out.tsv]
+    list [dict get $result status] [dict get $result stderr]
+} -result {1 {saaexpsizer: supply '1.81' is not a voltage from 0 to 1.8 V
+}}
+
+# one MBC string of two units, solved with its middle node by the
+# prediction's own Newton, against an ngspice operating point of the same
+# two units at the bias of the cell's reset at tt and 1.5 V
+test predict-string {an MBC string against a direct ngspice run of its two units, within 0.5 %} -setup {
+    set dir [scratch]
+    set design [design_of [file join $root design pseudoexp.tcl]]
+    set unit [dict get $design devices MBC]
+    set w [dict get $unit w]
+    set l [dict get $unit l]
+    set row [lindex [predict::corner $design tt 1.5 {0}] 0]
+    set gate [dict get $row reset IREF]
+    set drain [dict get $row reset PB]
+    write_text [file join $dir string.sp] [join [list "* one MBC string" \
+        ".lib [tables::library] tt" ".temp 27" "vd d 0 $drain" "vg g 0 $gate" \
+        "x1 d g m 0 sky130_fd_pr__nfet_01v8_lvt w=$w l=$l" \
+        "x2 m g 0 0 sky130_fd_pr__nfet_01v8_lvt w=$w l=$l" \
+        ".control" "op" "print i(vd) v(m)" ".endc" ".end"] \n]\n
+} -body {
+    set result [run -directory $dir -limit 60 ngspice -b string.sp]
+    regexp -line {^i\(vd\)\s*=\s*(\S+)} [dict get $result stdout] - simulated
+    regexp -line {^v\(m\)\s*=\s*(\S+)} [dict get $result stdout] - middle
+    set devices {}
+    foreach device [predict::devices $design] {
+        if {[dict get $device role] in {MBC MBC.2}} {
+            dict set device count 1
+            lappend devices $device
+        }
+    }
+    set known [dict create VDD 1.5 VSS 0.0 PB $drain IREF $gate]
+    lassign [predict::solve $devices tt $known MBC_M1 0.1 {} {}] voltages
+    set current [dict get [lindex [predict::currents $devices tt $voltages] 0] MBC]
+    list [near $current [expr {-$simulated}] 0.005] [expr {abs([dict get $voltages MBC_M1] - $middle) < 0.002}]
+} -cleanup {
+    discard $dir
+} -result {1 1}
 
 test predict-supply-garbled {a supply that is no voltage is refused} -body {
     set result [saaexpsizer predict pseudoexp -vdd 1.5V -o /nonexistent/out.tsv]
@@ -125,7 +184,7 @@ test predict-supply-garbled {a supply that is no voltage is refused} -body {
 # 1.5 V, after the specified wake-up; a branch off by more than 5 % fails
 # and is listed among the known misses of tests/all.tcl
 
-proc schematic_branches {dir} {
+proc schematic_branches {dir vdd} {
     global root
     set library [tables::library]
     set body [split [read_text [file join $root benches predict.sp]] \n]
@@ -142,7 +201,7 @@ proc schematic_branches {dir} {
     set deck [list "* branch currents of the schematic, after one wake-up" \
         ".lib $library tt" ".temp 27" ".include [file join $root cells pseudoexp.spice]" \
         ".option method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-18" \
-        ".param vdd=1.5 iref=1e-5" {*}[lrange $body $start [expr {$control - 1}]]]
+        ".param vdd=$vdd iref=1e-5" {*}[lrange $body $start [expr {$control - 1}]]]
     lappend deck ".save [join $saves { }]" ".control" "set num_threads=1" \
         "tran 1n \$&c_tstop 0 5n" "set wr_singlescale" "set wr_vecnames" \
         "wrdata branches.dat [join $saves { }]" ".endc" ".end"
@@ -169,42 +228,49 @@ proc schematic_branches {dir} {
     return $result
 }
 
-set branch_dir [scratch]
-if {[catch {schematic_branches $branch_dir} simulated]} {
-    set simulated_error $simulated
-    set simulated {}
-}
-if {[catch {predict::corner [design_of [file join $root design pseudoexp.tcl]] tt 1.5 {-0.5 0 0.5}} predicted]} {
-    set predicted_error $predicted
-    set predicted {}
-}
-discard $branch_dir
-
 # the two halves of the transmission gate SI1 count as one branch, because
-# the tables hold no body effect and so split I_IN between them wrongly;
-# a point where the branch carries under 1 % of I_O is not compared
-foreach role {MA MB MF MAC MAX MBH MBC MPB MPS MPR MP1 MPA MH SWG SI1} {
-    test predict-branch-$role "branch $role of the schematic within 5 % of the prediction at tt, 1.5 V" -body {
-        if {[info exists simulated_error]} { error "schematic run: $simulated_error" }
-        if {[info exists predicted_error]} { error "prediction: $predicted_error" }
-        set report {}
-        foreach row $predicted {
-            set x [dict get $row x]
-            if {$role eq "SI1"} {
-                set expected [expr {abs([dict get $row branch SI1N] + [dict get $row branch SI1P])}]
-                set actual [expr {[dict get $simulated $x SI1N] + [dict get $simulated $x SI1P]}]
-            } else {
-                set expected [expr {abs([dict get $row branch $role])}]
-                set actual [dict get $simulated $x $role]
+# their split of I_IN turns on a few millivolts across the gate; a point
+# where the branch carries under 1 % of I_O is not compared
+foreach vdd {1.5 1.35} {
+    set branch_dir [scratch]
+    unset -nocomplain simulated_error predicted_error
+    if {[catch {schematic_branches $branch_dir $vdd} simulated]} {
+        set simulated_error $simulated
+        set simulated {}
+    }
+    if {[catch {predict::corner [design_of [file join $root design pseudoexp.tcl]] tt $vdd {-0.5 0 0.5}} predicted]} {
+        set predicted_error $predicted
+        set predicted {}
+    }
+    discard $branch_dir
+    set suffix [expr {$vdd == 1.5 ? "" : "-$vdd"}]
+
+    foreach role {MA MB MF MAC MAX MBH MBC MPB MPS MPR MP1 MPA MH SWG SI1} {
+        test predict-branch-$role$suffix "branch $role of the schematic within 5 % of the prediction at tt, $vdd V" -body {
+            if {[info exists simulated_error]} { error "schematic run: $simulated_error" }
+            if {[info exists predicted_error]} { error "prediction: $predicted_error" }
+            set report {}
+            foreach row $predicted {
+                set x [dict get $row x]
+                if {$role eq "SI1"} {
+                    set expected [expr {abs([dict get $row branch SI1N] + [dict get $row branch SI1P])}]
+                    set actual [expr {[dict get $simulated $x SI1N] + [dict get $simulated $x SI1P]}]
+                } else {
+                    set expected [expr {abs([dict get $row branch $role])}]
+                    set actual [dict get $simulated $x $role]
+                }
+                if {$expected < 1e-7} continue
+                set error [expr {100 * ($actual / $expected - 1)}]
+                if {[info exists ::env(SAAEXPSIZER_BRANCHES)]} {
+                    puts [format "branch %s tt %s x = %s: %+.2f %%" $role $vdd $x $error]
+                }
+                if {abs($error) > 5} {
+                    lappend report [format "x = %s: %+.1f %%" $x $error]
+                }
             }
-            if {$expected < 1e-7} continue
-            set error [expr {100 * ($actual / $expected - 1)}]
-            if {abs($error) > 5} {
-                lappend report [format "x = %s: %+.1f %%" $x $error]
-            }
-        }
-        set report
-    } -result {}
+            set report
+        } -result {}
+    }
 }
 
 cleanupTests

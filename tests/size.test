@@ -228,6 +228,42 @@ test size-point-counts {a design point without the REP count stops} -body {
     size::read_point [file join $cases point_no_rep.point]
 } -returnCodes error -match glob -result {design point */point_no_rep.point: counts has no REP}
 
+# the coupling line of the design point, written into a copy of the real one
+proc point_with_coupling {dir coupling} {
+    set text [read_text [file join $::root design pseudoexp.point]]
+    regsub -all -line {^coupling .*\\\n.*$} $text "" text
+    regsub -all -line {^coupling .*$} $text "" text
+    set path [file join $dir coupled.point]
+    write_text $path "$text\ncoupling $coupling\n"
+    return $path
+}
+
+foreach {name coupling message} {
+    odd      {D1 1.2 PB}   {coupling: nets and fF come in pairs}
+    negative {D1 -0.01}    {coupling D1: -0.01 fF is negative}
+    garbled  {D1 1.2fF}    {coupling D1: '1.2fF' is not a number}
+} {
+    test size-point-coupling-$name "a coupling line with $name values stops" -setup {
+        set dir [scratch]
+    } -body {
+        size::read_point [point_with_coupling $dir $coupling]
+    } -cleanup {
+        discard $dir
+    } -returnCodes error -match glob -result "design point */coupled.point: $message"
+}
+
+test size-point-coupling-written {the couplings of the point reach the design file} -setup {
+    set dir [scratch]
+} -body {
+    set point [size::read_point [point_with_coupling $dir {D1 1.25 RSTB 0}]]
+    set choice [dict create nmos_unit {0.9 3.6} pmos_bank {5 4} mirror_unit {3 8} cp_gate_ff 280 \
+        c1_side 12.4 c2_side 12.58 mbh_l 4 mbh_w 0.9]
+    set text [size::design_text $point $choice test]
+    lsearch -all -inline -regexp [split $text \n] {^coupling }
+} -cleanup {
+    discard $dir
+} -result {{coupling D1 1.25} {coupling RSTB 0}}
+
 # the wiring of the floating gate to A takes its share out of C1 and that to
 # IREF out of C2, so that k1 and C_T stay; by hand, with four C1 and three
 # C2 units, 156 fF to A takes 39 fF from each C1 unit and 91 fF to IREF

@@ -3,8 +3,48 @@ source [file join $root lib util.tcl]
 source [file join $root lib tables.tcl]
 
 set built [file join $root build tables]
-set sample [file join $root tests cases tables]
+set sample_text [file join $root tests cases tables nfet_01v8_lvt tt.tsv]
 set previous "previous table, to be kept\n"
+
+# the committed sample, with a store written beside a copy of it
+set sample [scratch]
+file mkdir [file join $sample nfet_01v8_lvt]
+file copy $sample_text [file join $sample nfet_01v8_lvt tt.tsv]
+tables::write_store [file join $sample nfet_01v8_lvt tt.tsv] [file join $sample nfet_01v8_lvt tt.store] nfet_01v8_lvt tt
+
+# a copy of the sample in a folder of its own, the text changed by `edit`
+# (a command prefix that takes and returns the lines) before or after its
+# store is written
+proc sample_copy {when edit} {
+    global sample_text
+    set dir [scratch]
+    file mkdir [file join $dir nfet_01v8_lvt]
+    set path [file join $dir nfet_01v8_lvt tt.tsv]
+    set lines [split [read_text $sample_text] \n]
+    if {$when eq "before"} {
+        set lines [{*}$edit $lines]
+    }
+    write_text $path [join $lines \n]
+    if {$when ne "never"} {
+        tables::write_store $path [tables::store_path $path] nfet_01v8_lvt tt
+    }
+    if {$when eq "after"} {
+        write_text $path [join [{*}$edit $lines] \n]
+    }
+    return $dir
+}
+
+proc same {lines} {
+    return $lines
+}
+
+# I_D/W of one row 0.1 % higher, the grid left alone
+proc raise_row {index lines} {
+    set fields [split [lindex $lines $index] \t]
+    lset fields 5 [expr {[lindex $fields 5] * 1.001}]
+    lset lines $index [join $fields \t]
+    return $lines
+}
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
@@ -38,7 +78,7 @@ set outside {
     vds-high  {1 8 0.9001 0.5}
     vds-low   {1 8 0.2999 0.5}
     l-long    {1 8.001 0.45 0.5}
-    l-short   {1 5.999 0.45 0.5}
+    l-short   {1 3.999 0.45 0.5}
 }
 foreach {name point} $outside {
     test tables-outside-$name "a point just outside the grid ($name) is refused" -body {
@@ -70,40 +110,173 @@ test tables-missing {a missing table stops with its path} -setup {
     discard $dir
 } -returnCodes error -match glob -result {no table */nfet_01v8_lvt/tt.tsv*}
 
-test tables-garbled-number {a garbled number stops with its line} -setup {
-    set dir [scratch]
-    file mkdir [file join $dir nfet_01v8_lvt]
-    set lines [split [read_text [file join $sample nfet_01v8_lvt tt.tsv]] \n]
-    lset lines 20 [string map {e-0 x-0} [lindex $lines 20]]
-    write_text [file join $dir nfet_01v8_lvt tt.tsv] [join $lines \n]
+test tables-store-missing {a table without its store stops with the store's path} -setup {
+    set dir [sample_copy never same]
 } -body {
     tables::at nfet_01v8_lvt tt 1 8 0.45 0.5 $dir
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {no store */nfet_01v8_lvt/tt.store beside its table*}
+
+test tables-store-text-missing {a store without its text stops} -setup {
+    set dir [sample_copy after same]
+    file delete [file join $dir nfet_01v8_lvt tt.tsv]
+} -body {
+    tables::at nfet_01v8_lvt tt 1 8 0.45 0.5 $dir
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {no table */nfet_01v8_lvt/tt.tsv*}
+
+test tables-garbled-number {a garbled number stops the store with its line} -setup {
+    set dir [scratch]
+} -body {
+    sample_copy before {apply {{lines} {lset lines 20 [string map {e-0 x-0} [lindex $lines 20]]}}}
 } -cleanup {
     discard $dir
 } -returnCodes error -match glob -result {*/tt.tsv line 21: garbled line, '*x-0*' is not a number}
 
-test tables-garbled-fields {a line with a field missing stops with its line} -setup {
-    set dir [scratch]
-    file mkdir [file join $dir nfet_01v8_lvt]
-    set lines [split [read_text [file join $sample nfet_01v8_lvt tt.tsv]] \n]
-    lset lines 30 [join [lrange [split [lindex $lines 30] \t] 0 end-1] \t]
-    write_text [file join $dir nfet_01v8_lvt tt.tsv] [join $lines \n]
-} -body {
-    tables::at nfet_01v8_lvt tt 1 8 0.45 0.5 $dir
-} -cleanup {
-    discard $dir
-} -returnCodes error -match glob -result {*/tt.tsv line 31: garbled line, 12 fields for 13 columns}
+test tables-garbled-fields {a line with a field missing stops the store with its line} -body {
+    sample_copy before {apply {{lines} {lset lines 30 [join [lrange [split [lindex $lines 30] \t] 0 end-1] \t]}}}
+} -returnCodes error -match glob -result {*/tt.tsv line 31: garbled line, 13 fields for 14 columns}
 
-test tables-row-missing {a table with one row short stops instead of misreading} -setup {
-    set dir [scratch]
-    file mkdir [file join $dir nfet_01v8_lvt]
-    set lines [split [read_text [file join $sample nfet_01v8_lvt tt.tsv]] \n]
-    write_text [file join $dir nfet_01v8_lvt tt.tsv] [join [lreplace $lines 40 40] \n]
+test tables-row-missing {a table with one row short stops instead of misreading} -body {
+    sample_copy before {apply {{lines} {lreplace $lines 40 40}}}
+} -returnCodes error -match glob -result {*the V_GS sweep at W, L, V_SB, V_DS = * differs from the first one}
+
+test tables-plane-missing {a body unit short of one V_SB plane stops} -body {
+    sample_copy before {apply {{lines} {
+        lsearch -all -inline -not -regexp $lines {^1\t4\t0\.4\t}
+    }}}
+} -returnCodes error -match glob -result {*the rows of W = 1 um, L = 4 um do not hold V_SB = 0, 0.1, 0.2, 0.4, 0.7, 1, 1.5 V as its unit line says}
+
+test tables-store-stale {a text changed after its store was written stops every lookup} -setup {
+    set dir [sample_copy after {raise_row 50}]
 } -body {
     tables::at nfet_01v8_lvt tt 1 8 0.45 0.5 $dir
 } -cleanup {
     discard $dir
-} -returnCodes error -match glob -result {*the V_GS sweep at W,L,V_DS = * differs from the first one}
+} -returnCodes error -match glob -result {*/tt.store was not written from */tt.tsv as it stands*}
+
+# a store whose numbers differ from its text while its header names the
+# text as it stands: only the comparison of the numbers can find it
+test tables-store-differs {a store that differs from its text fails the check} -setup {
+    set dir [sample_copy before {raise_row 100}]
+    set path [file join $dir nfet_01v8_lvt tt.tsv]
+    set store [tables::store_path $path]
+    set wrong [read_bytes $store]
+    file copy -force $sample_text $path
+    set good [file join $dir good.store]
+    tables::write_store $path $good nfet_01v8_lvt tt
+    regexp {text \S+ size \d+ crc \d+} [read_bytes $good] line
+    regexp {text \S+ size \d+ crc \d+} $wrong old
+    set handle [open $store wb]
+    puts -nonewline $handle [string map [list $old $line] $wrong]
+    close $handle
+} -body {
+    tables::check nfet_01v8_lvt tt $dir
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {*/tt.store differs from */tt.tsv: id_w at W = 1 um, L = *}
+
+test tables-command-check {saaexpsizer tables -check fails on a stale store and passes on a fresh one} -setup {
+    set stale [sample_copy after {raise_row 50}]
+} -body {
+    set bad [saaexpsizer tables -check -device nfet_01v8_lvt -corner tt -o $stale]
+    set good [saaexpsizer tables -check -device nfet_01v8_lvt -corner tt -o $sample]
+    list [dict get $bad status] [string match "saaexpsizer: */tt.store was not written from */tt.tsv as it stands*" [dict get $bad stderr]] \
+        [dict get $good status] [string trim [dict get $good stdout]]
+} -cleanup {
+    discard $stale
+} -result [list 1 1 0 "tables: every store agrees with its text (1 tables in $sample)"]
+
+test tables-store-damaged {a store whose block is damaged stops the lookup that reads it} -setup {
+    set dir [sample_copy after same]
+    set store [file join $dir nfet_01v8_lvt tt.store]
+    set bytes [read_bytes $store]
+    set at [expr {[string length $bytes] - 100}]
+    set handle [open $store wb]
+    puts -nonewline $handle [string replace $bytes $at $at [expr {[string index $bytes $at] eq "A" ? "B" : "A"}]]
+    close $handle
+} -body {
+    tables::at nfet_01v8_lvt tt 1 8 0.45 0.5 $dir
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {*/tt.store: the block of W = 1 um, L = 8 um is damaged}
+
+test tables-store-truncated {a truncated store stops} -setup {
+    set dir [sample_copy after same]
+    set store [file join $dir nfet_01v8_lvt tt.store]
+    set bytes [read_bytes $store]
+    set handle [open $store wb]
+    puts -nonewline $handle [string range $bytes 0 end-1000]
+    close $handle
+} -body {
+    tables::at nfet_01v8_lvt tt 1 8 0.45 0.5 $dir
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {*/tt.store: the block of W = 1 um, L = * runs past the end, the store is truncated}
+
+test tables-store-garbled {a store with a garbled header stops} -setup {
+    set dir [sample_copy after same]
+    set store [file join $dir nfet_01v8_lvt tt.store]
+    set bytes [read_bytes $store]
+    set handle [open $store wb]
+    puts -nonewline $handle [string map {"\nvds " "\nvds x"} $bytes]
+    close $handle
+} -body {
+    tables::at nfet_01v8_lvt tt 1 8 0.45 0.5 $dir
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {*/tt.store line *: 'x0.3' is not a number}
+
+test tables-store-empty {an empty store stops} -setup {
+    set dir [sample_copy after same]
+    write_text [file join $dir nfet_01v8_lvt tt.store] ""
+} -body {
+    tables::at nfet_01v8_lvt tt 1 8 0.45 0.5 $dir
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {*/tt.store: no data line, the store is truncated or garbled}
+
+test tables-store-check {the store of the sample passes the check against its text} -body {
+    tables::check nfet_01v8_lvt tt $sample
+} -result [list [file join $sample nfet_01v8_lvt tt.tsv]]
+
+# body effect on the sample: W 1 um, L 4 and 8 um have V_SB from 0 to 1.5 V,
+# L 5 and 6 um have none
+test tables-body-inside {a point just inside the V_SB axis is read, and V_SB lowers the current} -body {
+    set zero [tables::current nfet_01v8_lvt tt 1 4 0.45 0.5 $sample]
+    set some [tables::body_current nfet_01v8_lvt tt 1 4 0.5 0.5 0.15 $sample]
+    set more [tables::body_current nfet_01v8_lvt tt 1 4 0.5 0.5 0.25 $sample]
+    set top [tables::body_current nfet_01v8_lvt tt 1 4 0.45 0.5 1.5 $sample]
+    expr {$top < $more && $more < $some && $some < $zero}
+} -result 1
+
+test tables-body-grid {a point on a V_SB plane reads back its own row} -body {
+    set lines [split [read_text $sample_text] \n]
+    set row [lsearch -inline -regexp $lines {^1\t4\t0\.2\t0\.45\t0\.5\t}]
+    near [tables::body_current nfet_01v8_lvt tt 1 4 0.45 0.5 0.2 $sample] [lindex [split $row \t] 5] 1e-6
+} -result 1
+
+test tables-body-past {a point just past the V_SB axis is refused} -body {
+    tables::body_current nfet_01v8_lvt tt 1 4 0.45 0.5 1.5001 $sample
+} -returnCodes error -result {V_SB = 1.5001 V lies outside the nfet_01v8_lvt table at W = 1 um, L = 4 um (0 to 1.5 V); the table is never extrapolated}
+
+test tables-body-reverse {a forward-biased source is refused} -body {
+    tables::body_current nfet_01v8_lvt tt 1 4 0.45 0.5 -0.0001 $sample
+} -returnCodes error -match glob -result {V_SB = -0.0001 V lies outside the nfet_01v8_lvt table at W = 1 um, L = 4 um (0 to 1.5 V)*}
+
+test tables-body-unit {a length between a body unit and one without the axis is refused} -body {
+    tables::body_current nfet_01v8_lvt tt 1 4.5 0.45 0.5 0.1 $sample
+} -returnCodes error -result {V_SB = 0.1 V lies outside the nfet_01v8_lvt table at W = 1 um, L = 5 um (0 to 0 V); the table is never extrapolated}
+
+test tables-body-unit-below {a length between a unit without the axis and a body unit above it is refused} -body {
+    tables::body_current nfet_01v8_lvt tt 1 7 0.45 0.5 0.1 $sample
+} -returnCodes error -result {V_SB = 0.1 V lies outside the nfet_01v8_lvt table at W = 1 um, L = 6 um (0 to 0 V); the table is never extrapolated}
+
+test tables-body-zero {a unit without the axis reads at V_SB = 0} -body {
+    expr {[tables::body_current nfet_01v8_lvt tt 1 5.5 0.45 0.5 0 $sample] > 0}
+} -result 1
 
 test tables-device-nokit {the device nokit is refused} -body {
     tables::at nokit tt 1 8 0.45 0.5 $sample
@@ -143,6 +316,24 @@ foreach order {plain dip} {
         list [near $n 1.3 0.01] [near $ispec 1e-7 0.02]
     } -result {1 1}
 }
+
+# below the least current the drain leakage of a deeply off gate rises
+# again, here with twice the weak-inversion slope, and must not set n
+test tables-specific-leakage {the slope factor is read above the least current} -body {
+    lassign [ekv_sweep 1.3 1e-7 0.025852 plain] vgs id gm
+    set step [expr {[lindex $vgs 1] - [lindex $vgs 0]}]
+    set low_vgs {}
+    set low_id {}
+    set low_gm {}
+    for {set k 10} {$k >= 1} {incr k -1} {
+        set current [expr {[lindex $id 0] * exp(2 * $k * $step / (1.3 * 0.025852))}]
+        lappend low_vgs [expr {[lindex $vgs 0] - $k * $step}]
+        lappend low_id $current
+        lappend low_gm [expr {2 * $current / (1.3 * 0.025852)}]
+    }
+    lassign [tables::specific_current [concat $low_vgs $vgs] [concat $low_id $id] [concat $low_gm $gm] 0.025852] n ispec
+    list [near $n 1.3 0.01] [near $ispec 1e-7 0.02]
+} -result {1 1}
 
 test tables-specific-flat {a sweep that never leaves weak inversion is refused} -body {
     set vgs {0 0.01 0.02}
@@ -230,8 +421,8 @@ test tables-built {every table of the plan is built} -body {
     set absent
 } -result {}
 
-# off the grid in V_GS, V_DS and L, for each polarity
-test tables-direct {an interpolated point against a direct ngspice run of the unit, within 1 %} -setup {
+# off the grid in V_GS, V_DS and L for each polarity, and in V_SB
+test tables-direct {interpolated points, two with the bulk off the source, against direct ngspice runs, within 1 %} -setup {
     set dir [scratch]
     set library [tables::library]
     write_text [file join $dir direct.sp] [join [list \
@@ -241,9 +432,14 @@ test tables-direct {an interpolated point against a direct ngspice run of the un
         "xn dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=7" \
         "vdp dp 0 -0.5" "vgp gp 0 -0.62" \
         "xp dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt w=10 l=9" \
+        "vdbn dbn 0 0.55" "vgbn gbn 0 0.71" "vbn bn 0 -0.09" \
+        "xbn dbn gbn 0 bn sky130_fd_pr__nfet_01v8_lvt w=0.9 l=3.6" \
+        "vdbp dbp 0 -0.4" "vgbp gbp 0 -0.6" "vbp bp 0 0.3" \
+        "xbp dbp gbp 0 bp sky130_fd_pr__pfet_01v8_lvt w=5 l=4" \
         ".control" "op" \
         "print @m.xn.msky130_fd_pr__nfet_01v8_lvt\[id\] @m.xn.msky130_fd_pr__nfet_01v8_lvt\[gm\]" \
         "print @m.xp.msky130_fd_pr__pfet_01v8_lvt\[id\] @m.xp.msky130_fd_pr__pfet_01v8_lvt\[gm\]" \
+        "print @m.xbn.msky130_fd_pr__nfet_01v8_lvt\[id\] @m.xbp.msky130_fd_pr__pfet_01v8_lvt\[id\]" \
         ".endc" ".end"] \n]\n
 } -body {
     set result [run -directory $dir -limit 120 ngspice -b direct.sp]
@@ -259,11 +455,16 @@ test tables-direct {an interpolated point against a direct ngspice run of the un
     set p [tables::at pfet_01v8_lvt tt 10 9 0.5 0.62 $built]
     set n_table_id [expr {[dict get $n id_w] * 1}]
     set p_table_id [expr {[dict get $p id_w] * 10}]
+    set bn_id [dict get $printed {xbn.msky130_fd_pr__nfet_01v8_lvt[id]}]
+    set bp_id [expr {abs([dict get $printed {xbp.msky130_fd_pr__pfet_01v8_lvt[id]}])}]
+    set bn_table_id [expr {0.9 * [tables::body_current nfet_01v8_lvt tt 0.9 3.6 0.55 0.71 0.09 $built]}]
+    set bp_table_id [expr {5 * [tables::body_current pfet_01v8_lvt tt 5 4 0.4 0.6 0.3 $built]}]
     list [near $n_table_id $n_id 0.01] [near [expr {$n_table_id * [dict get $n gm_id]}] $n_gm 0.01] \
-        [near $p_table_id $p_id 0.01] [near [expr {$p_table_id * [dict get $p gm_id]}] $p_gm 0.01]
+        [near $p_table_id $p_id 0.01] [near [expr {$p_table_id * [dict get $p gm_id]}] $p_gm 0.01] \
+        [near $bn_table_id $bn_id 0.01] [near $bp_table_id $bp_id 0.01]
 } -cleanup {
     discard $dir
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 # n by hand from the BSIM4 parameters of the continuous nfet_01v8_lvt
 # model, bin L 4 to 8 um and W 1 to 3 um (binned in metres):
@@ -308,4 +509,5 @@ test tables-nvt-range {nfet_03v3_nvt interpolates from L = 0.5 um to 0.9 um and 
         [catch {tables::at nfet_03v3_nvt tt 0.42 0.901 0.45 0.5 $built} message] $message
 } -result {1 1 {L = 0.901 um lies outside the nfet_03v3_nvt table (0.5 to 0.9 um); the table is never extrapolated}}
 
+discard $sample
 cleanupTests

@@ -4,12 +4,16 @@ set cases [file join $root tests cases]
 
 # the design file with other wiring estimates in fF: to other nets, to A
 # and to IREF
-proc design_with_wiring {dir rest to_a to_iref} {
+proc design_with_wiring {dir rest to_a to_iref {coupling {D1 0.75}}} {
     set text [read_text [file join $::root design pseudoexp.tcl]]
     foreach {param value} [list cp_wiring_ff $rest c1_wiring_ff $to_a c2_wiring_ff $to_iref] {
         if {![regsub -line "^param $param .*\$" $text "param $param $value" text]} {
             error "design/pseudoexp.tcl has no param $param"
         }
+    }
+    regsub -all -line {^coupling .*$} $text "" text
+    foreach {net value} $coupling {
+        append text "coupling $net $value\n"
     }
     set path [file join $dir design.tcl]
     write_text $path $text
@@ -47,6 +51,42 @@ foreach {name estimates status term} {
         discard $dir
     } -result [list $status 1]
 }
+
+# the fixture couples the floating gate to D1, which moves, by 0.75 fF
+foreach {name coupling status term} {
+    moving-inside  {D1 0.8333}   0 {}
+    moving-past    {D1 0.8334}   1 {to D1 0.75 fF against coupling D1 = 0.8334 fF}
+    moving-low     {D1 0.6819}   0 {}
+    moving-under   {D1 0.6818}   1 {to D1 0.75 fF against coupling D1 = 0.6818 fF}
+    moving-absent  {}            1 {to D1 0.75 fF, which the design file does not couple}
+    moving-extra   {D1 0.75 PB 0.2} 1 {to PB 0.00 fF against coupling PB = 0.2 fF}
+} {
+    test wiring-check-$name "wiring to the moving nets against $coupling fF" -setup {
+        set dir [scratch]
+    } -body {
+        set result [saaexpsizer -design [design_with_wiring $dir 1 2 1 $coupling] \
+            wiring pseudoexp -netlist [file join $cases extracted_fg.spice] -check]
+        list [dict get $result status] [expr {$status == 0 || [string match "*not within 10 %*$term*" [dict get $result stderr]]}]
+    } -cleanup {
+        discard $dir
+    } -result [list $status 1]
+}
+
+# 0.0999 fF to RSTB is just under the 0.1 fF that a moving net must reach,
+# and 0.1 fF to RSTI reaches it
+test wiring-moving-least {a moving net under 0.1 fF stays in the fixed part, one at 0.1 fF must be coupled} -setup {
+    set dir [scratch]
+} -body {
+    set without [saaexpsizer -design [design_with_wiring $dir 1.1999 2 1] \
+        wiring pseudoexp -netlist [file join $cases extracted_fg_small.spice] -check]
+    set with [saaexpsizer -design [design_with_wiring $dir 1.1999 2 1 {D1 0.75 RSTI 0.1}] \
+        wiring pseudoexp -netlist [file join $cases extracted_fg_small.spice] -check]
+    list [dict get $without status] \
+        [string match "*to RSTI 0.10 fF, which the design file does not couple" [string trim [dict get $without stderr]]] \
+        [dict get $with status] [string match "*RSTB*" [dict get $with stdout]]
+} -cleanup {
+    discard $dir
+} -result {1 1 0 0}
 
 test wiring-missing {a missing extracted netlist stops the tool} -body {
     set result [saaexpsizer wiring pseudoexp -netlist [file join $cases no_such_netlist.spice]]

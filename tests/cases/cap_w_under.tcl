@@ -4,10 +4,26 @@ kit sky130A
 
 param iref 10e-6
 param vdd_min 1.35
-param cp_gate_ff 281
-param cp_wiring_ff 36
-param c1_wiring_ff 78
-param c2_wiring_ff 51
+param cp_gate_ff 280
+param cp_wiring_ff 42.7
+param c1_wiring_ff 84.1
+param c2_wiring_ff 52.6
+
+# part of cp_wiring_ff on nets that move at the release, in fF
+coupling VH 4.21
+coupling D1 3.91
+coupling IOUT 3.83
+coupling PB 1.95
+coupling IIN 1.77
+coupling IEXP 1.15
+coupling RSTI 0.79
+coupling RSTB 0.71
+coupling LV 0.66
+coupling RSTDB 0.36
+coupling RDL2 0.29
+coupling RD 0.21
+coupling RSTD 0.17
+coupling RDL1 0.14
 
 # matched NMOS array, one unit device
 device MA   nfet_01v8_lvt w 0.9 l 3.6 units 4
@@ -18,7 +34,7 @@ device MAX  nfet_01v8_lvt w 0.9 l 3.6 units 8
 device MBC  nfet_01v8_lvt w 0.9 l 3.6 units 8
 
 # constant copy, its length centred on the schematic's transfer
-device MBH  nfet_01v8_lvt w 0.9 l 3.8 units 2
+device MBH  nfet_01v8_lvt w 0.9 l 4.0 units 2
 
 # PMOS banks
 device MPB  pfet_01v8_lvt w 5 l 4 units 2
@@ -93,5 +109,5 @@ device NORP1 pfet_01v8 w 0.84 l 0.15 units 1
 device NORP2 pfet_01v8 w 0.84 l 0.15 units 1
 
 # coupling capacitors, C1 from A and C2 from B to the floating gate
-capacitor C1 w 1.995 l 12.18 units 4
-capacitor C2 w 12.64 l 12.64 units 3
+capacitor C1 w 1.995 l 12.4 units 4
+capacitor C2 w 12.58 l 12.58 units 3

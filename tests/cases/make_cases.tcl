@@ -41,6 +41,11 @@ set cases {
     role_twice     {twice device MB}
     param_missing  {drop param cp_gate_ff}
     model_unknown  {model MAC nfet_nomodel}
+    coupling_twice {twice coupling D1}
+    coupling_fg    {add "coupling FG 0.1"}
+    coupling_negative {add "coupling EN -0.01"}
+    coupling_over  {fill 0.01}
+    coupling_full  {fill 0}
 }
 
 proc find_line {lines command name} {
@@ -95,6 +100,19 @@ proc change {lines action args} {
         }
         add {
             return [linsert $lines end-1 [lindex $args 0]]
+        }
+        fill {
+            # EN takes the rest of cp_wiring_ff, and the extra fF beyond it
+            set rest 0.0
+            foreach line $lines {
+                set words [regexp -all -inline {\S+} $line]
+                if {[lrange $words 0 1] eq {param cp_wiring_ff}} {
+                    set rest [expr {$rest + [lindex $words 2]}]
+                } elseif {[lindex $words 0] eq "coupling"} {
+                    set rest [expr {$rest - [lindex $words 2]}]
+                }
+            }
+            return [linsert $lines end-1 [format "coupling EN %.4f" [expr {$rest + [lindex $args 0]}]]]
         }
     }
     error "unknown change $action"

@@ -13,10 +13,10 @@ close $handle
 # one candidate of each set, the one that the sizing chose, keeps the
 # sizing short
 set single {
-    {^candidates nmos_unit .*$} {candidates nmos_unit {1 5}}
-    {^candidates pmos_bank .*$} {candidates pmos_bank {5 3}}
-    {^candidates mirror_unit .*$} {candidates mirror_unit {9.2 9.2}}
-    {^candidates k1 .*$} {candidates k1 0.49}
+    {^candidates nmos_unit .*$} {candidates nmos_unit {0.9 3.6}}
+    {^candidates pmos_bank .*$} {candidates pmos_bank {5 4}}
+    {^candidates mirror_unit .*$} {candidates mirror_unit {3 8}}
+    {^candidates k1 .*$} {candidates k1 0.5}
 }
 
 set cases {

@@ -25,15 +25,27 @@ The report "First sign-off run of pseudoexp" gives the checks, the area and the 
 
 ## Tables
 
-`saaexpsizer tables` runs the hand-written control script `sim/sweep.ctl` once for each device and corner, in its own folder and with one ngspice thread, on the continuous models of the kit's combined library that sign-off also simulates with, and writes `build/tables/DEVICE/CORNER.tsv` with I_D/W, gm/I_D, gds/I_D, V_T, V_DSAT, the gate capacitances and the inversion coefficient over a V_GS sweep at several V_DS for every unit W and L of `sim/plan.tcl`. The devices are nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, pfet_01v8 and nfet_01v8, and the corners tt, ss_cold and ff_hot of the specification with sf and fs at -40 C and 125 C. `-device`, `-corner` (comma-separated lists), `-j` (runs at once, the number of processors by default) and `-o` narrow a run. `lib/tables.tcl` interpolates the tables and answers the inverse questions of sizing, and refuses every point outside them. `doc/tables.md` describes the tables and shows where the design's units operate. It and its figures under `doc/tables/` are written by `saaexpsizer tabledoc` from built tables, so `make tabledoc` renews them.
+`saaexpsizer tables` runs the hand-written control script `sim/sweep.ctl` once for each device and corner, in its own folder and with one ngspice thread, on the continuous models of the kit's combined library that sign-off also simulates with, and writes `build/tables/DEVICE/CORNER.tsv` with I_D/W, gm/I_D, gds/I_D, V_T, V_DSAT, the gate capacitances and the inversion coefficient over a V_GS sweep at several V_DS for every unit W and L of `sim/plan.tcl`. The units of the devices whose source leaves the bulk (the switches, the MBC strings, the PMOS bank and mirror behind the header) are swept again at six reverse biases of the bulk, up to 1.5 V. The devices are nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, pfet_01v8 and nfet_01v8, and the corners tt, ss_cold and ff_hot of the specification with sf and fs at -40 C and 125 C. `-device`, `-corner` (comma-separated lists), `-j` (runs at once, the number of processors by default) and `-o` narrow a run.
+
+Beside each text table the run writes a compact store, `CORNER.store`, in single precision with each unit as one block, reads it back and compares every number with the text. Every lookup reads the store: it checks that the text beside it is the one it was written from, and reads only the blocks of the units that it needs. `saaexpsizer tables -check` compares every store with its text again. `lib/tables.tcl` interpolates the stores and answers the inverse questions of sizing, and refuses every point outside them, a V_SB outside a unit's axis among them. `doc/tables.md` describes the tables and shows where the design's units operate. It and its figures under `doc/tables/` are written by `saaexpsizer tabledoc` from built tables, so `make tabledoc` renews them.
+
+| table run, 35 jobs on 8 processors (`saaexpsizer tables -j 8`) | wall time | text | stores |
+|---|---|---|---|
+| before the V_SB axis (commit 5b29260) | 49 s | 395 MB | none |
+| with the V_SB axis and V_GS from -1.8 V (this commit) | 72 s, 551 MB resident in the largest job | 624 MB | 203 MB |
 
 ## Prediction
 
-`saaexpsizer predict pseudoexp` solves the cell's DC equations on the tables, for the reset and then the active state at x = -0.5, 0 and +0.5, at each corner of the specification and each supply. It writes the pin currents and the voltages of A, IREF, FG, PB and D1 to `build/predict/pseudoexp.tsv` (every branch current beside it) and prints them. `-corner` and `-vdd` narrow it, and `-o` names the file. A loop without headroom stops with the path that lacks it. The manual "Prediction of pseudoexp" under `doc/` gives the equations and the comparison with the predict bench.
+`saaexpsizer predict pseudoexp` solves the cell's DC equations on the tables, for the reset and then the active state at x = -0.5, 0 and +0.5, at each corner of the specification and each supply. Every device is taken at its own V_SB, each unit of an MBC string is a device of its own with the node between them solved, and the floating gate carries its wiring to A, to IREF and to every net that moves at the release. It writes the pin currents and the voltages of A, IREF, FG, PB and D1 to `build/predict/pseudoexp.tsv` (every branch current beside it) and prints them. `-corner` takes any corner of the specification or a crossing (sf_cold, sf_hot, fs_cold, fs_hot, ff_hot_highc, ss_cold_lowc), `-vdd` any supply up to 1.8 V, and `-o` names the file. A loop without headroom stops with the path that lacks it. The manual "Prediction of pseudoexp" under `doc/` gives the equations and the comparison with the predict bench.
+
+| prediction, one process on an idle 8-core machine, wall time and largest resident memory | one corner and supply (tt, 1.35 V) | every corner and supply |
+|---|---|---|
+| text tables, MBC as one device (commit 5b29260 with its own tables) | 6.3 s, 508 MB | 25.7 s, 1317 MB |
+| stores, body effect, strings and moving nets (this commit) | 0.62 s, 17 MB | 3.5 s, 28 MB |
 
 ## Sizing
 
-`saaexpsizer size pseudoexp` writes `design/pseudoexp.tcl` from the design point `design/pseudoexp.point` (I_O, the supply range, the margins asked for, the wiring of the floating gate, the unit counts, the candidate units and the switches, header and logic as they stand), the tables and the prediction. For every combination of candidate units it sizes C1 for the k1 asked for, solves the cell at every corner and supply and at the crossings, tunes the length of MBH on the predicted exponential curve, plans the layout and keeps the figures with the plan's bounding box. The candidates that hold the squarer and exponential rows with the margins are then checked in order of their box, smallest first, until one meets every check. For each, the transfer bench runs on the schematic at every case, MBH is centred on that transfer, because the prediction reads a few tenths of a dB off at some corners, and the squarer and exponential margins are held again on the schematic. The other checks are the mismatch row with weights from paired transients, and, by transients on the schematic, the charge injection of SR1, the reset's distance from its final gate voltage when RST falls, and the enabled supply current with the current that charges the banks' gates at the wake-up. The tool reports the headroom at ss_cold and the lowest supply, the floating-gate capacitances with the wiring of the design point, the droop, the injection and the wake-up at every case. The report goes to `build/sizing/pseudoexp.md`, and nothing is written when the sizing fails. It takes about half an hour on 8 processors and is run by hand, not by `make`. `saaexpsizer wiring pseudoexp -netlist FILE` reads the floating gate's wiring to A, to IREF and to other nets from an extraction and compares it with the design file, which is how the wiring line of the design point is renewed. The manual "Sizing of pseudoexp" under `doc/` gives the method and the result.
+`saaexpsizer size pseudoexp` writes `design/pseudoexp.tcl` from the design point `design/pseudoexp.point` (I_O, the supply range, the margins asked for, the wiring of the floating gate, the unit counts, the candidate units and the switches, header and logic as they stand), the tables and the prediction. For every combination of candidate units it sizes C1 for the k1 asked for, solves the cell at every corner and supply and at the crossings, tunes the length of MBH on the predicted exponential curve, plans the layout and keeps the figures with the plan's bounding box. The candidates that hold the squarer and exponential rows with the margins are then checked in order of their box, smallest first, until one meets every check. For each, the transfer bench runs on the schematic at every case, MBH is centred on that transfer, because the prediction reads a few tenths of a dB off at some corners, and the squarer and exponential margins are held again on the schematic. The other checks are the mismatch row with weights from paired transients, and, by transients on the schematic, the charge injection of SR1, the reset's distance from its final gate voltage when RST falls, and the enabled supply current with the current that charges the banks' gates at the wake-up. The tool reports the headroom at ss_cold and the lowest supply, the floating-gate capacitances with the wiring of the design point, the droop, the injection and the wake-up at every case. The report goes to `build/sizing/pseudoexp.md`, and nothing is written when the sizing fails. It took 11 minutes with six jobs on an 8-core machine in the run that wrote the design file of this commit, and is run by hand, not by `make`. `saaexpsizer wiring pseudoexp -netlist FILE` reads the floating gate's wiring to A, to IREF and to other nets from an extraction, and the part of the last that lies on each net which moves at the release or with x, and compares them with the design file (`-check` fails when one stands more than 10 % off, or when a moving net with 0.1 fF or more is not in the design file). That is how the wiring and coupling lines of the design point are renewed. The manual "Sizing of pseudoexp" under `doc/` gives the method and the result.
 
 ## Testbenches
 
@@ -58,7 +70,7 @@ Runs outside CI:
 ## Use
 
     make          # netlist, layout script, GDS and LEF, tables and prediction under build/
-    make tables   # the gm/ID tables alone
+    make tables   # the gm/ID tables and their stores alone
     make predict  # the prediction, from the tables
     make guard_ring   # the guard-ring check on the built GDS
     make test     # unit tests, ending in one line 'N passed, N failed'
@@ -66,7 +78,7 @@ Runs outside CI:
 
 ## Tests
 
-`make test` runs every `tests/*.test` file in a tclsh of its own and ends with one line 'N passed, N failed'. A measurement of the project is product code, so its tests hold a case just past each limit, unequal values in both orders wherever it picks the largest, and a missing or garbled input, which must fail. `tests/accuracy.test` runs the transfer bench again with the trapezoidal method and a ten times finer step. A test that fails on the present design stays in, listed with its reason among the known misses of `tests/all.tcl`, which count as failed but leave the exit status alone. Inputs written here are under `tests/cases/`, and the planted faults of sign-off, each a patch whose first lines say that it is a deliberate test bug, under `tests/faults/`. The two that change the design file, sigma_ratio and coupling_cap_small, are written against it by `sh tests/faults/make_design_faults.sh` after each sizing.
+`make test` runs every `tests/*.test` file in a tclsh of its own and ends with one line 'N passed, N failed'. A measurement of the project is product code, so its tests hold a case just past each limit, unequal values in both orders wherever it picks the largest, and a missing or garbled input, which must fail. `tests/accuracy.test` runs the transfer bench again with the trapezoidal method and a ten times finer step. A test that fails on the present design stays in, listed with its reason among the known misses of `tests/all.tcl`, which count as failed but leave the exit status alone. A known miss that passes again is reported, and its entry then leaves the list with the figure that met it in the closing note of the change. Inputs written here are under `tests/cases/`, and the planted faults of sign-off, each a patch whose first lines say that it is a deliberate test bug, under `tests/faults/`. The two that change the design file, sigma_ratio and coupling_cap_small, are written against it by `sh tests/faults/make_design_faults.sh` after each sizing.
 
 ## Guard-ring check
 

@@ -149,7 +149,7 @@ With the full reset the exponential stays between -0.65 dB and +0.05 dB, so the 
 
 The power-down current misses at ff_hot for another reason. An operating point of the schematic with EN low, at ff_hot and 1.5 V, put 249 nA into VDD, and the device currents of that point show where it goes. The six units of the header MH pass 5.6 pA in all, but the EN and RST logic is drawn from nfet_01v8 and pfet_01v8 at L = 0.15 um, which sits outside the header. The inverters on RST, on the delayed RST and on the delayed EN leak 65.9 nA each through their off device, the NOR that ends the bank-gate pull-down 37 nA, and the pull-ups PUD1 and PUPB 10 nA and 4 nA. The architecture's leakage budget (section Current budget) covers the PMOS banks and the header only. Longer gates in the logic are part of the sizing step.
 
-The area grew from 12170 um2 to 12850 um2 because the layout placed SWG in a column of its own. Bringing the cell under 4000 um2 was the floorplan work that followed the sizing step; the compact floor of the report "Sizing of pseudoexp" measures 3898.9 um2 in its sign-off run.
+The area grew from 12170 um2 to 12850 um2 because the layout placed SWG in a column of its own. Bringing the cell under 4000 um2 was the floorplan work that followed the sizing step; the present cell of the report "Sizing of pseudoexp" measures 3870.2 um2 in its sign-off run.
 
 ## Faults
 

@@ -4,125 +4,145 @@
 
 ## Equations
 
-Every device is the table curve of its unit, I_D = N W (I_D/W)(V_GS, V_DS, L), at its own terminal voltages, with the source taken at the lower terminal of an NMOS and the higher one of a PMOS. A string of series units (MBC) counts as one device of the summed length. A device with its drain or source on LV, the node of the level detector that ends the bank-gate pull-down, is left out: once the pull-down has ended, the REP units hold LV at VH with no V_DS, and the leakage of the off load LD and of PDLV is not carried. Below the first V_DS of the table (10 mV) the channel is taken as linear. No square law enters anywhere.
+Every device is the table curve of its unit, I_D = N W (I_D/W)(V_GS, V_DS, V_SB, L), at its own terminal voltages, with the source taken at the lower terminal of an NMOS and the higher one of a PMOS, and the bulk on VSS for an NMOS and on VDD for a PMOS, as the netlist has them. The bank and the mirror behind the header (MPB, MPS, MPR, MP1, MPA) have their sources on VH and so see V_BS = VDD - V_VH, and the switches see their full source voltage. A string of series units (MBC) is one device for each unit, the strings in parallel, and the node between the two units of a string (MBC_M1) is one of the unknowns, so the upper unit sees its own V_SB, 67 mV to 95 mV from ss_cold to ff_hot. A device with its drain or source on LV, the node of the level detector that ends the bank-gate pull-down, is left out, and the load LD with it as a whole string: once the pull-down has ended, the REP units hold LV at VH with no V_DS, and the leakage of the off load LD and of PDLV is not carried. Below the first V_DS of the table (10 mV) the channel is taken as linear. No square law enters anywhere.
 
-The circuit is the netlist of the cell itself, every role of `lib/pseudoexp.tcl` with the sizes of `design/pseudoexp.tcl`, together with the bench around it: I_O into IREF, I_IN = x I_O into IIN, IEXP into two pfet_01v8_lvt diodes of 5 um by 1 um on a supply of their own, and IOUT held at the voltage of D1. The logic nodes sit at their rails in each state, so every off device of the logic, the power-down pull-ups and pull-downs and every off switch leak as the tables give at their V_GS, which reaches -1.2 V. This carries the leakage of the MPR drain switch, SR1 and SI2 into A, D1 and PB (design review, entry 19).
+The circuit is the netlist of the cell itself, every role of `lib/pseudoexp.tcl` with the sizes of `design/pseudoexp.tcl`, together with the bench around it: I_O into IREF, I_IN = x I_O into IIN, IEXP into two pfet_01v8_lvt diodes of 5 um by 1 um on a supply of their own, and IOUT held at the voltage of D1. The logic nodes sit at their rails in each state, so every off device of the logic, the power-down pull-ups and pull-downs and every off switch leak as the tables give at their V_GS, which reaches -1.8 V for the low-threshold devices. This carries the leakage of the MPR drain switch, SR1 and SI2 into A, D1 and PB (design review, entry 19).
 
-1. Reset, with RST high: SR1 ties the floating gate to A, so MF is diode-connected, MPR feeds A through SWR, and IIN is steered to IEXP. Kirchhoff's current law at VH, PB, IREF, A, D1, RD, IIN and IEXP gives the stored gate voltage V_A0 = V_FG.
+1. Reset, with RST high: SR1 ties the floating gate to A, so MF is diode-connected, MPR feeds A through SWR, and IIN is steered to IEXP. Kirchhoff's current law at VH, PB, IREF, A, D1, RD, IIN, IEXP and MBC_M1 gives the stored gate voltage V_A0 = V_FG and every other node voltage of the reset.
 2. Release: the floating gate keeps its charge, so
 
-       V_FG = V_A0 + k1 (V_A - V_A0) + k2 (V_B - V_B0)
+       V_FG = V_A0 + k1 (V_A - V_A0) + k2 (V_B - V_B0) + sum_j (W_j / C_T) (V_j - V_j0)
        k1 = (C1 + W_A + C_GD) / C_T,   k2 = (C2 + W_B) / C_T,   C_T = C1 + W_A + C2 + W_B + C_GG + C_W
 
-   where C_GG and C_GD are the gate and gate-drain capacitances of the 16 MF units from the tables, averaged between the reset and the active point, and W_A, W_B and C_W are the floating gate's wiring to A, to IREF and to the other nets, the terms `c1_wiring_ff`, `c2_wiring_ff` and `cp_wiring_ff` of the design file. The wiring does not follow the MIM corner. C1 and C2 come from the continuous MIM model of the kit at the corner's capacitor setting (nominal at tt, high at ss_cold, low at ff_hot).
-3. Active, with RST low: the same node equations with SR1, SWR and SI2 off, SWG and SI1 on, and the floating gate bound as above.
+   where C_GG and C_GD are the gate and gate-drain capacitances of the 16 MF units from the tables, averaged between the reset and the active point, and W_A, W_B and C_W are the floating gate's wiring to A, to IREF and to the other nets, the terms `c1_wiring_ff`, `c2_wiring_ff` and `cp_wiring_ff` of the design file. The sum runs over the nets that move at the release or with x (the reset logic, D1, IOUT, IEXP, IIN, PB, VH, LV and RD): W_j is the part of C_W on net j, a `coupling` line of the design file, and V_j - V_j0 is the net's step from the reset to the active point, from its logic levels or from the two solutions. The wiring does not follow the MIM corner. C1 and C2 come from the continuous MIM model of the kit at the corner's capacitor setting (nominal at tt, high at ss_cold, low at ff_hot).
+3. Active, with RST low: the same node equations with SR1, SWR and SI2 off, SWG and SI1 on, and the floating gate bound as above. C_GG and C_GD are taken again at the new point until k1 moves by less than 1e-6, at most three times.
 
-Newton's method solves each state with a numerical Jacobian, a step of at most 0.1 V and node voltages held between VSS and VDD. It stops when no node moves by more than 1 nV, and it is bounded by a count of 80 iterations. Running out of them is an error. After each solution every device on a path of the architecture's headroom table (MPS, MF, MBC, MA, MPR, MPA, MAX, MBH and MAC) must have V_DS of at least its V_DSAT from the tables. Otherwise the command stops and names the path, for example `ss_cold, 1.1 V, reset: path VDD, MH, MPB, MBC lacks headroom (MBC has V_DS 0.025 V against V_DSAT 0.313 V)`.
+Newton's method solves each state. Each device's partial derivatives come from a step of 1 uV on each of its own terminals that depends on an unknown, through the floating gate's form where the terminal is FG, so that one Jacobian costs a few table lookups per device. The step is at most 0.1 V, node voltages are held between VSS and VDD, and the solver stops when no node moves by more than 1 nV. It is bounded by a count of 80 iterations, and running out of them is an error. After each solution every device on a path of the architecture's headroom table (MPS, MF, MBC, MA, MPR, MPA, MAX, MBH and MAC) must have V_DS of at least its V_DSAT from the tables, at its own V_SB. For the MBC strings that is the upper unit, because the lower one runs below 0.1 V by design. Otherwise the command stops and names the path, for example `ss_cold, 1.1 V, reset: path VDD, MH, MPB, MBC lacks headroom (MBC has V_DS 0.025 V against V_DSAT 0.313 V)`. A bias outside a table's axes, V_SB among them, stops with the device and the axis. The prediction leaves out the charge that SR1's channel and overlaps put on the floating gate as it opens, about +0.25 mV (report "Sizing of pseudoexp", section Charge injection of SR1), and it assumes that the reset has settled.
 
-The tables hold no body effect, because their bulk is tied to the source. The devices whose source leaves the bulk are the switches and the upper unit of each MBC string, which is why MBC is taken as one device of twice the length. That is an approximation whose error grows as the unit gets shorter: an ngspice operating point at tt with V_GS = 0.78 V and V_DS = 0.61 V gives 1.219 uA for a string of two 1 um by 5 um units, 1.276 uA for one 1 um by 10 um device (the prediction's figure) and 1.311 uA for two units solved on the tables without body effect, so the sized cell's MBC carries 4.5 % less than predicted (run by hand in the session of the sizing, not kept). The prediction leaves out the charge that SR1 injects at release, and it assumes that the reset has settled.
+The command answers every corner that the library knows: tt, ss_cold and ff_hot of the specification, the process crossings sf_cold, sf_hot, fs_cold and fs_hot with nominal capacitors, and the MIM crossings ff_hot_highc and ss_cold_lowc. Supplies from 0 V to the devices' 1.8 V rating are accepted, and a supply without headroom is refused with its path.
+
+The tables are read from their stores, and only the blocks of the units and lengths that the design uses. On an idle 8-core machine of this project, one corner and supply (tt, 1.35 V) takes 0.62 s and 17 MB, and every corner and supply 3.5 s and 28 MB, in one process. With the text tables of the previous commit (5b29260), and MBC as one device, the same two runs took 6.3 s and 508 MB, and 25.7 s and 1317 MB, almost all of it in reading the text.
 
 ## Checks
 
-`tests/predict.test` holds the hand checks and the tests of the solver. The known misses among them are listed, with their figures, in `tests/all.tcl`.
+`tests/predict.test` holds the hand checks and the tests of the solver, and `tests/tables.test` those of the tables and the store.
 
 | check | hand or second figure | prediction | result |
 |---|---|---|---|
 | MIM unit of 20 um by 20 um, nominal | 812.05 fF | 812.05 fF | within 0.1 % |
 | k1 of the first layout at tt, 1.5 V, x = 0, from C1, C2 and 2/3 C_ox W L of MF | 0.4996 | 0.5006 | within 2 % |
-| I_OUT of the first layout in strong inversion, tt, 1.35 V, x = +0.5, square law with k1 = 0.4996 | 5.620 uA | 5.745 uA | 2.2 % apart, a listed miss |
-| branches of the schematic of the sized cell at tt, 1.5 V after the specified wake-up | ngspice | | MB, MBH, MBC, MPB, MPS, MPR, MH, SWG and SI1 within 5 %; MA, MAC and MAX 10.0 % and 5.1 % low at x = -0.5 and 0, MP1 and MPA 8.5 % and 5.3 % low, MF 6.2 % low at x = -0.5, listed misses |
+| I_OUT of the first layout in strong inversion, tt, 1.35 V, x = +0.5, square law with k1 = 0.4996 | 5.620 uA | 5.693 uA | 1.3 % apart, within 2 % |
+| one MBC string of the sized cell at the reset bias of tt, 1.5 V (V_GS 0.7469 V, drain 0.7262 V), against an ngspice operating point of the two units | 1.2115 uA, middle node 79.9 mV | 1.2152 uA, 79.5 mV | within 0.5 % (0.30 %) |
+| the same bias on one device of twice the length, the old model of the string | 1.2915 uA by ngspice | 1.2910 uA | the string carries 6.2 % less than that device |
+| body-effect points of the tables (nfet_01v8_lvt 0.9 um by 3.6 um at V_SB = 0.09 V, pfet_01v8_lvt 5 um by 4 um at V_BS = 0.3 V) | ngspice | | within 1 % |
+| branches of the schematic of the sized cell at tt, 1.5 V and 1.35 V after the specified wake-up | ngspice | | MA, MB, MF, MAC, MAX, MBH, MBC, MPB, MPS, MPR, MP1, MPA, MH, SWG and SI1 within 5 % at every x; the largest, +4.0 %, is MAX at 1.35 V and x = -0.5, where the schematic lacks the floating gate's wiring that the prediction carries |
 | a device on LV, the level detector's node, tied to VH | none, by construction | no current | `predict-ties`, which also checks that MPB beside it carries current |
 
-The square-law check misses because the kit's curve at an inversion coefficient of 20 to 35 is not square law. With the supply at 1.35 V the mirrors add about 0.1 % to it. The branch misses follow the MBC strings, which carry 4.5 % less than the prediction's one device of twice the length (section Equations); the bank that they set runs low against the bench's I_O and I_IN, and the miss grows towards x = -0.5, where MA also runs near an inversion coefficient of 2.
-
-The solver tests stop on a supply of 1.1 V at ss_cold with the path that lacks headroom, on a missing table, a garbled design file and the kit name nokit, and when the iteration bound is set to 2. Each leaves the previous prediction file in place.
+The solver tests stop on a supply of 1.1 V at ss_cold with the path that lacks headroom, on a missing table, a garbled design file and the kit name nokit, on a corner that the prediction does not know and on a supply over 1.8 V, and when the iteration bound is set to 2. Each leaves the previous prediction file in place. The command answers sf_cold and ff_hot at 1.35 V and 1.8 V.
 
 ## Predicted against simulated
 
-The figures below come from the whole `signoff run signoff/dblinear.toml` of the sized cell (report "Sizing of pseudoexp") on its extracted netlist, run on 24 December 2026 in the session that wrote the design file, with this prediction. The predict bench wakes the cell from power-down (EN at 200 ns, RST falling 1 us later), holds x = 0 for 2 us, then x = -0.5, 0 and +0.5 for 1 us each, and reads each figure as its mean over the last 100 ns. The simulated value in the tables is the prediction times 1 + current_err_pct / 100. The tables were typed out by `tclsh doc/prediction_table.tcl build/predict/pseudoexp.tsv VALUES.CSV` from that run.
+The figures below come from the whole `signoff run signoff/dblinear.toml` of the design file of this commit (report "Sizing of pseudoexp") on its extracted netlist, run on 25 December 2026 in the session that wrote the design file, with this prediction. The predict bench wakes the cell from power-down (EN at 200 ns, RST falling 1 us later), holds x = 0 for 2 us, then x = -0.5, 0 and +0.5 for 1 us each, and reads each figure as its mean over the last 100 ns. The simulated value in the tables is the prediction times 1 + current_err_pct / 100. The tables were typed out by `tclsh doc/prediction_table.tcl build/predict/pseudoexp.tsv VALUES.CSV` from that run.
 
 #### tt vdd=1.35
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 37.69 | 36.01 | -4.47 | 41.19 | 39.5 | -4.12 | 47.2 | 45.68 | -3.21 |
-| I_EXP (uA) | 6.247 | 6.143 | -1.65 | 9.81 | 9.713 | -0.99 | 15.9 | 15.99 | +0.54 |
-| I_OUT (uA) | 0.8546 | 0.8027 | -6.07 | 2.637 | 2.587 | -1.89 | 5.68 | 5.721 | +0.72 |
-| V_A (V) | 0.5216 | 0.5178 | -0.74 | 0.6074 | 0.6057 | -0.29 | 0.694 | 0.695 | +0.15 |
-| V_IREF (V) | 0.7804 | 0.7804 | -0.00 | 0.7804 | 0.7805 | +0.00 | 0.7804 | 0.7805 | +0.00 |
-| V_FG (V) | 0.654 | 0.6474 | -1.02 | 0.6962 | 0.6905 | -0.82 | 0.7387 | 0.7343 | -0.60 |
-| V_PB (V) | 0.6173 | 0.6208 | +0.57 | 0.6157 | 0.6187 | +0.49 | 0.6126 | 0.6152 | +0.42 |
-| V_D1 (V) | 0.8074 | 0.8068 | -0.08 | 0.7163 | 0.7147 | -0.22 | 0.6323 | 0.6278 | -0.71 |
+| I_VDD (uA) | 35.71 | 35.57 | -0.39 | 39.17 | 39 | -0.42 | 45.09 | 44.9 | -0.43 |
+| I_EXP (uA) | 6.231 | 6.201 | -0.48 | 9.756 | 9.699 | -0.58 | 15.81 | 15.73 | -0.53 |
+| I_OUT (uA) | 0.8626 | 0.8487 | -1.60 | 2.611 | 2.584 | -1.03 | 5.606 | 5.566 | -0.72 |
+| V_A (V) | 0.5137 | 0.5127 | -0.20 | 0.5918 | 0.5908 | -0.17 | 0.6694 | 0.6684 | -0.14 |
+| V_IREF (V) | 0.7469 | 0.7468 | -0.01 | 0.7469 | 0.7468 | -0.01 | 0.7469 | 0.7468 | -0.01 |
+| V_FG (V) | 0.6272 | 0.6266 | -0.09 | 0.6661 | 0.6655 | -0.09 | 0.7046 | 0.7041 | -0.08 |
+| V_PB (V) | 0.5787 | 0.5795 | +0.15 | 0.5769 | 0.5776 | +0.11 | 0.5733 | 0.5742 | +0.14 |
+| V_D1 (V) | 0.7415 | 0.7433 | +0.25 | 0.6202 | 0.6217 | +0.25 | 0.5012 | 0.5028 | +0.31 |
 
 #### tt vdd=1.5
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 38.11 | 36.35 | -4.62 | 41.65 | 39.9 | -4.20 | 47.7 | 46.17 | -3.20 |
-| I_EXP (uA) | 6.313 | 6.218 | -1.51 | 9.901 | 9.835 | -0.66 | 16.02 | 16.18 | +0.96 |
-| I_OUT (uA) | 0.8739 | 0.8263 | -5.45 | 2.668 | 2.635 | -1.26 | 5.728 | 5.804 | +1.32 |
-| V_A (V) | 0.522 | 0.5185 | -0.67 | 0.6075 | 0.6063 | -0.19 | 0.694 | 0.6958 | +0.26 |
-| V_IREF (V) | 0.7804 | 0.7804 | -0.00 | 0.7804 | 0.7805 | +0.00 | 0.7804 | 0.7805 | +0.00 |
-| V_FG (V) | 0.6558 | 0.6489 | -1.05 | 0.6978 | 0.692 | -0.84 | 0.7402 | 0.7358 | -0.61 |
-| V_PB (V) | 0.7706 | 0.7755 | +0.64 | 0.7694 | 0.774 | +0.60 | 0.7675 | 0.7714 | +0.50 |
-| V_D1 (V) | 0.96 | 0.9604 | +0.04 | 0.8697 | 0.869 | -0.09 | 0.7871 | 0.783 | -0.53 |
+| I_VDD (uA) | 36.03 | 35.89 | -0.38 | 39.53 | 39.37 | -0.40 | 45.54 | 45.36 | -0.39 |
+| I_EXP (uA) | 6.3 | 6.274 | -0.42 | 9.857 | 9.81 | -0.48 | 15.97 | 15.91 | -0.41 |
+| I_OUT (uA) | 0.882 | 0.87 | -1.36 | 2.647 | 2.625 | -0.84 | 5.675 | 5.645 | -0.54 |
+| V_A (V) | 0.5139 | 0.513 | -0.17 | 0.5919 | 0.5911 | -0.14 | 0.6696 | 0.6689 | -0.11 |
+| V_IREF (V) | 0.7469 | 0.7468 | -0.01 | 0.7469 | 0.7468 | -0.01 | 0.7469 | 0.7468 | -0.01 |
+| V_FG (V) | 0.6285 | 0.6279 | -0.09 | 0.6672 | 0.6667 | -0.08 | 0.7058 | 0.7053 | -0.07 |
+| V_PB (V) | 0.7328 | 0.734 | +0.17 | 0.7313 | 0.7325 | +0.17 | 0.729 | 0.73 | +0.14 |
+| V_D1 (V) | 0.8946 | 0.8965 | +0.22 | 0.7736 | 0.7755 | +0.24 | 0.6555 | 0.657 | +0.22 |
 
 #### ss_cold vdd=1.35
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 37.51 | 35.86 | -4.39 | 40.99 | 39.38 | -3.92 | 46.82 | 45.4 | -3.02 |
-| I_EXP (uA) | 6.271 | 6.198 | -1.16 | 9.833 | 9.803 | -0.31 | 15.77 | 15.93 | +1.04 |
-| I_OUT (uA) | 0.9113 | 0.8588 | -5.76 | 2.692 | 2.66 | -1.18 | 5.656 | 5.721 | +1.15 |
-| V_A (V) | 0.5869 | 0.5839 | -0.51 | 0.6601 | 0.6597 | -0.07 | 0.7328 | 0.735 | +0.29 |
-| V_IREF (V) | 0.8053 | 0.8063 | +0.13 | 0.8053 | 0.8063 | +0.13 | 0.8053 | 0.8063 | +0.13 |
-| V_FG (V) | 0.6962 | 0.6911 | -0.73 | 0.7325 | 0.7287 | -0.53 | 0.7686 | 0.7659 | -0.35 |
-| V_PB (V) | 0.4491 | 0.4508 | +0.38 | 0.4468 | 0.448 | +0.28 | 0.4429 | 0.4432 | +0.07 |
-| V_D1 (V) | 0.5952 | 0.5939 | -0.21 | 0.5229 | 0.5194 | -0.67 | 0.4565 | 0.4504 | -1.32 |
+| I_VDD (uA) | 35.5 | 35.48 | -0.05 | 38.94 | 38.92 | -0.05 | 44.66 | 44.63 | -0.06 |
+| I_EXP (uA) | 6.311 | 6.301 | -0.15 | 9.833 | 9.822 | -0.12 | 15.71 | 15.7 | -0.11 |
+| I_OUT (uA) | 0.9086 | 0.9066 | -0.22 | 2.653 | 2.651 | -0.09 | 5.554 | 5.548 | -0.11 |
+| V_A (V) | 0.5816 | 0.5812 | -0.05 | 0.6487 | 0.6484 | -0.04 | 0.7142 | 0.7139 | -0.04 |
+| V_IREF (V) | 0.7799 | 0.7797 | -0.02 | 0.7799 | 0.7797 | -0.02 | 0.7799 | 0.7797 | -0.02 |
+| V_FG (V) | 0.6757 | 0.6754 | -0.04 | 0.7095 | 0.7093 | -0.03 | 0.7425 | 0.7423 | -0.03 |
+| V_PB (V) | 0.4169 | 0.4173 | +0.10 | 0.414 | 0.4146 | +0.14 | 0.4095 | 0.4101 | +0.15 |
+| V_D1 (V) | 0.5391 | 0.5397 | +0.11 | 0.4413 | 0.442 | +0.15 | 0.3452 | 0.3459 | +0.20 |
 
 #### ss_cold vdd=1.5
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 38.06 | 36.31 | -4.59 | 41.59 | 39.91 | -4.05 | 47.49 | 46.04 | -3.06 |
-| I_EXP (uA) | 6.362 | 6.297 | -1.03 | 9.956 | 9.96 | +0.04 | 15.93 | 16.17 | +1.48 |
-| I_OUT (uA) | 0.9403 | 0.8916 | -5.19 | 2.738 | 2.723 | -0.54 | 5.726 | 5.826 | +1.76 |
-| V_A (V) | 0.5876 | 0.5848 | -0.47 | 0.6604 | 0.6605 | +0.01 | 0.733 | 0.7358 | +0.39 |
-| V_IREF (V) | 0.8053 | 0.8063 | +0.13 | 0.8053 | 0.8063 | +0.13 | 0.8053 | 0.8063 | +0.13 |
-| V_FG (V) | 0.6982 | 0.6928 | -0.77 | 0.7344 | 0.7303 | -0.56 | 0.7704 | 0.7676 | -0.36 |
-| V_PB (V) | 0.6066 | 0.6101 | +0.57 | 0.6054 | 0.6084 | +0.49 | 0.6033 | 0.6055 | +0.35 |
-| V_D1 (V) | 0.7519 | 0.7522 | +0.04 | 0.6813 | 0.679 | -0.34 | 0.6167 | 0.6117 | -0.81 |
+| I_VDD (uA) | 35.91 | 35.89 | -0.05 | 39.39 | 39.37 | -0.04 | 45.2 | 45.19 | -0.03 |
+| I_EXP (uA) | 6.388 | 6.383 | -0.09 | 9.937 | 9.935 | -0.01 | 15.86 | 15.86 | +0.01 |
+| I_OUT (uA) | 0.9294 | 0.9293 | -0.01 | 2.689 | 2.692 | +0.08 | 5.623 | 5.627 | +0.07 |
+| V_A (V) | 0.5815 | 0.5813 | -0.03 | 0.6485 | 0.6483 | -0.02 | 0.714 | 0.7139 | -0.02 |
+| V_IREF (V) | 0.7799 | 0.7797 | -0.02 | 0.7799 | 0.7797 | -0.02 | 0.7799 | 0.7797 | -0.02 |
+| V_FG (V) | 0.6771 | 0.6768 | -0.04 | 0.7108 | 0.7105 | -0.03 | 0.7438 | 0.7436 | -0.03 |
+| V_PB (V) | 0.5755 | 0.5762 | +0.13 | 0.574 | 0.5746 | +0.11 | 0.5715 | 0.5718 | +0.05 |
+| V_D1 (V) | 0.6972 | 0.698 | +0.11 | 0.6009 | 0.6014 | +0.08 | 0.5063 | 0.5064 | +0.02 |
 
 #### ff_hot vdd=1.35
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 38.02 | 35.93 | -5.48 | 41.45 | 39.22 | -5.37 | 47.65 | 45.6 | -4.30 |
-| I_EXP (uA) | 6.216 | 6.064 | -2.46 | 9.692 | 9.463 | -2.36 | 15.97 | 15.91 | -0.40 |
-| I_OUT (uA) | 0.7985 | 0.7337 | -8.12 | 2.539 | 2.434 | -4.16 | 5.677 | 5.654 | -0.41 |
-| V_A (V) | 0.444 | 0.4375 | -1.47 | 0.5434 | 0.5384 | -0.92 | 0.6472 | 0.6459 | -0.21 |
-| V_IREF (V) | 0.7515 | 0.7505 | -0.13 | 0.7515 | 0.7506 | -0.11 | 0.7515 | 0.7506 | -0.11 |
-| V_FG (V) | 0.605 | 0.5947 | -1.71 | 0.6534 | 0.6437 | -1.48 | 0.7038 | 0.6957 | -1.14 |
-| V_PB (V) | 0.8261 | 0.8344 | +1.01 | 0.8249 | 0.8327 | +0.95 | 0.8228 | 0.8298 | +0.85 |
-| V_D1 (V) | 1.066 | 1.066 | -0.04 | 0.9554 | 0.9591 | +0.39 | 0.8495 | 0.8476 | -0.22 |
+| I_VDD (uA) | 35.38 | 35.34 | -0.12 | 38.76 | 38.66 | -0.26 | 44.93 | 44.75 | -0.39 |
+| I_EXP (uA) | 6.121 | 6.078 | -0.71 | 9.559 | 9.457 | -1.07 | 15.84 | 15.66 | -1.15 |
+| I_OUT (uA) | 0.8072 | 0.7857 | -2.66 | 2.514 | 2.464 | -2.01 | 5.624 | 5.534 | -1.60 |
+| V_A (V) | 0.432 | 0.4302 | -0.41 | 0.5226 | 0.5207 | -0.36 | 0.6154 | 0.6132 | -0.35 |
+| V_IREF (V) | 0.7074 | 0.7074 | +0.01 | 0.7074 | 0.7074 | +0.01 | 0.7074 | 0.7074 | +0.01 |
+| V_FG (V) | 0.5677 | 0.5674 | -0.07 | 0.6123 | 0.6118 | -0.07 | 0.6577 | 0.6571 | -0.09 |
+| V_PB (V) | 0.7837 | 0.7849 | +0.15 | 0.7823 | 0.7834 | +0.14 | 0.7798 | 0.7806 | +0.11 |
+| V_D1 (V) | 0.9903 | 0.9936 | +0.34 | 0.842 | 0.8456 | +0.43 | 0.6916 | 0.695 | +0.50 |
 
 #### ff_hot vdd=1.5
 
 | | x = -0.5 predicted | simulated | error (%) | x = +0.0 predicted | simulated | error (%) | x = +0.5 predicted | simulated | error (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| I_VDD (uA) | 38.33 | 36.2 | -5.55 | 41.78 | 39.53 | -5.38 | 48.01 | 45.98 | -4.23 |
-| I_EXP (uA) | 6.257 | 6.113 | -2.30 | 9.735 | 9.54 | -2.01 | 16.03 | 16.03 | +0.03 |
-| I_OUT (uA) | 0.807 | 0.7468 | -7.47 | 2.549 | 2.461 | -3.48 | 5.694 | 5.706 | +0.20 |
-| V_A (V) | 0.4438 | 0.4378 | -1.36 | 0.5429 | 0.5386 | -0.79 | 0.6467 | 0.6463 | -0.06 |
-| V_IREF (V) | 0.7515 | 0.7505 | -0.13 | 0.7515 | 0.7506 | -0.11 | 0.7515 | 0.7506 | -0.11 |
-| V_FG (V) | 0.6066 | 0.596 | -1.74 | 0.6548 | 0.645 | -1.50 | 0.7052 | 0.6971 | -1.14 |
-| V_PB (V) | 0.9778 | 0.9868 | +0.92 | 0.9767 | 0.9854 | +0.89 | 0.9749 | 0.983 | +0.84 |
-| V_D1 (V) | 1.218 | 1.218 | -0.03 | 1.108 | 1.111 | +0.32 | 1.002 | 1 | -0.19 |
+| I_VDD (uA) | 35.61 | 35.59 | -0.06 | 39.02 | 38.95 | -0.18 | 45.25 | 45.11 | -0.31 |
+| I_EXP (uA) | 6.168 | 6.129 | -0.64 | 9.622 | 9.53 | -0.95 | 15.94 | 15.78 | -1.04 |
+| I_OUT (uA) | 0.8182 | 0.7986 | -2.40 | 2.533 | 2.488 | -1.79 | 5.666 | 5.585 | -1.44 |
+| V_A (V) | 0.4319 | 0.4303 | -0.37 | 0.5224 | 0.5207 | -0.32 | 0.6153 | 0.6133 | -0.32 |
+| V_IREF (V) | 0.7074 | 0.7074 | +0.01 | 0.7074 | 0.7074 | +0.01 | 0.7074 | 0.7074 | +0.01 |
+| V_FG (V) | 0.5688 | 0.5685 | -0.06 | 0.6132 | 0.6128 | -0.07 | 0.6587 | 0.6582 | -0.08 |
+| V_PB (V) | 0.9362 | 0.9371 | +0.10 | 0.9347 | 0.9359 | +0.12 | 0.9324 | 0.9336 | +0.13 |
+| V_D1 (V) | 1.142 | 1.145 | +0.25 | 0.994 | 0.9973 | +0.33 | 0.8433 | 0.8467 | +0.41 |
+
+## Crossings
+
+The predict bench on the extracted netlist at the six crossings at 1.35 V, run outside CI in the same session with a prediction file of the crossings (`saaexpsizer predict pseudoexp -corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc -vdd 1.35 -o build/predict/crossings.tsv`, then `SAAEXPSIZER_PREDICTION=build/predict/crossings.tsv signoff sim signoff/crossings.toml predict --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc --at vdd=1.35`), gave these worst errors:
+
+| crossing | worst error (%) | observable |
+|---|---:|---|
+| sf_cold | +0.16 | I_OUT at x = -0.5 |
+| sf_hot | -1.27 | I_OUT at x = -0.5 |
+| fs_cold | -1.49 | I_OUT at x = -0.5 |
+| fs_hot | -2.87 | I_OUT at x = -0.5 |
+| ff_hot_highc | -2.20 | I_OUT at x = -0.5 |
+| ss_cold_lowc | +0.19 | V_D1 at x = +0.5 |
 
 ## Where the two part
 
-Every voltage agrees within 1.8 % at every corner, supply and x, and I_EXP within 2.5 %. I_VDD reads 3.0 % to 5.6 % below the prediction and I_OUT up to 8.1 % below it (ff_hot, 1.35 V, x = -0.5), which keeps the prediction row open. The schematic shows the same: the predict bench on the schematic (`signoff sim signoff/dblinear.toml predict --schematic --corner tt,ff_hot --at vdd=1.35`, run in the same session on the design of the first sizing run of that session, which differs from this one only by a few fF of capacitor) read I_VDD 4.7 % and 5.7 % low and I_OUT at x = -0.5 10.5 % and 13.2 % low at tt and ff_hot.
+Every figure of the sign-off run lies within 2.7 % of the prediction: I_VDD and every voltage within 0.5 %, I_EXP within 1.2 % and I_OUT within 2.7 %. The worst is I_OUT at x = -0.5 at ff_hot, 1.35 V (-2.66 %), and at the crossings I_OUT at x = -0.5 at fs_hot (-2.87 %). The prediction reads I_OUT a little high wherever the devices run hot, and the charge that SR1 leaves on the floating gate as it opens (+0.25 mV, not carried) is the largest known term that it leaves out.
 
-The cause that was found is the MBC string (section Equations). Its 4.5 % shortfall lowers the bank current, so V_PB sits 0.4 % to 1.0 % above the prediction and the reset stores V_A about 8 mV below the predicted V_A0 (0.7737 V against 0.7816 V on the schematic at tt, 1.35 V), while I_O and I_IN come from the bench at their full values. How much of the larger miss of I_OUT at x = -0.5 comes from this and how much from the prediction's own error where MA runs near an inversion coefficient of 2 has not been split. Giving the tables a series string of two units, or a body-effect axis, is the next step for the prediction.
+Three parts of the model closed the gap of the previous cell, which read -15.3 % in I_OUT at x = -0.5 at ff_hot, 1.35 V, with I_VDD 6.6 % low:
+
+1. The MBC strings. One device of twice the length carries 6.2 % more than the string of two units at the same bias (section Checks), because the upper unit sits 67 mV to 95 mV above VSS (ss_cold to ff_hot) with its bulk on VSS and the lower unit runs far below saturation. The bank that MBC sets ran that much low against the bench's I_O and I_IN, which moved x as the cell sees it and so I_OUT at x = -0.5 by about twice as much. With the string solved as two devices at their own V_SB, I_VDD agrees within 0.5 % at every corner.
+2. The body effect of the bank and mirror behind the header, whose sources sit on VH, 11 mV to 29 mV below their well, and of the switches.
+3. The floating gate's wiring to the nets that move at the release or with x. The schematic has none of it, so the schematic and the extraction parted by up to 2.2 points in I_OUT at x = -0.5 on the previous cell, where the junctions of the new netlist closed only 4 % to 9 % of that gap (design review, entry 27). The extraction of this cell couples the floating gate to VH (4.2 fF), D1 (3.9 fF) and IOUT (3.8 fF) among others; D1 and IOUT follow I_OUT, and each coupling moves the floating gate by its share of C_T times its net's step. `saaexpsizer wiring pseudoexp -check` holds every such coupling of the design file within 10 % of the extraction, and the run above read them within 3 %.
 
 The hand-sized first layout parted much further in the whole sign-off run of that layout, by up to 62 % in I_OUT at ff_hot and 1.35 V, because its 1 us reset did not finish. The sizing removed the unfinished reset from the sign-off figures.

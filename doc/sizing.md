@@ -1,15 +1,15 @@
 # Sizing of pseudoexp
 
-`saaexpsizer size pseudoexp` writes the design file `design/pseudoexp.tcl` from the design point `design/pseudoexp.point`, the gm/ID tables and the prediction, and writes its report to `build/sizing/pseudoexp.md`. The design point holds I_O, the supply range, the margins asked for, the wiring of the floating gate, the unit counts, the candidate units, the capacitor rule and the switches, header and logic as they stand. The design file says that it is generated and by which command, and `make` rebuilds the netlist, the layout and the views from it. The run below wrote the design file of this commit; it took about 21 minutes on 8 processors (`saaexpsizer size pseudoexp -j 8`, 25 December 2026).
+`saaexpsizer size pseudoexp` writes the design file `design/pseudoexp.tcl` from the design point `design/pseudoexp.point`, the gm/ID tables and the prediction, and writes its report to `build/sizing/pseudoexp.md`. The design point holds I_O, the supply range, the margins asked for, the wiring of the floating gate and its couplings to the nets that move, the unit counts, the candidate units, the capacitor rule and the switches, header and logic as they stand. The design file says that it is generated and by which command, and `make` rebuilds the netlist, the layout and the views from it. The run below wrote the design file of this commit. It took about 11 minutes with six jobs on an 8-core machine (`saaexpsizer size pseudoexp -j 6`, 25 December 2026), with `-o` and `-report` set to a scratch directory from which both files were copied unchanged.
 
 ## Method
 
 1. Every combination of the candidate NMOS unit, PMOS bank unit, MP1 and MPA unit and k1 is one candidate. The unit counts are held in their ratios: MA, MB, MF, MAC, MAX and MBC at 4, 4, 16, 4, 8 and 8 (MBC as four strings of two), MBH at 2, and MPB, MPS and MPR at 2, 8 and 4, with MP1 and MPA at 5 each and REP, the level detector of the bank-gate pull-down, at 6 bank units. Every W must lie on a width of the tables and every L within their lengths, or the tool stops on the design point.
-2. C_T is the smallest total that keeps C_P/C_T at the ratio of the design point, with C_P the gate capacitance of MF from the tables at the reset point and the floating gate's wiring to nets other than A and IREF. The wiring to A adds to C1 and the wiring to IREF adds to C2, so C1 gives the k1 asked for at tt with k1 = (C1 + W_A + C_GD)/C_T, and C2 is what is left after W_B. The three wiring terms come from an extraction of the layout (`saaexpsizer wiring pseudoexp -netlist FILE`, which compares them with the design file within 10 %). C1 and C2 are drawn as square units on a 0.02 um grid.
-3. The prediction solves each candidate at tt, ss_cold and ff_hot at both supplies and at the six crossings at 1.35 V, at the 11 values of x, in parallel worker processes. A candidate without headroom at any of them drops out with the path that lacks it.
+2. C_T is the smallest total that keeps C_P/C_T at the ratio of the design point, with C_P the gate capacitance of MF from the tables at the reset point and the floating gate's wiring to nets other than A and IREF. The wiring to A adds to C1 and the wiring to IREF adds to C2, so C1 gives the k1 asked for at tt with k1 = (C1 + W_A + C_GD)/C_T, and C2 is what is left after W_B. The three wiring terms and the couplings (the part of the wiring to other nets that lies on each net which moves at the release or with x) come from an extraction of the layout. `saaexpsizer wiring pseudoexp -netlist FILE -check` compares them with the design file and fails when one stands more than 10 % off. When the sizing chooses a new floor, they are renewed from its extraction and the sizing is run again (section Prediction and wiring attempts). C1 and C2 are drawn as square units on a 0.02 um grid.
+3. The prediction solves each candidate at tt, ss_cold and ff_hot at both supplies and at the six crossings at 1.35 V, at the 11 values of x, in parallel worker processes. A candidate without headroom at any of them drops out with the path that lacks it. The prediction takes every device at its own V_SB, solves each MBC string as two units with their middle node, and carries the couplings of step 2 (report "Prediction of pseudoexp", section Equations).
 4. The length of MBH is tuned, on a 0.05 um grid from half to one and a half times the length of the NMOS unit, so that the exponential error is centred over every case, with I_MBH recomputed from the tables at the solved V_B and V_IEXP. The candidate is then solved again with that length. Its area is that of the bounding box of the layout generator's plan for it (`layout::plan`), and a candidate whose plan fails drops out with the generator's message. The report gives the gate area of the sized units beside the box.
 5. A candidate meets the margins when the squarer at x = +0.5 lies within 5 % less the squarer margin and every exponential error within 0.75 dB less its margin, at every case. Only such a candidate gets the transient checks of steps 6 to 9. They run after the prediction of every candidate, in ascending order of box area, and stop once a candidate meets every check and every candidate whose box is within 1 % of its box has been checked. The report marks each candidate left unchecked, and the pick never takes one. When no candidate meets every check, every candidate that meets the margins is checked.
-6. The transfer bench (`benches/transfer.sp`, read as its post-run script reads it) runs on the schematic of the candidate at every case. The prediction reads a few tenths of a dB off at some corners, so MBH is centred again on these simulated curves: for each length on the grid of step 4, I_MBH is changed as the tables give it at the predicted V_B and V_IEXP, and the length kept is the one that makes the larger of the worst exponential error over 0.75 dB less its margin and the mean plus 3 sigma of the gain error at tt, 1.5 V and x = 0 over 0.6 dB less its margin the smallest. The transfer bench then runs again with that length, and the candidate must hold the squarer and exponential margins on it, or it misses.
+6. The transfer bench (`benches/transfer.sp`, read as its post-run script reads it) runs on the schematic of the candidate at every case. The schematic carries none of the floating gate's wiring, and its exponential parts from the prediction by up to 0.14 dB at some cases (sf_cold in the report below), so MBH is centred again on these simulated curves. For each length on the grid of step 4, I_MBH is changed as the tables give it at the predicted V_B and V_IEXP, and the length kept is the one that makes the larger of the worst exponential error over 0.75 dB less its margin and the mean plus 3 sigma of the gain error at tt, 1.5 V and x = 0 over 0.6 dB less its margin the smallest. The transfer bench then runs again with that length, and the candidate must hold the squarer and exponential margins on it, or it misses.
 7. The mismatch weights come from paired transients on the schematic at tt, 1.5 V and x = 0, after the specified wake-up, at the accurate tolerances. One run has a 1 mV source in the gate lead of every unit of one group, and one run has none. The sigma of I_EXP is the root sum of each weight times the group's V_T sigma, A_VT / sqrt(W L N), with A_VT of 5.456 mV um (nfet_01v8_lvt) and 10.89 mV um (pfet_01v8_lvt). The mean gain error comes from the transfer on the schematic of step 6, and the mean plus 3 sigma must stay under 0.6 dB less the gain margin. With the counts held, the report gives the smallest NMOS and PMOS unit areas that meet the same budget, from the Lagrange condition over the two unit areas.
 8. The wake-up check runs the schematic at every case with the reset held 4 us, and compares V_FG 1 us after EN, when RST falls in the specified wake-up, with V_FG at the end of the long reset. The architecture asks for 0.1 mV.
 9. The injection check runs the schematic at tt and the highest supply, x = 0, after the specified wake-up, and reads V_FG, V_A and V_B 2 ns before RST falls and 20 ns after. The step of V_FG less k1 dV_A and k2 dV_B, with k1 and k2 from the MIM units and MF's gate as the schematic has them, is what SR1 injected and fed through. The architecture allows 0.4 mV.
@@ -23,50 +23,52 @@ The tool sizes the level detector REP with the bank unit. The rest of the logic,
 
 | device | size | reason |
 |---|---|---|
-| MA, MB, MF, MAC, MAX, MBC | W 0.9 um, L 3.6 um | the smallest NMOS unit offered, 3.24 um2, near the mismatch floor; with it C_P, C_T and the MIM array shrink. The units of 1 um by 4 um gave a box 26 um2 larger and, with k1 = 0.485, missed the squarer margin on the schematic (-5.19 % at ss_cold_lowc) and the supply check (60.71 uA) (candidate 8) |
-| MPB, MPS, MPR, REP | W 5 um, L 4 um | the wake-up current: with the bank unit of 5 um by 3 um every candidate with the small MP1 and MPA drew 61.9 uA to 71.8 uA at ss_cold and 1.5 V on the schematic (section Supply attempts); the mismatch budget needs 10.50 um2 a unit with these NMOS units |
-| MP1, MPA | W 3 um, L 8 um | the smallest unit that keeps the wake-up current under the 58 uA of the supply check (57.20 uA at ss_cold, 1.5 V on the schematic); 3 um by 10 um leaves MA without headroom at sf_cold (candidates 3, 4, 9 and 10), and 5 um by 8 um gives a box of 4038 um2 and more |
-| MBH | 2 units, W 0.9 um, L 3.8 um | centred on the transfer of the schematic at every case (4.15 um on the prediction) |
-| C1, C2 | 4 units of 12.18 um, 3 units of 12.64 um | k1 = 0.49 at tt with C_P/C_T = 0.120 and the wiring of the extraction counted in C1 and C2; the candidate with k1 = 0.485 read a squarer of -5.37 % at ss_cold_lowc on the schematic and missed its margin (candidate 2) |
+| MA, MB, MF, MAC, MAX, MBC | W 0.9 um, L 3.6 um | the smallest NMOS unit offered, 3.24 um2, near the mismatch floor, with which C_P, C_T and the MIM array shrink. The units of 1 um by 4 um gave a box of 3925 um2, 55 um2 larger, and drew 60.53 uA and 60.68 uA in the supply check with k1 = 0.5 and 0.495 (candidates 10 and 11) |
+| MPB, MPS, MPR, REP | W 5 um, L 4 um | the wake-up current: with the bank unit of 5 um by 3 um every candidate with the small MP1 and MPA drew 61.9 uA to 71.8 uA at ss_cold and 1.5 V on the schematic (section Supply attempts). The mismatch budget needs only 9.12 um2 a unit with these NMOS units |
+| MP1, MPA | W 3 um, L 8 um | the smallest unit that keeps the wake-up current under the 58 uA of the supply check (57.22 uA at ss_cold, 1.5 V on the schematic). A unit of 3 um by 10 um leaves MA without headroom at sf_cold (candidates 4 to 6 and 13 to 15), and 5 um by 8 um gives a box of 4038 um2 and more |
+| MBH | 2 units, W 0.9 um, L 4.0 um | centred on the transfer of the schematic at every case (3.95 um on the prediction) |
+| C1, C2 | 4 units of 12.4 um, 3 units of 12.58 um | k1 = 0.5001 at tt (0.5050 and 0.4925 at the MIM corners) with C_P/C_T = 0.120 and the wiring of the extraction counted in C1 and C2. With the same units, k1 = 0.495 predicted a squarer of -4.93 % at ss_cold_lowc and k1 = 0.49 one of -5.80 %, both outside the 4.7 % that the margin leaves (candidates 2 and 3) |
 | LD | 10 units of 0.42 um by 8 um in series, nfet_01v8, gate on KICK | the load of the level detector that ends the bank-gate pull-down (section Wake-up) |
 | PDLV | 0.42 um by 0.5 um, nfet_01v8 | clears LV in power-down |
-| SR1P | W 3 um, L 0.35 um | at 2 um the slow PMOS at -40 C let A run 100 mV ahead of the gate in the wake-up, in an earlier sizing; its injection stays within the allowance (report below, section Charge injection of SR1) |
+| SR1P | W 3 um, L 0.35 um | at 2 um the slow PMOS at -40 C let A run 100 mV ahead of the gate in the wake-up, in an earlier sizing. Its injection stays within the allowance (report below, section Charge injection of SR1) |
 | PDA, PDB, PUPB, PUD1, EN and RST inverters | L 0.5 um | at 0.15 um each gate leaked up to 66 nA at 125 C in power-down |
 
 The margins of the design point are 0.3 % for the squarer, 0.05 dB for the exponential and for the mismatch, and 2 uA for the enabled supply current.
 
 ## Floorplan
 
-The layout generator draws the cell from the design file (`lib/layout.tcl` with the placement in `lib/floor.tcl`, the routing in `lib/route.tcl` and the capacitor array in `lib/mim.tcl`). The NMOS block sits at the bottom in a P+ ring on VSS, and every PMOS device in one N well with its N+ ring on VDD at the top: the bank MPB, MPS, MPR and REP, MP1 and MPA, the header MH and the PMOS switches and logic. Each block holds its common-centroid arrays in columns, the series strings of MBC and LD abutted so that their inner nodes need no track, and a row of the small switches and logic gates next to the bus band between the blocks. The buses in the band run only over the span of the tracks they join; the floating gate and A take the rows nearest each other, the steady nets IREF, PB and VH the rows beside them, and the nets that switch at the release keep three rows away. Crossings between columns go on metal 2. The MIM array, four units of C1 and three of C2 in three rows, covers part of the NMOS block, the band and part of the well.
+The layout generator draws the cell from the design file (`lib/layout.tcl` with the placement in `lib/floor.tcl`, the routing in `lib/route.tcl` and the capacitor array in `lib/mim.tcl`). The NMOS block sits at the bottom in a P+ ring on VSS, and every PMOS device in one N well with its N+ ring on VDD at the top: the bank MPB, MPS, MPR and REP, MP1 and MPA, the header MH and the PMOS switches and logic. Each block holds its common-centroid arrays in columns, the series strings of MBC and LD abutted so that their inner nodes need no track, and a row of the small switches and logic gates next to the bus band between the blocks. The buses in the band run only over the span of the tracks they join. The floating gate and A take the rows nearest each other, the steady nets IREF, PB and VH the rows beside them, and the nets that switch at the release keep three rows away. Crossings between columns go on metal 2. The MIM array, four units of C1 and three of C2 in three rows, covers part of the NMOS block, the band and part of the well.
 
-The sizing ranks the candidates by the box of this plan (`layout::plan`, with the well and the ring implant that stand out of the rings), which is the box that sign-off measures. The boxes of the run above, from its report:
+The sizing ranks the candidates by the box of this plan (`layout::plan`, with the well and the ring implant that stand out of the rings), which is the box that sign-off measures. The bank unit is 5 um by 4 um in every candidate. The boxes of the run above, from its report:
 
-| candidate | NMOS unit (um) | MP1 and MPA (um) | k1 | box on the prediction (um2) | box after MBH was centred (um2) |
-|---|---|---|---|---|---|
-| 1 | 0.9 by 3.6 | 3 by 8 | 0.49 | 3900 | 3899 |
-| 2 | 0.9 by 3.6 | 3 by 8 | 0.485 | 3899 | 3893 |
-| 3 | 0.9 by 3.6 | 3 by 10 | 0.49 | no solution (MA without headroom at sf_cold, 1.35 V) | - |
-| 4 | 0.9 by 3.6 | 3 by 10 | 0.485 | no solution (MA without headroom at sf_cold, 1.35 V) | - |
-| 5 | 0.9 by 3.6 | 5 by 8 | 0.49 | 4044 | not checked |
-| 6 | 0.9 by 3.6 | 5 by 8 | 0.485 | 4038 | not checked |
-| 7 | 1 by 4 | 3 by 8 | 0.49 | 3977 | not checked |
-| 8 | 1 by 4 | 3 by 8 | 0.485 | 3925 | 3925 |
-| 9 | 1 by 4 | 3 by 10 | 0.49 | no solution (MA without headroom at sf_cold, 1.35 V) | - |
-| 10 | 1 by 4 | 3 by 10 | 0.485 | no solution (MA without headroom at sf_cold, 1.35 V) | - |
-| 11 | 1 by 4 | 5 by 8 | 0.49 | 4274 | not checked |
-| 12 | 1 by 4 | 5 by 8 | 0.485 | 4218 | not checked |
+| candidate | NMOS unit (um) | MP1 and MPA (um) | k1 | box on the prediction (um2) | box after MBH was centred (um2) | outcome |
+|---|---|---|---|---|---|---|
+| 1 | 0.9 by 3.6 | 3 by 8 | 0.5 | 3893 | 3870 | chosen |
+| 2 | 0.9 by 3.6 | 3 by 8 | 0.495 | 3899 | - | squarer -4.93 % at ss_cold_lowc on the prediction |
+| 3 | 0.9 by 3.6 | 3 by 8 | 0.49 | 3899 | - | squarer -5.80 % at ss_cold_lowc on the prediction |
+| 4 to 6 | 0.9 by 3.6 | 3 by 10 | 0.5, 0.495, 0.49 | no solution | - | MA without headroom at sf_cold, 1.35 V |
+| 7 | 0.9 by 3.6 | 5 by 8 | 0.5 | 4038 | not checked | box more than 1 % larger |
+| 8 | 0.9 by 3.6 | 5 by 8 | 0.495 | 4038 | - | squarer -4.98 % at ss_cold_lowc on the prediction |
+| 9 | 0.9 by 3.6 | 5 by 8 | 0.49 | 4038 | - | squarer -5.87 % at ss_cold_lowc on the prediction |
+| 10 | 1 by 4 | 3 by 8 | 0.5 | 3925 | 3925 | supply current 60.53 uA on the schematic |
+| 11 | 1 by 4 | 3 by 8 | 0.495 | 3925 | 3925 | supply current 60.68 uA on the schematic |
+| 12 | 1 by 4 | 3 by 8 | 0.49 | 3925 | - | squarer -5.36 % at ss_cold_lowc on the prediction |
+| 13 to 15 | 1 by 4 | 3 by 10 | 0.5, 0.495, 0.49 | no solution | - | MA without headroom at sf_cold, 1.35 V |
+| 16 | 1 by 4 | 5 by 8 | 0.5 | 4218 | not checked | box more than 1 % larger |
+| 17 | 1 by 4 | 5 by 8 | 0.495 | 4218 | not checked | box more than 1 % larger |
+| 18 | 1 by 4 | 5 by 8 | 0.49 | 4218 | - | squarer -5.50 % at ss_cold_lowc on the prediction |
 
-The bank unit is 5 um by 4 um in every candidate. The chosen box is 65.02 um by 59.97 um, 3899 um2. The floor, the two blocks with the band and the rings, fills the whole box; the MIM array covers 51.50 um by 44.92 um of it, 2313 um2 or 59 %. These four figures were read from `layout::plan` of the design file by a short script in this session, which is not committed; the box agrees with the report above and with sign-off's 3898.9 um2. Its units are 12.18 um and 12.64 um squares with capm's spacing and the taps of C1 and C2 beside them.
+The chosen box is 56.57 um by 68.42 um, 3870 um2. The floor, the two blocks with the band and the rings, fills the whole box. The MIM array covers 51.32 um by 44.74 um of it, 2296 um2 or 59 %. These four figures were read from `layout::plan` of the design file by a short script in this session, which is not committed, and the box agrees with the report above and with sign-off's 3870.2 um2. The array's units are 12.4 um and 12.58 um squares with capm's spacing and the taps of C1 and C2 beside them.
 
 ![pseudoexp](floorplan/pseudoexp.png)
 
-The picture was drawn from the GDS that `make` builds, by `$PYTHON_EXE doc/floorplan/render.py build/gds/pseudoexp.gds doc/floorplan/pseudoexp.png 900` (KLayout in batch mode with the kit's layer properties), 25 December 2026.
+The picture shows the cell of the previous sizing, with a box of 65.02 um by 59.97 um. It was drawn from the GDS that `make` built then, by `$PYTHON_EXE doc/floorplan/render.py build/gds/pseudoexp.gds doc/floorplan/pseudoexp.png 900` (KLayout in batch mode with the kit's layer properties), and has not been redrawn for the present cell. A rendering of the present GDS by the same script, made in this session and not committed, shows the same order of blocks and of capacitor rows in a narrower and taller box.
 
-Units of several fingers with shared diffusion were not drawn: every unit is still a device of its own, and only the series strings abut.
+Units of several fingers with shared diffusion were not drawn. Every unit is still a device of its own, and only the series strings abut.
 
-The wiring of the floating gate in the extraction of this layout (`saaexpsizer wiring pseudoexp -netlist build/signoff/dblinear/netlists/pseudoexp.spice`, on the netlist of the sign-off run below) is 77.0 fF to A, 50.4 fF to IREF and 35.4 fF to other nets, within 2 % of the design point's 78, 51 and 36 fF. Those were renewed from the extraction of the same floor sized once before with 82, 60 and 42 fF, which read 77.9, 50.9 and 35.5 fF, 5 % to 16 % less; C1 and C2 were then sized again by the run above. With the floor of the previous sizing the wiring was 141, 82 and 63 fF.
+The wiring of the floating gate in the extraction of this layout (`saaexpsizer wiring pseudoexp -netlist build/signoff/dblinear/netlists/pseudoexp.spice -check`, on the netlist of the sign-off run below) is 85.0 fF to A, 53.5 fF to IREF and 42.8 fF to other nets, against the design point's 84.1, 52.6 and 42.7 fF. The check passed with every term within 3 %, the couplings included (D1, for example, 3.97 fF against 3.91 fF). The design point's figures were read from the extraction of the layout of the first sizing with k1 = 0.5 (section Prediction and wiring attempts, attempt 2). With the floor of the previous sizing the wiring was 77.0, 50.4 and 35.4 fF, and with the floor before the compact one 141, 82 and 63 fF.
 
-The whole sign-off run below measured the box as 3898.9 um2 against the 4000 um2 of the area row, with DRC and LVS clean and the extraction passing.
+The whole sign-off run below measured the box as 3870.2 um2 against the 4000 um2 of the area row, with DRC and LVS clean and the extraction passing.
 
 ## Report of the run
 
@@ -74,107 +76,113 @@ The report of the run that wrote the design file follows, as the tool wrote it, 
 
 ### Candidates
 
-- candidate 1 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 3 8, k1 0.49): MBH L 4.15 um, C1 and C2 sides 12.18 um and 12.64 um, worst squarer +3.73 % at ff_hot_highc 1.35, worst exponential -0.543 dB at ss_cold_lowc 1.35 x = 0.5, gate area 670 um2, box 65.0 um by 60.0 um (3900 um2), on the schematic worst squarer -4.43 % at ss_cold_lowc 1.35 and worst exponential -0.773 dB at ff_hot 1.35 x = -0.1, MBH L 3.8 um centred there, then worst squarer -4.43 % at ss_cold_lowc 1.35 and worst exponential +0.634 dB at ss_cold 1.5 x = -0.5, box 65.0 um by 60.0 um (3899 um2), mean plus 3 sigma of the gain error 0.509 dB (limit 0.550 dB), reset -0.001 mV from its final gate voltage at ff_hot_highc 1.35 V, SR1 injects +0.249 mV, supply current up to 57.20 uA at ss_cold 1.5 V (limit 58.00 uA)
-- candidate 2 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 3 8, k1 0.485): MBH L 4.05 um, C1 and C2 sides 12.12 um and 12.72 um, worst squarer -2.87 % at ss_cold_lowc 1.35, worst exponential -0.551 dB at ss_cold_lowc 1.35 x = 0.5, gate area 670 um2, box 65.0 um by 60.0 um (3899 um2), on the schematic worst squarer -5.37 % at ss_cold_lowc 1.35 and worst exponential -0.796 dB at ff_hot 1.35 x = -0.1, MBH L 3.7 um centred there, then worst squarer -5.37 % at ss_cold_lowc 1.35 and worst exponential +0.687 dB at ss_cold 1.5 x = -0.5, box 56.6 um by 68.8 um (3893 um2), mean plus 3 sigma of the gain error 0.510 dB (limit 0.550 dB), reset -0.001 mV from its final gate voltage at ff_hot_highc 1.35 V, SR1 injects +0.249 mV, supply current up to 57.30 uA at ss_cold 1.5 V (limit 58.00 uA), misses on the schematic
-- candidate 3 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 3 10, k1 0.49): no solution, sf_cold, 1.35 V, reset: path VDD, MH, MP1, MA lacks headroom (MA has V_DS 0.182 V against V_DSAT 0.203 V)
-- candidate 4 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 3 10, k1 0.485): no solution, sf_cold, 1.35 V, reset: path VDD, MH, MP1, MA lacks headroom (MA has V_DS 0.182 V against V_DSAT 0.203 V)
-- candidate 5 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 5 8, k1 0.49): MBH L 4.1 um, C1 and C2 sides 12.18 um and 12.64 um, worst squarer +3.78 % at ff_hot_highc 1.35, worst exponential -0.583 dB at ss_cold_lowc 1.35 x = 0.5, gate area 830 um2, box 61.6 um by 65.7 um (4044 um2), transient checks not run, because its box is more than 1 % larger than that of candidate 1, which meets every check
-- candidate 6 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 5 8, k1 0.485): MBH L 4.0 um, C1 and C2 sides 12.12 um and 12.72 um, worst squarer -3.38 % at ss_cold_lowc 1.35, worst exponential -0.592 dB at ss_cold_lowc 1.35 x = 0.5, gate area 830 um2, box 63.4 um by 63.7 um (4038 um2), transient checks not run, because its box is more than 1 % larger than that of candidate 1, which meets every check
-- candidate 7 (NMOS unit 1 4, PMOS unit 5 4, MP1 and MPA 3 8, k1 0.49): MBH L 4.05 um, C1 and C2 sides 13.46 um and 13.94 um, worst squarer +4.10 % at ff_hot_highc 1.35, worst exponential +0.582 dB at ff_hot_highc 1.35 x = -0.5, gate area 703 um2, box 65.0 um by 61.2 um (3977 um2), transient checks not run, because its box is more than 1 % larger than that of candidate 1, which meets every check
-- candidate 8 (NMOS unit 1 4, PMOS unit 5 4, MP1 and MPA 3 8, k1 0.485): MBH L 4.0 um, C1 and C2 sides 13.4 um and 14.04 um, worst squarer +3.00 % at ff_hot_highc 1.35, worst exponential -0.593 dB at ss_cold_lowc 1.35 x = 0.5, gate area 703 um2, box 65.0 um by 60.4 um (3925 um2), on the schematic worst squarer -5.19 % at ss_cold_lowc 1.35 and worst exponential -0.795 dB at ss_cold_lowc 1.35 x = 0.0, MBH L 3.7 um centred there, then worst squarer -5.19 % at ss_cold_lowc 1.35 and worst exponential +0.715 dB at ff_hot_highc 1.35 x = -0.5, box 65.0 um by 60.4 um (3925 um2), mean plus 3 sigma of the gain error 0.534 dB (limit 0.550 dB), reset -0.003 mV from its final gate voltage at fs_hot 1.35 V, SR1 injects +0.204 mV, supply current up to 60.71 uA at ss_cold 1.5 V (limit 58.00 uA), misses on the schematic
-- candidate 9 (NMOS unit 1 4, PMOS unit 5 4, MP1 and MPA 3 10, k1 0.49): no solution, sf_cold, 1.35 V, reset: path VDD, MH, MP1, MA lacks headroom (MA has V_DS 0.181 V against V_DSAT 0.202 V)
-- candidate 10 (NMOS unit 1 4, PMOS unit 5 4, MP1 and MPA 3 10, k1 0.485): no solution, sf_cold, 1.35 V, reset: path VDD, MH, MP1, MA lacks headroom (MA has V_DS 0.181 V against V_DSAT 0.202 V)
-- candidate 11 (NMOS unit 1 4, PMOS unit 5 4, MP1 and MPA 5 8, k1 0.49): MBH L 4.05 um, C1 and C2 sides 13.46 um and 13.94 um, worst squarer +4.08 % at ff_hot_highc 1.35, worst exponential -0.620 dB at ss_cold_lowc 1.35 x = 0.5, gate area 863 um2, box 61.6 um by 69.4 um (4274 um2), transient checks not run, because its box is more than 1 % larger than that of candidate 1, which meets every check
-- candidate 12 (NMOS unit 1 4, PMOS unit 5 4, MP1 and MPA 5 8, k1 0.485): MBH L 3.95 um, C1 and C2 sides 13.4 um and 14.04 um, worst squarer -3.40 % at ss_cold_lowc 1.35, worst exponential -0.632 dB at ss_cold_lowc 1.35 x = 0.5, gate area 863 um2, box 64.6 um by 65.3 um (4218 um2), transient checks not run, because its box is more than 1 % larger than that of candidate 1, which meets every check
-- chosen: candidate 1 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 3 8, k1 0.49)
+- candidate 1 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 3 8, k1 0.5): MBH L 3.95 um, C1 and C2 sides 12.4 um and 12.58 um, worst squarer -4.09 % at ss_cold_lowc 1.35, worst exponential -0.571 dB at ss_cold_lowc 1.35 x = 0.5, gate area 670 um2, box 56.6 um by 68.8 um (3893 um2), on the schematic worst squarer -2.48 % at ss_cold_lowc 1.35 and worst exponential +0.640 dB at ss_cold 1.5 x = -0.5, MBH L 4.0 um centred there, then worst squarer -2.48 % at ss_cold_lowc 1.35 and worst exponential +0.570 dB at ss_cold 1.5 x = -0.5, box 56.6 um by 68.4 um (3870 um2), mean plus 3 sigma of the gain error 0.474 dB (limit 0.550 dB), reset -0.001 mV from its final gate voltage at ff_hot_highc 1.35 V, SR1 injects +0.246 mV, supply current up to 57.22 uA at ss_cold 1.5 V (limit 58.00 uA)
+- candidate 2 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 3 8, k1 0.495): MBH L 3.85 um, C1 and C2 sides 12.34 um and 12.66 um, worst squarer -4.93 % at ss_cold_lowc 1.35, worst exponential +0.567 dB at ss_cold 1.5 x = -0.5, gate area 669 um2, box 65.0 um by 60.0 um (3899 um2), misses
+- candidate 3 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 3 8, k1 0.49): MBH L 3.8 um, C1 and C2 sides 12.28 um and 12.74 um, worst squarer -5.80 % at ss_cold_lowc 1.35, worst exponential -0.592 dB at ss_cold_lowc 1.35 x = 0.5, gate area 669 um2, box 65.0 um by 60.0 um (3899 um2), misses
+- candidate 4 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 3 10, k1 0.5): no solution, sf_cold, 1.35 V, reset: path VDD, MH, MP1, MA lacks headroom (MA has V_DS 0.186 V against V_DSAT 0.197 V)
+- candidate 5 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 3 10, k1 0.495): no solution, sf_cold, 1.35 V, reset: path VDD, MH, MP1, MA lacks headroom (MA has V_DS 0.186 V against V_DSAT 0.197 V)
+- candidate 6 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 3 10, k1 0.49): no solution, sf_cold, 1.35 V, reset: path VDD, MH, MP1, MA lacks headroom (MA has V_DS 0.186 V against V_DSAT 0.197 V)
+- candidate 7 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 5 8, k1 0.5): MBH L 3.9 um, C1 and C2 sides 12.4 um and 12.58 um, worst squarer -4.10 % at ss_cold_lowc 1.35, worst exponential +0.590 dB at ss_cold 1.5 x = -0.5, gate area 830 um2, box 63.4 um by 63.7 um (4038 um2), transient checks not run, because its box is more than 1 % larger than that of candidate 1, which meets every check
+- candidate 8 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 5 8, k1 0.495): MBH L 3.85 um, C1 and C2 sides 12.34 um and 12.66 um, worst squarer -4.98 % at ss_cold_lowc 1.35, worst exponential -0.604 dB at ss_cold_lowc 1.35 x = 0.5, gate area 829 um2, box 63.4 um by 63.7 um (4038 um2), misses
+- candidate 9 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 5 8, k1 0.49): MBH L 3.75 um, C1 and C2 sides 12.28 um and 12.74 um, worst squarer -5.87 % at ss_cold_lowc 1.35, worst exponential +0.632 dB at ff_hot_highc 1.35 x = -0.5, gate area 829 um2, box 63.4 um by 63.7 um (4038 um2), misses
+- candidate 10 (NMOS unit 1 4, PMOS unit 5 4, MP1 and MPA 3 8, k1 0.5): MBH L 3.95 um, C1 and C2 sides 13.7 um and 13.86 um, worst squarer -3.40 % at ss_cold_lowc 1.35, worst exponential -0.596 dB at ss_cold_lowc 1.35 x = 0.5, gate area 703 um2, box 65.0 um by 60.4 um (3925 um2), on the schematic worst squarer +2.52 % at ff_hot_highc 1.35 and worst exponential +0.597 dB at ff_hot_highc 1.35 x = -0.5, MBH L 3.95 um centred there, then worst squarer +2.52 % at ff_hot_highc 1.35 and worst exponential +0.597 dB at ff_hot_highc 1.35 x = -0.5, box 65.0 um by 60.4 um (3925 um2), mean plus 3 sigma of the gain error 0.431 dB (limit 0.550 dB), reset -0.002 mV from its final gate voltage at fs_hot 1.35 V, SR1 injects +0.201 mV, supply current up to 60.53 uA at ss_cold 1.5 V (limit 58.00 uA), misses
+- candidate 11 (NMOS unit 1 4, PMOS unit 5 4, MP1 and MPA 3 8, k1 0.495): MBH L 3.85 um, C1 and C2 sides 13.62 um and 13.96 um, worst squarer -4.41 % at ss_cold_lowc 1.35, worst exponential +0.609 dB at ff_hot_highc 1.35 x = -0.5, gate area 703 um2, box 65.0 um by 60.4 um (3925 um2), on the schematic worst squarer -3.22 % at ss_cold_lowc 1.35 and worst exponential +0.648 dB at ff_hot_highc 1.35 x = -0.5, MBH L 3.85 um centred there, then worst squarer -3.22 % at ss_cold_lowc 1.35 and worst exponential +0.648 dB at ff_hot_highc 1.35 x = -0.5, box 65.0 um by 60.4 um (3925 um2), mean plus 3 sigma of the gain error 0.460 dB (limit 0.550 dB), reset -0.002 mV from its final gate voltage at fs_hot 1.35 V, SR1 injects +0.201 mV, supply current up to 60.68 uA at ss_cold 1.5 V (limit 58.00 uA), misses
+- candidate 12 (NMOS unit 1 4, PMOS unit 5 4, MP1 and MPA 3 8, k1 0.49): MBH L 3.8 um, C1 and C2 sides 13.54 um and 14.04 um, worst squarer -5.36 % at ss_cold_lowc 1.35, worst exponential -0.636 dB at ss_cold_lowc 1.35 x = 0.5, gate area 703 um2, box 65.0 um by 60.4 um (3925 um2), misses
+- candidate 13 (NMOS unit 1 4, PMOS unit 5 4, MP1 and MPA 3 10, k1 0.5): no solution, sf_cold, 1.35 V, reset: path VDD, MH, MP1, MA lacks headroom (MA has V_DS 0.184 V against V_DSAT 0.197 V)
+- candidate 14 (NMOS unit 1 4, PMOS unit 5 4, MP1 and MPA 3 10, k1 0.495): no solution, sf_cold, 1.35 V, reset: path VDD, MH, MP1, MA lacks headroom (MA has V_DS 0.184 V against V_DSAT 0.197 V)
+- candidate 15 (NMOS unit 1 4, PMOS unit 5 4, MP1 and MPA 3 10, k1 0.49): no solution, sf_cold, 1.35 V, reset: path VDD, MH, MP1, MA lacks headroom (MA has V_DS 0.184 V against V_DSAT 0.197 V)
+- candidate 16 (NMOS unit 1 4, PMOS unit 5 4, MP1 and MPA 5 8, k1 0.5): MBH L 3.9 um, C1 and C2 sides 13.7 um and 13.86 um, worst squarer -3.47 % at ss_cold_lowc 1.35, worst exponential +0.624 dB at ff_hot_highc 1.35 x = -0.5, gate area 863 um2, box 64.6 um by 65.3 um (4218 um2), transient checks not run, because its box is more than 1 % larger than that of candidate 1, which meets every check
+- candidate 17 (NMOS unit 1 4, PMOS unit 5 4, MP1 and MPA 5 8, k1 0.495): MBH L 3.85 um, C1 and C2 sides 13.62 um and 13.96 um, worst squarer -4.52 % at ss_cold_lowc 1.35, worst exponential -0.644 dB at ss_cold_lowc 1.35 x = 0.5, gate area 863 um2, box 64.6 um by 65.3 um (4218 um2), transient checks not run, because its box is more than 1 % larger than that of candidate 1, which meets every check
+- candidate 18 (NMOS unit 1 4, PMOS unit 5 4, MP1 and MPA 5 8, k1 0.49): MBH L 3.8 um, C1 and C2 sides 13.54 um and 14.04 um, worst squarer -5.50 % at ss_cold_lowc 1.35, worst exponential -0.677 dB at ss_cold_lowc 1.35 x = 0.5, gate area 863 um2, box 64.6 um by 65.3 um (4218 um2), misses
+- chosen: candidate 1 (NMOS unit 0.9 3.6, PMOS unit 5 4, MP1 and MPA 3 8, k1 0.5)
 
 ### Predicted transfer figures of the chosen candidate
 
 | corner | VDD (V) | squarer at x = +0.5 (%) | exponential, least (dB) | exponential, greatest (dB) |
 |---|---|---|---|---|
-| tt | 1.35 | +0.75 | -0.172 | +0.716 |
-| tt | 1.5 | +1.48 | -0.115 | +0.803 |
-| ss_cold | 1.35 | +0.98 | -0.167 | +0.870 |
-| ss_cold | 1.5 | +1.64 | -0.119 | +0.966 |
-| ff_hot | 1.35 | +0.62 | -0.170 | +0.609 |
-| ff_hot | 1.5 | +0.87 | -0.143 | +0.665 |
-| sf_cold | 1.35 | +0.18 | -0.205 | +0.759 |
-| sf_hot | 1.35 | +1.28 | -0.150 | +0.595 |
-| fs_cold | 1.35 | +1.12 | -0.133 | +0.945 |
-| fs_hot | 1.35 | +3.67 | +0.012 | +0.812 |
-| ff_hot_highc | 1.35 | +3.73 | +0.018 | +0.913 |
-| ss_cold_lowc | 1.35 | -1.90 | -0.346 | +0.557 |
+| tt | 1.35 | -0.33 | -0.364 | +0.234 |
+| tt | 1.5 | +0.90 | -0.277 | +0.330 |
+| ss_cold | 1.35 | -1.25 | -0.418 | +0.345 |
+| ss_cold | 1.5 | -0.03 | -0.336 | +0.451 |
+| ff_hot | 1.35 | -0.02 | -0.392 | +0.080 |
+| ff_hot | 1.5 | +0.74 | -0.335 | +0.146 |
+| sf_cold | 1.35 | -1.86 | -0.446 | +0.260 |
+| sf_hot | 1.35 | +0.24 | -0.351 | +0.085 |
+| fs_cold | 1.35 | -0.75 | -0.362 | +0.390 |
+| fs_hot | 1.35 | +2.16 | -0.215 | +0.228 |
+| ff_hot_highc | 1.35 | +2.84 | -0.173 | +0.394 |
+| ss_cold_lowc | 1.35 | -4.08 | -0.599 | +0.025 |
 
 ### Mismatch
 
 | group | change of I_EXP for +1 mV in its gate (%) |
 |---|---|
-| MA | -0.000 |
+| MA | +0.014 |
 | MB | -0.600 |
-| MF | -0.604 |
+| MF | -0.635 |
 | MAC | +0.000 |
-| MAX | +0.616 |
-| MBH | +0.301 |
-| MBC | +0.306 |
-| MPB | +0.317 |
-| MPS | -0.630 |
-| MPR | +0.314 |
-| MP1 | -0.024 |
-| MPA | +0.025 |
+| MAX | +0.634 |
+| MBH | +0.283 |
+| MBC | +0.324 |
+| MPB | +0.336 |
+| MPS | -0.646 |
+| MPR | +0.311 |
+| MP1 | -0.014 |
+| MPA | +0.015 |
 
-The weights give a sigma of I_EXP of 1.647 % (0.1419 dB) with the chosen units. The transfer bench on the schematic puts the mean gain error at x = 0 at -0.083 dB (tt, 1.5 V), so the mean plus 3 sigma is 0.509 dB against 0.550 dB (the limit of 0.6 dB less the margin). With the unit counts held, that budget is met by NMOS units of at least 3.49 um2 and PMOS bank units of at least 10.50 um2.
+The weights give a sigma of I_EXP of 1.661 % (0.1431 dB) with the chosen units. The transfer bench on the schematic puts the mean gain error at x = 0 at -0.045 dB (tt, 1.5 V), so the mean plus 3 sigma is 0.474 dB against 0.550 dB (the limit of 0.6 dB less the margin). With the unit counts held, that budget is met by NMOS units of at least 2.99 um2 and PMOS bank units of at least 9.12 um2.
 
 ### Transfer on the schematic
 
-The transfer bench on the schematic, at every case, before and after MBH was centred on it (L 4.15 um from the prediction, 3.8 um on the schematic):
+The transfer bench on the schematic, at every case, before and after MBH was centred on it (L 3.95 um from the prediction, 4.0 um on the schematic):
 
 | corner | VDD (V) | squarer before (%) | exponential before (dB) | squarer after (%) | exponential after (dB) |
 |---|---|---|---|---|---|
-| tt | 1.35 | -1.97 | -0.552 to -0.121 | -1.97 | -0.339 to +0.423 |
-| tt | 1.5 | -0.98 | -0.478 to -0.031 | -0.98 | -0.265 to +0.513 |
-| ss_cold | 1.35 | -1.73 | -0.531 to +0.032 | -1.73 | -0.333 to +0.532 |
-| ss_cold | 1.5 | -0.67 | -0.459 to +0.134 | -0.67 | -0.260 to +0.634 |
-| ff_hot | 1.35 | -3.17 | -0.773 to -0.308 | -3.17 | -0.404 to +0.286 |
-| ff_hot | 1.5 | -2.64 | -0.723 to -0.247 | -2.64 | -0.358 to +0.348 |
-| sf_cold | 1.35 | -1.95 | -0.538 to -0.037 | -1.95 | -0.336 to +0.475 |
-| sf_hot | 1.35 | -1.47 | -0.646 to -0.264 | -1.47 | -0.317 to +0.319 |
-| fs_cold | 1.35 | -2.77 | -0.575 to +0.040 | -2.77 | -0.374 to +0.545 |
-| fs_hot | 1.35 | -1.17 | -0.572 to -0.163 | -1.17 | -0.282 to +0.410 |
-| ff_hot_highc | 1.35 | +0.15 | -0.423 to +0.012 | +0.15 | -0.198 to +0.586 |
-| ss_cold_lowc | 1.35 | -4.43 | -0.710 to -0.285 | -4.43 | -0.504 to +0.233 |
+| tt | 1.35 | +0.07 | -0.310 to +0.405 | +0.07 | -0.341 to +0.326 |
+| tt | 1.5 | +1.16 | -0.231 to +0.498 | +1.16 | -0.262 to +0.420 |
+| ss_cold | 1.35 | +0.08 | -0.308 to +0.533 | +0.08 | -0.336 to +0.463 |
+| ss_cold | 1.5 | +1.30 | -0.228 to +0.640 | +1.30 | -0.257 to +0.570 |
+| ff_hot | 1.35 | -0.90 | -0.370 to +0.233 | -0.90 | -0.404 to +0.146 |
+| ff_hot | 1.5 | -0.26 | -0.319 to +0.297 | -0.26 | -0.353 to +0.210 |
+| sf_cold | 1.35 | -0.17 | -0.313 to +0.470 | -0.17 | -0.342 to +0.398 |
+| sf_hot | 1.35 | +0.56 | -0.296 to +0.270 | +0.56 | -0.329 to +0.185 |
+| fs_cold | 1.35 | -0.70 | -0.334 to +0.548 | -0.70 | -0.363 to +0.476 |
+| fs_hot | 1.35 | +1.00 | -0.253 to +0.370 | +1.00 | -0.286 to +0.286 |
+| ff_hot_highc | 1.35 | +2.24 | -0.176 to +0.547 | +2.24 | -0.209 to +0.463 |
+| ss_cold_lowc | 1.35 | -2.48 | -0.470 to +0.224 | -2.48 | -0.498 to +0.151 |
 
 ### Headroom at ss_cold, 1.35 V
 
 | path | device | V_DS (V) | V_DSAT (V) | margin (V) |
 |---|---|---|---|---|
-| VDD, MH, MPS, node A, MF | MPS | 0.535 | 0.200 | +0.335 |
-| VDD, MH, MPS, node A, MF | MF | 0.587 | 0.141 | +0.445 |
-| VDD, MH, MPB, MBC | MBC | 0.400 | 0.218 | +0.182 |
-| VDD, MH, MP1, MA | MA | 0.258 | 0.211 | +0.047 |
-| VDD, MH, MPR, SWG | MPR | 0.425 | 0.200 | +0.225 |
-| VDD, MH, MPA, node A | MPA | 0.535 | 0.293 | +0.242 |
-| IEXP, MAX and MBH | MAX | 0.436 | 0.211 | +0.225 |
-| IEXP, MAX and MBH | MBH | 0.436 | 0.212 | +0.224 |
-| IOUT, MAC | MAC | 0.258 | 0.211 | +0.047 |
+| VDD, MH, MPS, node A, MF | MPS | 0.547 | 0.194 | +0.353 |
+| VDD, MH, MPS, node A, MF | MF | 0.582 | 0.136 | +0.446 |
+| VDD, MH, MPB, MBC | MBC | 0.337 | 0.154 | +0.183 |
+| VDD, MH, MP1, MA | MA | 0.266 | 0.205 | +0.061 |
+| VDD, MH, MPR, SWG | MPR | 0.412 | 0.194 | +0.218 |
+| VDD, MH, MPA, node A | MPA | 0.547 | 0.285 | +0.262 |
+| IEXP, MAX and MBH | MAX | 0.444 | 0.205 | +0.240 |
+| IEXP, MAX and MBH | MBH | 0.444 | 0.212 | +0.232 |
+| IOUT, MAC | MAC | 0.266 | 0.205 | +0.061 |
 
 ### Floating gate
 
-C1 = 1.216 pF and C2 = 0.982 pF at the nominal MIM corner, and the wiring of the floating gate adds 78 fF to C1 and 51 fF to C2. C_P = 0.317 pF (gate of MF from the tables and 36 fF of wiring to other nets), C_P/C_T = 0.120. k1 = 0.4903 at tt; with every MIM unit 11.5 % high or low it moves to 0.4951 and 0.4828.
+C1 = 1.260 pF and C2 = 0.972 pF at the nominal MIM corner, and the wiring of the floating gate adds 84.1 fF to C1 and 52.6 fF to C2. C_P = 0.323 pF (gate of MF from the tables and 42.7 fF of wiring to other nets), C_P/C_T = 0.120. k1 = 0.5001 at tt; with every MIM unit 11.5 % high or low it moves to 0.5050 and 0.4925.
 
 ### Droop at ff_hot
 
 | VDD (V) | x | leakage out of FG (pA) | change of V_FG in 100 us (mV) | change of I_EXP (%) |
 |---|---|---|---|---|
-| 1.35 | -0.5 | 1.5 | -0.058 | +0.035 |
-| 1.35 | +0.0 | 2.5 | -0.095 | +0.057 |
-| 1.35 | +0.5 | 3.4 | -0.128 | +0.077 |
-| 1.5 | -0.5 | 0.2 | -0.006 | +0.003 |
-| 1.5 | +0.0 | 0.2 | -0.007 | +0.004 |
-| 1.5 | +0.5 | 0.2 | -0.009 | +0.006 |
+| 1.35 | -0.5 | 0.0 | -0.001 | +0.001 |
+| 1.35 | +0.0 | 0.0 | -0.001 | +0.001 |
+| 1.35 | +0.5 | 0.1 | -0.002 | +0.002 |
+| 1.5 | -0.5 | 0.0 | -0.000 | +0.000 |
+| 1.5 | +0.0 | 0.0 | -0.000 | +0.000 |
+| 1.5 | +0.5 | 0.0 | -0.000 | +0.000 |
 
 ### Charge injection of SR1
 
-By simulation of the schematic at tt, 1.5 V and x = 0 after the specified wake-up, SR1 leaves +0.62 fC on the floating gate as it opens (V_FG from 2 ns before RST falls to 20 ns after, less k1 dV_A and k2 dV_B): +0.249 mV on the schematic's C_T of 2.478 pF and +0.234 mV on the C_T of 2.644 pF with the wiring. The allowance of the architecture is 0.4 mV, and the check holds the schematic's figure, the larger of the two, to it. Half the channel charge of SR1N and SR1P, from the gate capacitance of the tables at the reset point, would give +1.77 fC, +0.671 mV; that first-order figure takes no account of the share that goes to A, whose impedance is far below that of the floating gate, and is given for comparison only.
+By simulation of the schematic at tt, 1.5 V and x = 0 after the specified wake-up, SR1 leaves +0.62 fC on the floating gate as it opens (V_FG from 2 ns before RST falls to 20 ns after, less k1 dV_A and k2 dV_B): +0.246 mV on the schematic's C_T of 2.513 pF and +0.229 mV on the C_T of 2.692 pF with the wiring. The allowance of the architecture is 0.4 mV, and the check holds the schematic's figure, the larger of the two, to it. Half the channel charge of SR1N and SR1P, from the gate capacitance of the tables at the reset point, would give +1.73 fC, +0.642 mV; that first-order figure takes no account of the share that goes to A, whose impedance is far below that of the floating gate, and is given for comparison only.
 
 ### Wake-up
 
@@ -182,84 +190,91 @@ V_FG 1 us after EN, when RST falls in the specified wake-up, against V_FG after 
 
 | corner | VDD (V) | V_FG short of its final value (mV) |
 |---|---|---|
-| tt | 1.35 | -0.000 |
-| tt | 1.5 | -0.000 |
+| tt | 1.35 | +0.000 |
+| tt | 1.5 | +0.000 |
 | ss_cold | 1.35 | +0.000 |
-| ss_cold | 1.5 | +0.000 |
+| ss_cold | 1.5 | -0.000 |
 | ff_hot | 1.35 | -0.000 |
 | ff_hot | 1.5 | -0.000 |
 | sf_cold | 1.35 | -0.000 |
 | sf_hot | 1.35 | -0.000 |
-| fs_cold | 1.35 | -0.000 |
+| fs_cold | 1.35 | +0.000 |
 | fs_hot | 1.35 | -0.000 |
 | ff_hot_highc | 1.35 | -0.001 |
-| ss_cold_lowc | 1.35 | -0.000 |
+| ss_cold_lowc | 1.35 | +0.000 |
 
 The reset settles within 0.1 mV before RST falls at every case (worst -0.001 mV at ff_hot_highc, 1.35 V).
 
 ## Second figures for the report
 
-- Charge injection: the tool reads the step 20 ns after release. On the previous sizing's cell, a deck typed out from the same bench and read at 10, 20 and 50 ns after release gave 0.199 mV each time, so the reading does not depend on the moment once SR1 is off; at 100 ns and 150 ns, when A has moved by about 100 mV, the split into k1 dV_A and k2 dV_B no longer holds. That comparison was not run again on this cell. Half the channel charge, the usual first-order estimate, gives 2.8 times the simulated charge here (report above); `tests/size.test` checks the arithmetic of the split against a hand calculation, with A and B in both orders.
-- Supply current: the sizing reads the supply bench as its post-run script does; `tests/size.test` runs both on one made-up waveform and compares them. The sign-off run below read 58.25 uA at ss_cold and 1.5 V on the extracted netlist against 57.20 uA on the schematic in the sizing.
-- Wake-up: the check on the schematic (report above) and on the extracted netlist (section Wake-up) agree within 0.002 mV at every case.
-- Wiring: the floating gate's wiring that the design point assumes (78, 51 and 36 fF) against the extraction of this layout: 77.0, 50.4 and 35.4 fF.
+- Charge injection: the tool reads the step 20 ns after release. On the cell of an earlier sizing, a deck typed out from the same bench and read at 10, 20 and 50 ns after release gave 0.199 mV each time, so the reading does not depend on the moment once SR1 is off. At 100 ns and 150 ns, when A has moved by about 100 mV, the split into k1 dV_A and k2 dV_B no longer holds. That comparison has not been run on this cell. Half the channel charge, the usual first-order estimate, gives 2.8 times the simulated charge here (report above), and `tests/size.test` checks the arithmetic of the split against a hand calculation, with A and B in both orders.
+- Supply current: the sizing reads the supply bench as its post-run script does, and `tests/size.test` runs both on one made-up waveform and compares them. The sign-off run below read 58.39 uA at ss_cold and 1.5 V on the extracted netlist against 57.22 uA on the schematic in the sizing.
+- Wake-up: the check on the extracted netlist has not been run on this cell (section Wake-up).
+- Wiring: the floating gate's wiring that the design point assumes (84.1, 52.6 and 42.7 fF) against the extraction of this layout, 85.0, 53.5 and 42.8 fF.
 
 ## Predicted against simulated
 
-The simulated figures come from the whole `signoff run signoff/dblinear.toml` on the extracted netlist of this design, run on 25 December 2026 in the session that wrote the design file. Each row gives the prediction of the report (with MBH at the 3.8 um centred on the schematic), the schematic's transfer from the report, and the extracted netlist.
+The simulated figures come from the whole `signoff run signoff/dblinear.toml` on the extracted netlist of this design, run on 25 December 2026 in the session that wrote the design file. Each row gives the prediction of the report (with MBH at the 4.0 um centred on the schematic), the schematic's transfer from the report after MBH was centred, and the extracted netlist.
 
-| corner | VDD (V) | squarer, predicted (%) | squarer, schematic (%) | squarer, extracted (%) | exponential, schematic (dB) | exponential, extracted (dB) |
-|---|---|---|---|---|---|---|
-| tt | 1.35 | +0.75 | -1.97 | -2.82 | -0.339 to +0.423 | -0.393 to +0.364 |
-| tt | 1.5 | +1.48 | -0.98 | -1.78 | -0.265 to +0.513 | -0.314 to +0.455 |
-| ss_cold | 1.35 | +0.98 | -1.73 | -2.82 | -0.333 to +0.532 | -0.402 to +0.465 |
-| ss_cold | 1.5 | +1.64 | -0.67 | -1.76 | -0.260 to +0.634 | -0.328 to +0.568 |
-| ff_hot | 1.35 | +0.62 | -3.17 | -3.66 | -0.404 to +0.286 | -0.437 to +0.242 |
-| ff_hot | 1.5 | +0.87 | -2.64 | -3.08 | -0.358 to +0.348 | -0.387 to +0.306 |
+| corner | VDD (V) | squarer, predicted (%) | squarer, schematic (%) | squarer, extracted (%) | extracted less predicted (points) | exponential, predicted (dB) | exponential, schematic (dB) | exponential, extracted (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.35 | -0.33 | +0.07 | -1.05 | -0.72 | -0.364 to +0.234 | -0.341 to +0.326 | -0.411 to +0.192 |
+| tt | 1.5 | +0.90 | +1.16 | +0.34 | -0.56 | -0.277 to +0.330 | -0.262 to +0.420 | -0.312 to +0.293 |
+| ss_cold | 1.35 | -1.25 | +0.08 | -1.37 | -0.12 | -0.418 to +0.345 | -0.336 to +0.463 | -0.428 to +0.332 |
+| ss_cold | 1.5 | -0.03 | +1.30 | +0.04 | +0.07 | -0.336 to +0.451 | -0.257 to +0.570 | -0.335 to +0.443 |
+| ff_hot | 1.35 | -0.02 | -0.90 | -1.60 | -1.58 | -0.392 to +0.080 | -0.404 to +0.146 | -0.484 to +0.018 |
+| ff_hot | 1.5 | +0.74 | -0.26 | -0.70 | -1.44 | -0.335 to +0.146 | -0.353 to +0.210 | -0.418 to +0.090 |
 
-The extracted squarer now sits 3.3 to 4.3 points below its prediction, and 0.4 to 1.1 points below the schematic; with the previous floor it sat up to 1.8 points above the prediction. The prediction reads I_OUT high as well (open item dblinear:spec:prediction), and the tool's margins on the prediction do not cover that, which is why the sizing holds them again on the schematic. The exponential, centred by MBH on the schematic, moves by less than 0.07 dB with the extraction.
+The extracted squarer lies from 0.07 points above to 1.58 points below its prediction, and 0.44 to 1.45 points below the schematic. The widest gap to the prediction is at ff_hot (1.58 points at 1.35 V and 1.44 at 1.5 V). At tt and 1.35 V, for example, the extracted netlist reads -1.05 % against -0.33 % predicted and +0.07 % on the schematic. The extracted exponential lies within 0.09 dB of its prediction and 0.05 dB to 0.13 dB below the schematic. Note that the schematic has none of the floating gate's wiring, which the prediction and the extraction both carry. On the previous cell, with the prediction of that time, the extracted squarer sat 3.3 to 4.3 points below its prediction.
 
-The same run met every other row of the specification at every corner and supply except the prediction: area 3898.9 um2, settling (worst 0.424 us at ff_hot, 1.35 V), supply_enabled (worst 58.25 uA at ss_cold, 1.5 V, during the reset), supply_powerdown (worst 51.48 nA at ff_hot, 1.5 V), droop (worst 0.189 % at ff_hot, 1.35 V) and gain_mismatch (the 30 samples at tt span -0.581 dB to +0.296 dB as mean minus and plus 3 sigma, within 0.6 dB). DRC and LVS were clean, and all four faults were caught: fg_short by LVS, cut_spacing by DRC, sigma_ratio by the exponential row and coupling_cap_small by the squarer row. The prediction row read -15.3 % at ff_hot, 1.35 V, in I_OUT at x = -0.5.
+The same run met every row of the specification at every corner and supply:
 
-The mismatch row has less room than with the previous floor: -0.581 dB against -0.559 dB on the low side. The sizing's budget on the schematic gave 0.509 dB; the extracted mean sits lower.
+| row | worst | where |
+|---|---|---|
+| squarer | -1.60 % | ff_hot, 1.35 V |
+| exponential | -0.484 dB | ff_hot, 1.35 V |
+| gain_mismatch | -0.585 dB, mean less 3 sigma of 30 samples (the other side +0.239 dB) | tt |
+| settling | 0.451 us | ff_hot, 1.35 V |
+| supply_enabled | 58.39 uA, during the reset | ss_cold, 1.5 V |
+| supply_powerdown | 51.48 nA | ff_hot, 1.5 V |
+| area | 3870.2 um2 | |
+| prediction | -2.66 % (report "Prediction of pseudoexp", section Predicted against simulated) | ff_hot, 1.35 V |
+| droop (stretch) | 0.183 % | ff_hot, 1.35 V |
+
+DRC and LVS were clean, and all five faults were caught: guard_ring by the guard-ring check, fg_short by LVS, cut_spacing by DRC, sigma_ratio by the exponential row and coupling_cap_small by the squarer row. The run still ended as not signed off, with its spec check failed for one reason: the open item dblinear:spec:prediction was still listed, and sign-off fails an open item under which nothing fails any longer. The item was removed after the run, and the whole run has not been repeated since.
+
+The mismatch row keeps 0.015 dB on the low side, less than the 0.019 dB of the previous cell. Its two figures give an extracted mean of -0.173 dB and a 3 sigma of 0.412 dB, against a mean of -0.045 dB and a 3 sigma of 0.429 dB (three times 0.1431 dB) on the schematic in the sizing. The room is lost to the mean, not to the spread.
 
 ## Crossings
 
-The transfer, wake and supply benches ran once at the six crossings on the extracted netlist, outside CI, with `signoff sim signoff/crossings.toml transfer wake supply --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc --at vdd=1.35`, on 25 December 2026 in the session that wrote the design file:
+The transfer, wake, supply and predict benches ran once on the extracted netlist at every corner and crossing and at both supplies, outside CI, with `signoff sim signoff/crossings.toml transfer wake supply predict`, on 25 December 2026 in the session that wrote the design file. At the six crossings:
 
-| crossing | squarer (%) | exponential (dB) | settling, worst (us) | droop, worst (%) | supply enabled, worst (uA) | supply in power-down (nA) |
-|---|---|---|---|---|---|---|
-| sf_cold | -3.15 | -0.412 to +0.407 | 0.457 | 0.005 | 54.98 | 0.06 |
-| sf_hot | -2.18 | -0.361 to +0.264 | 0.397 | 0.157 | 51.86 | 3.79 |
-| fs_cold | -3.62 | -0.427 to +0.488 | 0.402 | 0.013 | 52.53 | 0.07 |
-| fs_hot | -1.69 | -0.314 to +0.361 | 0.420 | 0.227 | 52.42 | 67.19 |
-| ff_hot_highc | -0.41 | -0.233 to +0.532 | 0.385 | 0.146 | 52.67 | 44.68 |
-| ss_cold_lowc | -5.65 | -0.582 to +0.173 | 0.447 | 0.013 | 53.19 | 0.06 |
+| crossing | VDD (V) | squarer (%) | exponential (dB) | settling, worst (us) | droop, worst (%) | supply enabled, worst (uA) | supply in power-down (nA) |
+|---|---|---|---|---|---|---|---|
+| sf_cold | 1.35 | -1.75 | -0.442 to +0.257 | 0.440 | 0.007 | 55.06 | 0.06 |
+| sf_cold | 1.5 | -0.57 | -0.373 to +0.351 | 0.315 | 0.018 | 52.84 | 0.07 |
+| sf_hot | 1.35 | -0.39 | -0.389 to +0.057 | 0.402 | 0.151 | 51.82 | 3.79 |
+| sf_hot | 1.5 | +0.33 | -0.336 to +0.122 | 0.363 | 0.143 | 52.67 | 3.93 |
+| fs_cold | 1.35 | -1.79 | -0.431 to +0.344 | 0.405 | 0.010 | 52.52 | 0.07 |
+| fs_cold | 1.5 | -0.07 | -0.309 to +0.470 | 0.336 | 0.008 | 53.55 | 0.08 |
+| fs_hot | 1.35 | +0.27 | -0.331 to +0.160 | 0.441 | 0.218 | 52.40 | 67.19 |
+| fs_hot | 1.5 | +0.52 | -0.305 to +0.203 | 0.411 | 0.152 | 53.33 | 72.17 |
+| ff_hot_highc | 1.35 | +1.55 | -0.252 to +0.338 | 0.392 | 0.141 | 52.64 | 44.68 |
+| ff_hot_highc | 1.5 | +2.49 | -0.184 to +0.412 | 0.363 | 0.130 | 53.39 | 51.48 |
+| ss_cold_lowc | 1.35 | -4.18 | -0.608 to +0.013 | 0.437 | 0.010 | 53.28 | 0.06 |
+| ss_cold_lowc | 1.5 | -2.91 | -0.520 to +0.121 | 0.333 | 0.010 | 55.91 | 0.07 |
 
-The squarer misses at ss_cold_lowc, -5.65 % against 5 %, and every other row holds at every crossing. Open item release1:crossings stands again with that figure. The schematic read -4.43 % there in the sizing and the prediction -1.90 %. On the schematic, k1 = 0.485 read 0.94 points lower than 0.49 at ss_cold_lowc (candidates 1 and 2), so a k1 of 0.495 would bring the squarer to about -4.7 % there and +0.5 % at ff_hot_highc. The tool first holds the squarer margin on the prediction, which reads 2.5 to 3.6 points high at the crossings, and would drop that candidate at about +4.8 % predicted at ff_hot_highc against its 4.7 %; it was not tried in this session.
+Every row met at every crossing and supply. The worst squarer is -4.18 % at ss_cold_lowc and 1.35 V, where the sizing predicted -4.08 % and the schematic read -2.48 %, and the worst exponential -0.608 dB at the same point. The power-down current reaches 72.17 nA at fs_hot and 1.5 V, and the droop 0.218 % at fs_hot and 1.35 V. The enabled supply current at the crossings stays below the 58.39 uA of ss_cold at 1.5 V. The main corners of this run read as in the sign-off run above.
+
+The prediction row of this run was not measured. The prediction file given to it holds only the six crossings at 1.35 V, so 12 of its 18 runs gave no value. At those six crossings the predict bench read within 2.87 % (I_OUT at x = -0.5 at fs_hot), as in the separate run of the report "Prediction of pseudoexp", section Crossings.
+
+With these figures the open item release1:crossings, which held the -5.65 % of the previous cell at ss_cold_lowc (section Prediction and wiring attempts), has been removed from the open items.
 
 ## Wake-up
 
 When EN rises, ENB falls, LV is low (PDLV held it there in power-down), and the NOR raises KICK. KICK turns on KPB, which pulls the gate line PB of the bank down, and the load LD on LV. As PB falls, the six REP units, whose gates are on PB and whose sources are on VH, carry more and more current. Once they carry more than LD, LV rises, the NOR drops KICK, the pull-down ends and LD lets go, so LV stays at VH with no current through REP. The pull-down thus ends on the level of PB at every corner, not after a delay that is too short at one corner and too long at another.
 
-The tool's wake-up check on the schematic is in the report above (worst -0.001 mV at ff_hot_highc, 1.35 V). The same check on the extracted netlist of the sign-off run (`tclsh benches/wake_extracted.tcl build/signoff/dblinear/netlists/pseudoexp.spice 8`, run in the same session) gave:
-
-| corner | VDD (V) | V_FG short of its final value (mV) |
-|---|---|---|
-| tt | 1.35 | -0.001 |
-| tt | 1.5 | -0.001 |
-| ss_cold | 1.35 | -0.001 |
-| ss_cold | 1.5 | -0.001 |
-| ff_hot | 1.35 | -0.000 |
-| ff_hot | 1.5 | -0.000 |
-| sf_cold | 1.35 | -0.001 |
-| sf_hot | 1.35 | -0.001 |
-| fs_cold | 1.35 | -0.001 |
-| fs_hot | 1.35 | +0.000 |
-| ff_hot_highc | 1.35 | -0.002 |
-| ss_cold_lowc | 1.35 | -0.001 |
-
-The reset settles within 0.1 mV of its final gate voltage before RST falls at every corner and crossing, on the schematic and on the extracted netlist, and the enabled supply current, the reset included, reaches at most 58.25 uA (ss_cold, 1.5 V) against the 60 uA of supply_enabled.
+The tool's wake-up check on the schematic is in the report above (worst -0.001 mV at ff_hot_highc, 1.35 V). The same check on the extracted netlist (`tclsh benches/wake_extracted.tcl build/signoff/dblinear/netlists/pseudoexp.spice 8`) has not been run on this cell. On the previous cell it read at most -0.002 mV (ff_hot_highc, 1.35 V), within 0.002 mV of the schematic at every case. On the extracted netlist of this cell the settling row met at every corner, crossing and supply (worst 0.451 us at ff_hot, 1.35 V), and the enabled supply current, the reset included, reaches at most 58.39 uA (ss_cold, 1.5 V) against the 60 uA of supply_enabled.
 
 ## Wake-up attempts
 
@@ -273,26 +288,36 @@ Attempt 2: the end of the pull-down on that netlist. A shorter delay gave 72.8 u
 
 Attempt 3: units of 1 um by 6 um and 5 um by 4 um. 60.4 uA to 79.1 uA depending on the end of the pull-down, and the reset 0.17 mV to 1.02 mV short.
 
-Attempt 4, the level detector of the present cell, first drawn on the previous floor. The level detector is built into the cell and latches: its load LD is switched by KICK, so it lets go once the pull-down ends. On the extracted netlists of the small-unit layout, one REP unit gave 79.9 uA (the detector was too slow), four gave 60.4 uA, six gave 58.4 uA and eight left the reset 0.23 mV short at sf_cold. SR1P went from 2 um to 3 um wide for sf_cold. On that floor the floating gate's bus was moved away from the switching buses, which took the extracted squarer back to within 1.8 points of its prediction; the compact floor keeps the switching buses three rows away (section Floorplan). The present cell keeps the detector, and its figures are in the sections above.
+Attempt 4, the level detector of the present cell, first drawn on the previous floor. The level detector is built into the cell and latches: its load LD is switched by KICK, so it lets go once the pull-down ends. On the extracted netlists of the small-unit layout, one REP unit gave 79.9 uA (the detector was too slow), four gave 60.4 uA, six gave 58.4 uA and eight left the reset 0.23 mV short at sf_cold. SR1P went from 2 um to 3 um wide for sf_cold. On that floor the floating gate's bus was moved away from the switching buses, which took the extracted squarer back to within 1.8 points of its prediction. The compact floor keeps the switching buses three rows away (section Floorplan). The present cell keeps the detector, and its figures are in the sections above.
 
 ## Supply attempts
 
 The first sizing of the compact floor offered NMOS units down to 0.9 um by 3.6 um, bank units of 5 um by 3 um and 5 um by 4 um, and MP1 and MPA of 3 um by 4 um, 3 um by 6 um and 9.2 um by 9.2 um, tuned MBH on the prediction only, and checked the mismatch, the wake-up and the injection. It chose NMOS units of 0.9 um by 3.6 um, bank units of 5 um by 4 um and MP1 and MPA of 3 um by 4 um, with a box of 3553 um2. The whole sign-off run of that cell, with the wiring of the previous floor, met the area, DRC and LVS, but missed the exponential (-0.94 dB at ff_hot, 1.35 V), gain_mismatch (-0.93 dB) and supply_enabled (63.8 uA at ss_cold, 1.5 V). MBH centred on the schematic (Method, step 6) answers the first two. The largest reading is the 100 ns mean in the wake-up: on the schematic the current into VDD rises to about 64 uA 170 ns after EN, while the bank gate is pulled down, and stands at 52.5 uA for the rest of the reset.
 
-Attempt 1: the supply check. The sizing now runs the supply bench on the schematic at every case (Method, step 10), with a margin of 2 uA. A run with bank units of 5 um by 3 um, those of 5 um by 4 um having read 59.82 uA on the schematic with the smallest NMOS unit, found every candidate with MP1 and MPA of 3 um by 4 um or 3 um by 6 um at 61.9 uA to 71.8 uA, and chose MP1 and MPA of 9.2 um by 9.2 um with a box of 4838 um2, past the area row. Its report was not committed; its figures are those of this paragraph.
+Attempt 1: the supply check. The sizing now runs the supply bench on the schematic at every case (Method, step 10), with a margin of 2 uA. A run with bank units of 5 um by 3 um, those of 5 um by 4 um having read 59.82 uA on the schematic with the smallest NMOS unit, found every candidate with MP1 and MPA of 3 um by 4 um or 3 um by 6 um at 61.9 uA to 71.8 uA, and chose MP1 and MPA of 9.2 um by 9.2 um with a box of 4838 um2, past the area row. Its report was not committed, and its figures are those of this paragraph.
 
-Attempt 2: more gate capacitance on PB and D1. The peak falls as PB and D1 carry more gate capacitance, the pull-down and the mirror then moving more slowly. Single runs of the supply bench on the schematic at ss_cold and 1.5 V, with bank units of 5 um by 4 um and the NMOS unit of 0.9 um by 3.6 um, read 60.4, 59.5, 57.8, 55.8 and 56.1 uA with MP1 and MPA of 3 by 4, 3 by 6, 3 by 8, 3 by 10 and 5 by 8 um, and 53.3 uA with 9.2 by 9.2 um. The design point now offers the first of these that meet the check, and the sizing above chose 3 um by 8 um: 57.20 uA on the schematic and 58.25 uA on the extracted netlist, with a box of 3899 um2.
+Attempt 2: more gate capacitance on PB and D1. The peak falls as PB and D1 carry more gate capacitance, the pull-down and the mirror then moving more slowly. Single runs of the supply bench on the schematic at ss_cold and 1.5 V, with bank units of 5 um by 4 um and the NMOS unit of 0.9 um by 3.6 um, read 60.4, 59.5, 57.8, 55.8 and 56.1 uA with MP1 and MPA of 3 by 4, 3 by 6, 3 by 8, 3 by 10 and 5 by 8 um, and 53.3 uA with 9.2 by 9.2 um. The design point now offers the first of these that meet the check, and the sizing of the previous cell and the sizing above both chose 3 um by 8 um. In the run above it reads 57.22 uA on the schematic and 58.39 uA on the extracted netlist, with a box of 3870 um2.
 
-A circuit that limits the pull-down current of PB, rather than capacitance that slows it, would give the area back; it was not tried.
+A circuit that limits the pull-down current of PB, rather than capacitance that slows it, would give the area back. It was not tried.
+
+## Prediction and wiring attempts
+
+The previous cell, with k1 = 0.49, C1 and C2 of 12.18 um and 12.64 um and a box of 3899 um2, met every row of its sign-off run except the prediction, which read -15.3 % at ff_hot and 1.35 V in I_OUT at x = -0.5 (open item dblinear:spec:prediction). At the crossings its extracted squarer read -5.65 % at ss_cold_lowc and 1.35 V (open item release1:crossings), where its schematic had read -4.43 % and its prediction -1.90 %. The prediction was then given the body effect, the MBC strings as two units and the couplings to the moving nets (report "Prediction of pseudoexp", section Where the two part), and three sizing runs followed, all on 25 December 2026 in the session that wrote the design file.
+
+Attempt 1: the previous design point with the new prediction. With k1 of 0.49 and 0.485 and the wiring of the previous floor (78 fF to A, 51 fF to IREF and 36 fF to other nets), no candidate met the margins (squarer within 4.70 %, exponential within 0.700 dB), and the tool wrote nothing. The best, the NMOS unit of 1 um by 4 um with MP1 and MPA of 3 um by 8 um and k1 = 0.49, reached -5.01 % at ss_cold_lowc. The candidate with the units and k1 of the previous cell predicted -5.53 % there, against the -5.65 % of that cell's extraction. The design point then offered k1 of 0.5, 0.495 and 0.49.
+
+Attempt 2: k1 = 0.5 with the wiring of the previous floor. The sizing chose the same units with k1 = 0.5 and C1 and C2 of 12.3 um and 12.44 um, a box of 56.6 um by 68.4 um (3870 um2). Its whole sign-off run met every row except the prediction, -5.52 % at ff_hot and 1.35 V, because the new floor couples the floating gate otherwise than the design point assumed. `saaexpsizer wiring pseudoexp` on that extraction read 84.1 fF to A, 52.6 fF to IREF and 42.7 fF to other nets, among them 4.21 fF to VH, 3.91 fF to D1, 3.83 fF to IOUT, 1.95 fF to PB and 1.77 fF to IIN. These went into the design point.
+
+Attempt 3: the run above, with that wiring. It chose the same units and k1 with C1 and C2 of 12.4 um and 12.58 um and the same box, and its sign-off run met every row, the prediction included (section Predicted against simulated).
 
 ## Area
 
-The compact floor gives a bounding box of 65.02 um by 59.97 um, which sign-off measures as 3898.9 um2 (the sign-off run above) against 4000 um2, down from 12282 um2 with the previous floor and sizing. The sized units MA to MPA have 670 um2 of gate and the MIM capacitors 1073 um2 of plate. The aim of 3500 um2 was not reached: the wake-up current asks for MP1 and MPA of 3 um by 8 um instead of 3 um by 4 um (section Supply attempts), which widens the well, and the NMOS block leaves room on its right beside the capacitor array (picture above).
+The compact floor gives a bounding box of 56.57 um by 68.42 um, which sign-off measures as 3870.2 um2 (the sign-off run above) against 4000 um2. The previous sizing on the compact floor measured 3898.9 um2, and the floor before the compact one 12282 um2. The sized units MA to MPA have 670 um2 of gate and the MIM capacitors 1090 um2 of plate (4 times 12.4 um squared and 3 times 12.58 um squared). The aim of 3500 um2 was not reached, because the wake-up current asks for MP1 and MPA of 3 um by 8 um instead of 3 um by 4 um (section Supply attempts), which enlarges the well.
 
-## What misses
+## Open points
 
-- Prediction: -15.3 % at ff_hot and 1.35 V (open item dblinear:spec:prediction), in I_OUT at x = -0.5, with I_VDD 6.6 % low there. The account made on the previous cell (the MBC string taken as one device of twice the length while it carries 4.5 % less) has not been redone for these units.
-- Crossings: the squarer reads -5.65 % at ss_cold_lowc and 1.35 V on the extracted netlist (open item release1:crossings), section Crossings.
-- The squarer reads 3.3 to 4.3 points below its prediction at the main corners, so the tool's margin on the prediction is not the margin of the cell; the sizing holds the margins on the schematic as well, and the extraction takes another 0.4 to 1.1 points.
-- The mismatch row keeps 0.019 dB on the low side (-0.581 dB), less than the 0.041 dB of the previous cell.
-- The enabled supply current keeps 1.75 uA (58.25 uA at ss_cold, 1.5 V), and the wake-up's peak sets it.
+- The whole sign-off run of this design ended as not signed off only because the open item dblinear:spec:prediction was still listed, which nothing failed. The item has been removed, and the run has not been repeated since.
+- The sizing holds its margins on the prediction and on the schematic, and the schematic has none of the floating gate's wiring. The extracted squarer reads up to 1.58 points below its prediction at the main corners (ff_hot, 1.35 V) and 1.70 points below the schematic at ss_cold_lowc, where it keeps 0.82 points to the limit (-4.18 %).
+- The mismatch row keeps 0.015 dB on the low side (-0.585 dB).
+- The enabled supply current keeps 1.61 uA (58.39 uA at ss_cold, 1.5 V), and the wake-up's peak sets it.
+- The wake-up check on the extracted netlist and the charge-injection reading at several moments have not been run on this cell, and the floorplan picture is that of the previous sizing.
