@@ -463,8 +463,8 @@ listed as minor.
        of 1.8 % needs about 236 um2 of gate, not 180 um2.
      - ``saaexpsizer size`` finds the smallest two unit areas with the
        counts held. For the present cell the pair of least gate area that
-       meets the budget is NMOS units of 3.49 um2 with PMOS bank units of
-       10.50 um2; the drawn 3.24 um2 and 20 um2 meet it as well (0.509 dB
+       meets the budget is NMOS units of 2.99 um2 with PMOS bank units of
+       9.12 um2; the drawn 3.24 um2 and 20 um2 meet it as well (0.474 dB
        against 0.55 dB on the schematic). The bank
        unit is set by the wake-up current, not by mismatch.
      - ``tests/size.test``, which checks the smallest unit areas against a
@@ -518,15 +518,18 @@ listed as minor.
      - ``tests/netlist.test``, which holds a lone NMOS unit, a PMOS unit, an
        MBC string and the inner nodes of the LD chain to a hand count, and
        an MBC string at the longest L that fits a chain and one grid step
-       longer. In the extraction of the last sign-off run every transistor
-       agrees with the netlist in its areas and perimeters, except the
-       source of CDR, to which Magic gives the whole n-diffusion of VSS
-       (17.429 um2). Both terminals of CDR are on VSS, so that junction is
-       never biased. On the predict bench at tt and ff_hot, 1.35 V, the
-       junctions move the schematic's figures by 0.16 points at most and
-       close 4 % to 9 % of their gap to the extraction. The rest of that gap
-       comes from the wiring of the floating gate. The long-window bench is
-       not written yet.
+       longer. In the extraction of the present cell's sign-off run every
+       transistor agrees with the netlist in its areas and perimeters
+       (132 devices and 500 values compared by a script in this session,
+       which is not committed), except the source of CDR, to which Magic
+       gives the whole n-diffusion of VSS (17.429 um2). Both terminals of
+       CDR are on VSS, so that junction is never biased. On the predict
+       bench of the previous cell at tt and ff_hot, 1.35 V, the junctions
+       moved the schematic's figures by 0.16 points at most and closed 4 %
+       to 9 % of their gap to the extraction. The rest of that gap came from
+       the wiring of the floating gate, which the prediction now carries
+       (report "Prediction of pseudoexp", section Where the two part). The
+       long-window bench is not written yet.
    * - 29 The generated Magic script wrote its GDS and LEF by absolute path
      - serious for every fault run
      - A copy of a built tree, rebuilt with ``make``, kept the old script,

@@ -62,7 +62,7 @@ The chosen box is 56.57 um by 68.42 um, 3870 um2. The floor, the two blocks with
 
 ![pseudoexp](floorplan/pseudoexp.png)
 
-The picture shows the cell of the previous sizing, with a box of 65.02 um by 59.97 um. It was drawn from the GDS that `make` built then, by `$PYTHON_EXE doc/floorplan/render.py build/gds/pseudoexp.gds doc/floorplan/pseudoexp.png 900` (KLayout in batch mode with the kit's layer properties), and has not been redrawn for the present cell. A rendering of the present GDS by the same script, made in this session and not committed, shows the same order of blocks and of capacitor rows in a narrower and taller box.
+The picture shows the present cell, 56.57 um by 68.42 um. It was drawn in this session from the GDS that `make` built from the design file, by `$PYTHON_EXE doc/floorplan/render.py build/gds/pseudoexp.gds doc/floorplan/pseudoexp.png 900` (KLayout in batch mode with the kit's layer properties).
 
 Units of several fingers with shared diffusion were not drawn. Every unit is still a device of its own, and only the series strings abut.
 
@@ -209,7 +209,7 @@ The reset settles within 0.1 mV before RST falls at every case (worst -0.001 mV 
 
 - Charge injection: the tool reads the step 20 ns after release. On the cell of an earlier sizing, a deck typed out from the same bench and read at 10, 20 and 50 ns after release gave 0.199 mV each time, so the reading does not depend on the moment once SR1 is off. At 100 ns and 150 ns, when A has moved by about 100 mV, the split into k1 dV_A and k2 dV_B no longer holds. That comparison has not been run on this cell. Half the channel charge, the usual first-order estimate, gives 2.8 times the simulated charge here (report above), and `tests/size.test` checks the arithmetic of the split against a hand calculation, with A and B in both orders.
 - Supply current: the sizing reads the supply bench as its post-run script does, and `tests/size.test` runs both on one made-up waveform and compares them. The sign-off run below read 58.39 uA at ss_cold and 1.5 V on the extracted netlist against 57.22 uA on the schematic in the sizing.
-- Wake-up: the check on the extracted netlist has not been run on this cell (section Wake-up).
+- Wake-up: the check on the extracted netlist of this cell, run in this session, reads at most -0.002 mV (section Wake-up).
 - Wiring: the floating gate's wiring that the design point assumes (84.1, 52.6 and 42.7 fF) against the extraction of this layout, 85.0, 53.5 and 42.8 fF.
 
 ## Predicted against simulated
@@ -274,7 +274,7 @@ With these figures the open item release1:crossings, which held the -5.65 % of t
 
 When EN rises, ENB falls, LV is low (PDLV held it there in power-down), and the NOR raises KICK. KICK turns on KPB, which pulls the gate line PB of the bank down, and the load LD on LV. As PB falls, the six REP units, whose gates are on PB and whose sources are on VH, carry more and more current. Once they carry more than LD, LV rises, the NOR drops KICK, the pull-down ends and LD lets go, so LV stays at VH with no current through REP. The pull-down thus ends on the level of PB at every corner, not after a delay that is too short at one corner and too long at another.
 
-The tool's wake-up check on the schematic is in the report above (worst -0.001 mV at ff_hot_highc, 1.35 V). The same check on the extracted netlist (`tclsh benches/wake_extracted.tcl build/signoff/dblinear/netlists/pseudoexp.spice 8`) has not been run on this cell. On the previous cell it read at most -0.002 mV (ff_hot_highc, 1.35 V), within 0.002 mV of the schematic at every case. On the extracted netlist of this cell the settling row met at every corner, crossing and supply (worst 0.451 us at ff_hot, 1.35 V), and the enabled supply current, the reset included, reaches at most 58.39 uA (ss_cold, 1.5 V) against the 60 uA of supply_enabled.
+The tool's wake-up check on the schematic is in the report above (worst -0.001 mV at ff_hot_highc, 1.35 V). The same check on the extracted netlist of the sign-off run above (`tclsh benches/wake_extracted.tcl NETLIST 4`, run in this session on a copy of `build/signoff/dblinear/netlists/pseudoexp.spice`) read at most -0.002 mV (ff_hot_highc, 1.35 V), within 0.002 mV of the schematic at every case. On the extracted netlist of this cell the settling row met at every corner, crossing and supply (worst 0.451 us at ff_hot, 1.35 V), and the enabled supply current, the reset included, reaches at most 58.39 uA (ss_cold, 1.5 V) against the 60 uA of supply_enabled.
 
 ## Wake-up attempts
 
@@ -320,4 +320,4 @@ The compact floor gives a bounding box of 56.57 um by 68.42 um, which sign-off m
 - The sizing holds its margins on the prediction and on the schematic, and the schematic has none of the floating gate's wiring. The extracted squarer reads up to 1.58 points below its prediction at the main corners (ff_hot, 1.35 V) and 1.70 points below the schematic at ss_cold_lowc, where it keeps 0.82 points to the limit (-4.18 %).
 - The mismatch row keeps 0.015 dB on the low side (-0.585 dB).
 - The enabled supply current keeps 1.61 uA (58.39 uA at ss_cold, 1.5 V), and the wake-up's peak sets it.
-- The wake-up check on the extracted netlist and the charge-injection reading at several moments have not been run on this cell, and the floorplan picture is that of the previous sizing.
+- The charge-injection reading at several moments has not been run on this cell.
