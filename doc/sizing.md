@@ -241,7 +241,7 @@ The same run met every row of the specification at every corner and supply:
 | prediction | -2.66 % (report "Prediction of pseudoexp", section Predicted against simulated) | ff_hot, 1.35 V |
 | droop (stretch) | 0.183 % | ff_hot, 1.35 V |
 
-DRC and LVS were clean, and all five faults were caught: guard_ring by the guard-ring check, fg_short by LVS, cut_spacing by DRC, sigma_ratio by the exponential row and coupling_cap_small by the squarer row. The run still ended as not signed off, with its spec check failed for one reason: the open item dblinear:spec:prediction was still listed, and sign-off fails an open item under which nothing fails any longer. The item was removed after the run, and the whole run has not been repeated since.
+DRC and LVS were clean, and all five faults were caught: guard_ring by the guard-ring check, fg_short by LVS, cut_spacing by DRC, sigma_ratio by the exponential row and coupling_cap_small by the squarer row. That run ended as not signed off for one reason: the open item dblinear:spec:prediction was still listed, and sign-off fails an open item under which nothing fails any longer. With the item removed, the whole sign-off run inside `.ci/run` on a fresh clone of commit e4c312e (CI set, an empty HOME, 8 processors, 399 s for the whole of `.ci/run`) gave the same figures and ended in SIGNOFF PASS, with the lock check not applicable because that clone had no locked originals beside it.
 
 The mismatch row keeps 0.015 dB on the low side, less than the 0.019 dB of the previous cell. Its two figures give an extracted mean of -0.173 dB and a 3 sigma of 0.412 dB, against a mean of -0.045 dB and a 3 sigma of 0.429 dB (three times 0.1431 dB) on the schematic in the sizing. The room is lost to the mean, not to the spread.
 
@@ -316,7 +316,6 @@ The compact floor gives a bounding box of 56.57 um by 68.42 um, which sign-off m
 
 ## Open points
 
-- The whole sign-off run of this design ended as not signed off only because the open item dblinear:spec:prediction was still listed, which nothing failed. The item has been removed, and the run has not been repeated since.
 - The sizing holds its margins on the prediction and on the schematic, and the schematic has none of the floating gate's wiring. The extracted squarer reads up to 1.58 points below its prediction at the main corners (ff_hot, 1.35 V) and 1.70 points below the schematic at ss_cold_lowc, where it keeps 0.82 points to the limit (-4.18 %).
 - The mismatch row keeps 0.015 dB on the low side (-0.585 dB).
 - The enabled supply current keeps 1.61 uA (58.39 uA at ss_cold, 1.5 V), and the wake-up's peak sets it.
