@@ -63,6 +63,9 @@ Runs outside CI:
 
     signoff sim signoff/dblinear.toml mismatch --samples 300    # Monte Carlo for the datasheet
     signoff sim signoff/crossings.toml transfer wake supply --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc --at vdd=1.35
+    bin/saaexpsizer predict pseudoexp -corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc -vdd 1.35 -o build/predict/crossings.tsv
+    SAAEXPSIZER_PREDICTION=$PWD/build/predict/crossings.tsv signoff sim signoff/crossings.toml predict --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc --at vdd=1.35
+    bin/saaexpsizer wiring pseudoexp -netlist build/signoff/dblinear/netlists/pseudoexp.spice -check    # wiring and couplings of the design point
     tclsh benches/wake_extracted.tcl build/signoff/dblinear/netlists/pseudoexp.spice    # the sizing's wake-up check on the extraction
     tclsh benches/long_reset.tcl                                 # transfer with RST held 2 us
     tclsh doc/tabulate.tcl build/signoff/dblinear/spec/values.csv    # tables of a run's figures
