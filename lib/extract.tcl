@@ -65,7 +65,8 @@ proc wiring::shares {coupling} {
 proc wiring::report {cell design path check} {
     variable tolerance
     variable least_coupling
-    lassign [shares [extract::net_capacitance $path FG]] c1 c2 rest
+    set coupling [extract::net_capacitance $path FG]
+    lassign [shares $coupling] c1 c2 rest
     puts [format "floating gate wiring from %s" $path]
     set misses {}
     foreach {label value param} [list "to A (adds to C1)" $c1 c1_wiring_ff \
@@ -85,7 +86,7 @@ proc wiring::report {cell design path check} {
 
     # nets that move at the release or with x, net by net
     set extracted [dict create]
-    dict for {net value} [extract::net_capacitance $path FG] {
+    dict for {net value} $coupling {
         if {$net in {A IREF} || $net in [set ${cell}::still]} continue
         dict set extracted $net [expr {$value * 1e15}]
     }

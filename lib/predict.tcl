@@ -42,6 +42,9 @@ namespace eval predict {
     # is not carried into VH
     variable ties {LV VH}
 
+    # IOUT, held at the voltage of D1 by the bench
+    variable held {IOUT D1}
+
     # paths of the headroom table and the devices on them that must stay
     # in saturation
     variable paths {
@@ -145,9 +148,17 @@ proc predict::device_current {device corner vd vg vs vb} {
     return [expr {($forward ? 1 : -1) * $sign * $magnitude}]
 }
 
+# the net whose voltage a held or tied net follows, or the net itself
+proc predict::follows {node} {
+    variable held
+    variable ties
+    set pairs [concat $held $ties]
+    return [expr {[dict exists $pairs $node] ? [dict get $pairs $node] : $node}]
+}
+
 proc predict::voltage {node voltages} {
-    if {$node eq "IOUT"} {
-        return [dict get $voltages D1]
+    if {$node in [dict keys $predict::held]} {
+        set node [follows $node]
     }
     if {[dict exists $voltages $node]} {
         return [dict get $voltages $node]
@@ -231,7 +242,7 @@ proc predict::left_out {devices} {
     foreach device $devices {
         foreach node [list [dict get $device d] [dict get $device s]] {
             if {[dict exists $ties $node]} {
-                lappend result [lindex [split [dict get $device role] .] 0]
+                lappend result [device_base $device]
             }
         }
     }
@@ -296,11 +307,12 @@ proc predict::sensitivity {node unknowns bound} {
 # a step on its own terminals, so that a Jacobian costs a few lookups per
 # device and not a solve of the whole cell per unknown
 proc predict::solve {devices corner known unknowns guess inject bound} {
+    variable held
     variable ties
     variable iteration_limit
     variable voltage_tolerance
     variable step_limit
-    foreach {net to} [concat {IOUT D1} $ties] {
+    foreach {net to} [concat $held $ties] {
         if {[dict exists $known $to] || $to in $unknowns} {
             dict set bound $net [list 0 [list $to 1.0]]
         }
@@ -530,7 +542,7 @@ proc predict::floating_gate {design reset known unknowns total k1 k2} {
     set offset [expr {[dict get $reset A] * (1 - $k1) - $k2 * [dict get $reset IREF]}]
     set terms [list A $k1 IREF $k2]
     dict for {net value} [dict get $design coupling] {
-        set node [expr {[dict exists {IOUT D1 LV VH} $net] ? [dict get {IOUT D1 LV VH} $net] : $net}]
+        set node [follows $net]
         if {![dict exists $reset $node]} {
             fail "the design couples the floating gate to $net, which is not a net of the cell"
         }

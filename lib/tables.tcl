@@ -617,7 +617,6 @@ proc tables::write_store {path store device corner} {
 proc tables::verify_store {path store device corner {table ""}} {
     variable quantities
     variable store_tolerance
-    variable blocks
     variable loaded
     if {$table eq ""} {
         set table [read_text $path]
@@ -630,7 +629,6 @@ proc tables::verify_store {path store device corner {table ""}} {
     if {[lsort [dict keys [dict get $info axes]]] ne [lsort [dict keys [dict get $table units]]]} {
         fail "$store: its units differ from those of $path"
     }
-    set count [llength [dict get $table vgs]]
     dict for {unit entry} [dict get $table units] {
         lassign $unit w l
         lassign $entry n ispec axis
@@ -890,26 +888,6 @@ proc tables::bracket {lengths l} {
     return [lrange $lengths [expr {$upper - 1}] $upper]
 }
 
-proc tables::check_point {device corner w l vds vgs vsb table} {
-    set widths [dict get $table widths]
-    if {[lsearch -exact $widths [key $w]] < 0} {
-        fail "W = $w um is not a unit width of the $device tables ([join $widths {, }] um); a table is never scaled to another W"
-    }
-    set w [key $w]
-    set lengths [dict get [dict get $table lengths] $w]
-    check_range L $l $lengths um $device
-    check_range V_DS $vds [dict get $table vds] V $device
-    if {$vgs ne ""} {
-        set vgs_grid [dict get $table vgs]
-        check_range V_GS $vgs [list [lindex $vgs_grid 0] [lindex $vgs_grid end]] V $device
-    }
-    set what [expr {[sign $device] < 0 ? "V_BS" : "V_SB"}]
-    foreach length [bracket $lengths $l] {
-        check_range $what $vsb [dict get $table axes [list $w $length]] V $device \
-            " at W = $w um, L = $length um"
-    }
-}
-
 # interpolated columns at one point; L is taken linearly in log L, the
 # currents and conductance ratios in log scale
 proc tables::at {device corner w l vds vgs {dir ""} {vsb 0}} {
@@ -943,12 +921,13 @@ proc tables::body_current {device corner w l vds vgs vsb {dir ""}} {
 # weight of the longer one
 proc tables::context {device corner w l dir} {
     variable contexts
+    variable loaded
     set key "$device,$corner,$w,$l,$dir"
     if {[info exists contexts($key)]} {
         return $contexts($key)
     }
-    set table [describe $device $corner $dir]
     set name [load $device $corner $dir]
+    set table [dict get $loaded $name]
     set widths [dict get $table widths]
     if {[lsearch -exact $widths [key $w]] < 0} {
         fail "W = $w um is not a unit width of the $device tables ([join $widths {, }] um); a table is never scaled to another W"
@@ -1095,7 +1074,7 @@ proc tables::interpolate {context vds_value vgs vsb column} {
 # V_GS at which the unit carries id_w (A/um) at the given V_DS and L
 proc tables::vgs_for {device corner w l vds id_w {dir ""}} {
     set table [describe $device $corner $dir]
-    check_point $device $corner $w $l $vds "" 0 $table
+    check_bias [context $device $corner $w $l $dir] $vds "" 0
     if {![string is double -strict $id_w] || $id_w <= 0} {
         fail "I_D/W must be a positive number, got '$id_w'"
     }
