@@ -5,8 +5,8 @@
 # window runs benches/window.sp at x = xmin, 0 and xmax and at each gmin;
 # -window gives the window in ms of each corner, in the order of -corner. arrival runs
 # benches/arrival.sp on a grid of I_O delays after EN and bisects the first
-# step at which the exponential leaves its row. Each writes a table for the
-# datasheet under doc/datasheet/.
+# step at which the exponential leaves its row; the squarer is not judged.
+# Each writes a table for the datasheet under doc/datasheet/.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib util.tcl]

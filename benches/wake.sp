@@ -3,8 +3,8 @@ pseudoexp wake: settling after release and droop over 100 us, at three values of
 * each run: power-down until ten, EN rises with x applied, RST falls 1 us later;
 * I_EXP is read until tsettle after release, and the droop from 2 us after
 * release over tdroop; IREF rises at tiref, before EN but in the last two
-* runs, the last at tlatest after EN, the latest arrival of I_O that the
-* datasheet states
+* runs, the last at tlatest after EN, the least latest arrival of I_O judged
+* on the exponential alone that the datasheet's operating limits give
 .param x=0 tiref=10n tlatest=600n
 .param ten=200n tedge=1n trel={ten+1u} tsettle=10u tdroop=100u
 .param tstop={trel+2u+tdroop+100n}

@@ -39,7 +39,8 @@ SR1's junctions, and entry 25 without the OTA's sizing.
 Entries 31 to 33 come from the fourth round, which ran the signed-off cell
 away from its own point: other seeds and sample counts, another supply and
 other reference currents through the sizing. Its entries 34 and 35 are not
-listed yet. Entries 36 to 40 come from the review of the plan that followed.
+listed yet. Entries 36 to 40 come from the review of the plan that followed,
+and entry 41 from a reading of the datasheet against the shipped cell.
 Since that round the
 gain_mismatch row runs its 30 samples at tt, ss_cold and ff_hot, and it
 misses at ff_hot (``dblinear:spec:gain_mismatch``).
@@ -457,10 +458,11 @@ listed as minor.
        +0.62 fC by simulation, +0.246 mV on the schematic's C_T, within the
        0.4 mV allowance.
      - The crossings of ``signoff/crossings.toml`` outside CI: one run of
-       ``signoff sim signoff/crossings.toml transfer wake supply predict``
-       on the extracted netlist of the present cell met every row at every
-       crossing. The squarer reached -4.18 % and the exponential -0.608 dB
-       at ss_cold_lowc and 1.35 V. The k1 figures at both MIM corners and
+       the transfer, wake, supply and predict benches on the extracted
+       netlist of the shipped cell met every row at every crossing and
+       supply. The exponential came nearest its row at fs_cold and 1.5 V
+       (+0.714 dB) and the squarer at ss_cold_lowc and 1.35 V (-3.84 %),
+       report "Sizing of pseudoexp", section Crossings. The k1 figures at both MIM corners and
        the injection are in the report "Sizing of pseudoexp".
    * - 23 Optimal-area figure ignored the fixed unit counts
      - minor
@@ -583,18 +585,19 @@ listed as minor.
        -0.17 dB, at 0.6 us +0.61 dB, at 0.7 us +3.0 dB and at 0.8 us
        +11.7 dB, because the bank-gate pull-down had ended. The wake bench
        delayed I_O by 100 ns only.
-     - The datasheet states the latest arrival of I_O, bisected to 25 ns
+     - The datasheet states I_O present when EN rises (entry 41) and gives
+       the latest arrival judged on the exponential alone, bisected to 25 ns
        on the extracted netlist at every corner and supply
        (``benches/arrival.sp`` through ``benches/limits.tcl``): 650 ns at
-       tt, 675 ns and 700 ns at ss_cold, 600 ns at ff_hot, so 600 ns is
-       stated. The wake bench holds a wake-up with I_O at that arrival
-       (``tlatest``). A pull-down that stays armed while PB is far from its
-       level is the design option, not drawn.
+       tt, 675 ns and 700 ns at ss_cold, 600 ns at ff_hot, the least. The
+       wake bench holds a wake-up with I_O at 600 ns (``tlatest``). A
+       pull-down that stays armed while PB is far from its level is the
+       design option, not drawn.
      - The wake bench's late case in every sign-off run, judged by the
        settling and droop rows. Its accuracy is not a row: at ff_hot the
        late case settles 7.1 % to 7.4 % (about +0.6 dB) from the value with
        I_O on time and still passes. ``tests/datasheet.test`` refuses a wake
-       bench whose ``tlatest`` differs from the stated arrival.
+       bench whose ``tlatest`` differs from the least latest arrival.
    * - 29 The generated Magic script wrote its GDS and LEF by absolute path
      - serious for every fault run
      - A copy of a built tree, rebuilt with ``make``, kept the old script,
@@ -838,3 +841,9 @@ listed as minor.
        (128.6 uA against 120 uA, a box of 4225 um2) refused; the report
        "Sizing of pseudoexp", section Other reference currents, gives the
        analysis (release1:sizing_points).
+   * - 41 Datasheet untrue of the shipped cell
+     - serious for users
+     - I_O at 600 ns failed the squarer at ff_hot; crossings predated MBH
+       of 3.85 um; power-down output leakage unstated.
+     - I_O present when EN rises; crossings rerun; leakage stated.
+     - ``tests/datasheet.test``

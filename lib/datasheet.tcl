@@ -951,11 +951,7 @@ proc datasheet::write {options} {
             fail "$name was measured on another extraction (sha256 $hash) than the sign-off run ([string range $extracted 0 15])"
         }
     }
-    set stated [stated_arrival $arrival]
-    set held [wake_arrival [file join $root benches wake.sp]]
-    if {abs($held - $stated) > 0.5} {
-        fail "the wake bench holds I_O at [format %g $held] ns after EN, and arrival.tsv gives [format %g $stated] ns"
-    }
+    check_wake_arrival [file join $root benches wake.sp] $arrival
     set commit [dict get $options -commit]
     set runroot [file dirname [file dirname [file dirname $run]]]
     if {$commit eq ""} {
@@ -1092,8 +1088,9 @@ proc datasheet::window_rows {window gmin corner} {
     return $rows
 }
 
-# the latest arrival that holds at every corner and supply
-proc datasheet::stated_arrival {arrival} {
+# the least over every corner and supply of the latest arrivals of I_O,
+# each judged on the exponential row alone
+proc datasheet::latest_arrival {arrival} {
     set latest ""
     foreach row [dict get $arrival rows] {
         set value [number [dict get $row latest_ns] "latest arrival"]
@@ -1108,11 +1105,11 @@ proc datasheet::document {facts} {
     variable cell
     variable pins
     dict with facts {}
-    set stated [stated_arrival $arrival]
+    set latest [latest_arrival $arrival]
     set lines {}
 
     lappend lines "# $cell datasheet" ""
-    lappend lines "$cell is a current-mode pseudo-exponential cell on SKY130. From a reference current I_O and an input current I_IN = x I_O it sinks I_EXP = I_O (1 + x + x^2/2), which follows I_O exp(x) within 0.75 dB for x from [format %+g $xmin] to [format %+g $xmax], and the squarer current I_OUT = (I_O/4)(1 + x)^2. Two matched NMOS devices and a floating gate coupled to their gates by MIM capacitors form the square law, so the cell holds its value on the floating gate's charge. A wake-up raises EN with RST high, and RST falls 1 us later, which stores the gate. The output is then valid for the active window given under Operating limits, and a 1 us RST pulse renews it."
+    lappend lines "$cell is a current-mode pseudo-exponential cell on SKY130. From a reference current I_O and an input current I_IN = x I_O it sinks I_EXP = I_O (1 + x + x^2/2), which follows I_O exp(x) within 0.75 dB for x from [format %+g $xmin] to [format %+g $xmax], and the squarer current I_OUT = (I_O/4)(1 + x)^2. Two matched NMOS devices and a floating gate coupled to their gates by MIM capacitors form the square law, so the cell holds its value on the floating gate's charge. A wake-up raises EN with RST high and I_O present, and RST falls 1 us later, which stores the gate. The output is then valid for the active window given under Operating limits, and a 1 us RST pulse renews it."
     lappend lines ""
     lappend lines "Every figure is of the extracted netlist (parasitic capacitances) of commit $commit, from the sign-off run `signoff run signoff/dblinear.toml` in `$runname` of $runday (signoff $version, verdict $verdict), unless its section names another run. The section Sources lists the run of each figure. `saaexpsizer datasheet $cell` wrote this datasheet and its figures (`make datasheet`)."
     lappend lines ""
@@ -1151,7 +1148,7 @@ proc datasheet::document {facts} {
     lappend lines "| load of IEXP | a pfet_01v8_lvt diode of two units of W = 5 um and L = 1 um to its own VDD, the OTA's tail diode |"
     lappend lines "| voltage at IOUT | that of MA's drain (net D1) |"
     lappend lines "| wake-up | EN rises with RST high, RST falls at least 1 us later |"
-    lappend lines "| arrival of I_O | at most [format %g $stated] ns after EN rises (Operating limits) |"
+    lappend lines "| arrival of I_O | present when EN rises |"
     lappend lines "| active window | at most the window of the corner under Operating limits, then a 1 us RST pulse |"
     lappend lines ""
     lappend lines "| corner | process | VDD of the corner (V) | temperature (C) | resistors and capacitors |" "|---|---|---|---|---|"
@@ -1183,6 +1180,7 @@ proc datasheet::document {facts} {
         lappend lines "| [dict get $row name] | [dict get $row about] | [dict get $row limit] | [figure [dict get $row value]] $unit | [dict get $row where] | [figure $margin] $unit | $status |"
     }
     lappend lines ""
+    lappend lines "The supply_powerdown row counts the current into VDD alone. In power-down IEXP and IOUT still sink the leakage of their NMOS copies from their loads, which the row does not count." ""
     foreach name $missed {
         if {[dict exists $pending $name]} {
             lappend lines "The $name row misses in this run. It stands among the open items of sign-off: [dict get $pending $name]." ""
@@ -1220,7 +1218,7 @@ proc datasheet::document {facts} {
     lappend lines {*}[markdown_table $crossings] ""
 
     # operating limits
-    lappend lines {*}[limits_text $window $arrival $stated]
+    lappend lines {*}[limits_text $window $arrival $latest]
 
     # area
     lappend lines "## Area" ""
@@ -1247,7 +1245,7 @@ proc datasheet::document {facts} {
     return "[join $lines \n]\n"
 }
 
-proc datasheet::limits_text {window arrival stated} {
+proc datasheet::limits_text {window arrival latest} {
     variable corners
     set physical 1e-18
     set default 1e-12
@@ -1292,10 +1290,10 @@ proc datasheet::limits_text {window arrival stated} {
             }
             lappend cells $found
         }
-        lappend lines "| latest arrival of I_O after EN rises, $vdd V | [join $cells { | }] |"
+        lappend lines "| latest arrival of I_O after EN rises, judged on the exponential alone, $vdd V | [join $cells { | }] |"
     }
     lappend lines ""
-    lappend lines "The stated arrival of I_O, the least over every corner and supply, is [format %g $stated] ns after EN rises. The wake bench holds a wake-up with I_O arriving then at every corner and supply of sign-off, so its settling and droop are judged in CI with the rows. A 1 us RST pulse renews the stored gate, so a longer active window is served by a refresh within the window of the corner. The time for which RST must stay high after VDD enters its range, and the voltage windows at IEXP and IOUT over which the rows hold, are not measured yet." ""
+    lappend lines "The latest arrival of I_O is judged on the exponential row alone, and the least over every corner and supply is [format %g $latest] ns after EN rises. It does not hold the squarer row: with I_O [format %g $latest] ns after EN the squarer row fails at ff_hot, so the rows of the specification hold with I_O present when EN rises (Operating conditions), as in the sign-off transfer bench. The wake bench holds a wake-up with I_O arriving [format %g $latest] ns after EN at every corner and supply of sign-off, judged in CI by its settling and droop alone. A 1 us RST pulse renews the stored gate, so a longer active window is served by a refresh within the window of the corner. The time for which RST must stay high after VDD enters its range, and the voltage windows at IEXP and IOUT over which the rows hold, are not measured yet." ""
 
     # the window in detail
     set notes [dict get $window notes]
@@ -1332,7 +1330,7 @@ proc datasheet::limits_text {window arrival stated} {
     # the arrival in detail
     set notes [dict get $arrival notes]
     lappend lines "### Arrival of I_O" ""
-    lappend lines "`benches/arrival.sp` is the transfer bench with I_O rising a delay after EN, and the figure is the worst exponential error over its 11 points. A grid of delays finds the first that leaves the row, and a bisection between it and the last delay inside narrows the limit to 25 ns. Made by `[dict get $notes command]` ([dict get $notes date])." ""
+    lappend lines "`benches/arrival.sp` is the transfer bench with I_O rising a delay after EN as an ideal current step with a 1 ns edge, and the figure is the worst exponential error over its 11 points. The squarer is not judged. A grid of delays finds the first that leaves the row, and a bisection between it and the last delay inside narrows the limit to 25 ns. Made by `[dict get $notes command]` ([dict get $notes date])." ""
     lappend lines "| corner | VDD (V) | latest arrival (ns) | worst error there (dB) | first arrival outside (ns) | worst error there (dB) | worst error with I_O 100 ns after EN (dB) |"
     lappend lines "|---|---|---|---|---|---|---|"
     foreach row [dict get $arrival rows] {
@@ -1342,6 +1340,18 @@ proc datasheet::limits_text {window arrival stated} {
     }
     lappend lines ""
     return $lines
+}
+
+# the wake bench's late case must hold I_O at the latest arrival that the
+# operating limits give, so that the arrival the datasheet names is the one
+# that CI runs; returns that arrival in ns
+proc datasheet::check_wake_arrival {path arrival} {
+    set latest [latest_arrival $arrival]
+    set held [wake_arrival $path]
+    if {abs($held - $latest) > 0.5} {
+        fail "the wake bench holds I_O at [format %g $held] ns after EN, and arrival.tsv gives [format %g $latest] ns"
+    }
+    return $latest
 }
 
 # the delay of I_O after EN in the wake bench's case at the latest arrival, in ns

@@ -271,4 +271,84 @@ test datasheet-histogram-statistics {the Monte Carlo paragraph gives the samples
     discard $dir
 } -result {1 1}
 
+
+# the latest arrival of I_O and the wake bench's late case
+
+proc arrival_table {latest} {
+    dict create notes {} rows [lmap value $latest {dict create corner tt vdd 1.5 latest_ns $value}]
+}
+
+test datasheet-latest-arrival-least {the least of the latest arrivals is taken, in both orders} -body {
+    list [datasheet::latest_arrival [arrival_table {650 600}]] [datasheet::latest_arrival [arrival_table {600 650}]]
+} -result {600.0 600.0}
+
+test datasheet-latest-arrival-garbled {a latest arrival that is not a number fails} -body {
+    datasheet::latest_arrival [arrival_table {650 6x0}]
+} -returnCodes error -result {latest arrival: '6x0' is not a number}
+
+# a wake bench that sets tlatest as given, in a scratch folder
+proc wake_case {dir line} {
+    set path [file join $dir wake.sp]
+    write_text $path "pseudoexp wake case\n.param x=0 tiref=10n $line\n.end\n"
+    return $path
+}
+
+test datasheet-wake-arrival-held {the wake bench's late case at the least latest arrival passes, in ns and in us} -setup {
+    set dir [scratch]
+} -body {
+    list [datasheet::check_wake_arrival [wake_case $dir tlatest=600n] [arrival_table {650 600}]] \
+        [datasheet::check_wake_arrival [wake_case $dir tlatest=0.6004u] [arrival_table {600 650}]]
+} -cleanup {
+    discard $dir
+} -result {600.0 600.0}
+
+test datasheet-wake-arrival-just-past {a wake bench 0.6 ns past the latest arrival fails} -setup {
+    set dir [scratch]
+} -body {
+    datasheet::check_wake_arrival [wake_case $dir tlatest=600.6n] [arrival_table {650 600}]
+} -cleanup {
+    discard $dir
+} -returnCodes error -result {the wake bench holds I_O at 600.6 ns after EN, and arrival.tsv gives 600 ns}
+
+test datasheet-wake-arrival-other {a wake bench at the latest arrival of another case fails} -setup {
+    set dir [scratch]
+} -body {
+    datasheet::check_wake_arrival [wake_case $dir tlatest=650n] [arrival_table {650 600}]
+} -cleanup {
+    discard $dir
+} -returnCodes error -result {the wake bench holds I_O at 650 ns after EN, and arrival.tsv gives 600 ns}
+
+test datasheet-wake-arrival-missing {a wake bench without tlatest fails} -setup {
+    set dir [scratch]
+} -body {
+    datasheet::check_wake_arrival [wake_case $dir tx=600n] [arrival_table 600]
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {*wake.sp sets no tlatest}
+
+test datasheet-wake-arrival-garbled {a tlatest that is not a time fails} -setup {
+    set dir [scratch]
+} -body {
+    datasheet::check_wake_arrival [wake_case $dir tlatest=600x] [arrival_table 600]
+} -cleanup {
+    discard $dir
+} -returnCodes error -match glob -result {*wake.sp: tlatest '600x' is not a time in s, ns or us}
+
+# the operating conditions state I_O present when EN rises, and the arrival
+# rows say that they judge the exponential alone; the fixture's least latest
+# arrival is 600 ns, at ff_hot
+test datasheet-arrival-text {the datasheet states I_O present when EN rises and the latest arrival as the exponential's} -setup {
+    set dir [fixture_copy]
+} -body {
+    set result [datasheet_command $dir]
+    set lines [split [read_text [file join $dir doc datasheet.md]] \n]
+    list [dict get $result status] \
+        [lsearch -inline $lines {| arrival of I_O |*}] \
+        [llength [lsearch -all $lines {| latest arrival of I_O after EN rises, judged on the exponential alone, * V |*}]] \
+        [llength [lsearch -all $lines {*least over every corner and supply is 600 ns after EN rises. It does not hold the squarer row*}]] \
+        [llength [lsearch -all $lines {The supply_powerdown row counts the current into VDD alone. In power-down IEXP and IOUT still sink*}]]
+} -cleanup {
+    discard $dir
+} -result {0 {| arrival of I_O | present when EN rises |} 2 1 1}
+
 cleanupTests

@@ -87,7 +87,7 @@ A new design point becomes a signed-off cell in these steps, each run from the p
 
 ## Verilog-A model
 
-`models/pseudoexp.va` is the cell as a user sees it at its pins, module `pseudoexp_va` with the subcircuit's pin order (VDD VSS EN RST IREF IIN IEXP IOUT). With EN low it draws the power-down current from VDD and its outputs carry nothing. While RST is high with EN high it stands in the reset, at x = +1 with IIN steered to IEXP through a switch resistance, and its outputs sink the reset levels. After the release I_EXP and I_OUT are I_O (c0 + c1 x + c2 x^2) with x = I_IN/I_O, I_O the current into IREF and I_IN the current into IIN, each reached with a first-order time constant (a `ddt` on an inner node). IREF is a diode to VSS that carries the fit's I_O at the cell's V(IREF) (its slope, `vslope` = 0.1 V per e-fold, is not fitted, as sign-off runs one I_O), IIN a resistor to the voltage of node A at x = 0 with the slope of V(A) against I_IN, and IEXP and IOUT sink their current times tanh(V/`vsat`), `vsat` = 0.1 V, which stands for the V_DSAT of the NMOS copies. The supply current follows the reset level and a quadratic in x after it, scaled with I_O. The integer parameter `corner` picks the coefficients (0 tt, 1 ss_cold, 2 ff_hot); its default -1 takes the fit corner nearest the simulator's temperature (27 C, -40 C, 125 C), as the specification pairs process and temperature, which is how the model bench runs it. The supply interpolates every coefficient linearly in V(VDD, VSS) between 1.35 V and 1.5 V and holds the nearer outside.
+`models/pseudoexp.va` is the cell as a user sees it at its pins, module `pseudoexp_va` with the subcircuit's pin order (VDD VSS EN RST IREF IIN IEXP IOUT). With EN low it draws the power-down current from VDD and its outputs carry no current, though the cell's IEXP and IOUT still sink the leakage of their NMOS copies from their loads in power-down, which the model leaves out. While RST is high with EN high it stands in the reset, at x = +1 with IIN steered to IEXP through a switch resistance, and its outputs sink the reset levels. After the release I_EXP and I_OUT are I_O (c0 + c1 x + c2 x^2) with x = I_IN/I_O, I_O the current into IREF and I_IN the current into IIN, each reached with a first-order time constant (a `ddt` on an inner node). IREF is a diode to VSS that carries the fit's I_O at the cell's V(IREF) (its slope, `vslope` = 0.1 V per e-fold, is not fitted, as sign-off runs one I_O), IIN a resistor to the voltage of node A at x = 0 with the slope of V(A) against I_IN, and IEXP and IOUT sink their current times tanh(V/`vsat`), `vsat` = 0.1 V, which stands for the V_DSAT of the NMOS copies. The supply current follows the reset level and a quadratic in x after it, scaled with I_O. The integer parameter `corner` picks the coefficients (0 tt, 1 ss_cold, 2 ff_hot); its default -1 takes the fit corner nearest the simulator's temperature (27 C, -40 C, 125 C), as the specification pairs process and temperature, which is how the model bench runs it. The supply interpolates every coefficient linearly in V(VDD, VSS) between 1.35 V and 1.5 V and holds the nearer outside.
 
 The coefficients come from `models/pseudoexp.fit`, which `tclsh sim/fit/fit_model.tcl RUNDIR` (`make fit`, RUN=build/signoff/dblinear by default) writes after a whole sign-off run from its benches on the extracted netlist: least squares of I_EXP/I_O and I_OUT/I_O over the 11 points of the transfer waveforms (each I_EXP checked against `exp_err_db` of `spec/values.csv`), the reset levels from the same waveforms at the release, V(IREF) and V(A) from the predict bench (no bench records V(IIN) itself; IIN is joined to A through the steering gate after release), the time constant from the wake bench's `settle_us` as that of a first-order step of the same height into the same 1 % band, and the supply currents of the supply bench. The fit refuses a run that is not whole or that judged another `cells/pseudoexp.spice` than the committed one, and is stamped with the sha256 of `design/pseudoexp.tcl`. The fit's largest miss at the 11 points is 0.20 % for I_EXP and 0.77 % for I_OUT (ff_hot, 1.5 V), on the run of commit d4f6906 that the committed fit was made from.
 
@@ -117,7 +117,7 @@ The four benches under `benches/` are plain ngspice decks that sign-off runs on 
 | bench | rows |
 |---|---|
 | `transfer.sp` | squarer, exponential |
-| `wake.sp` | settling, droop, with I_O on from the start at x = -0.5, 0 and +0.5, and at x = 0 with I_O 100 ns after EN and at the latest arrival that the datasheet states (`tlatest`) |
+| `wake.sp` | settling, droop, with I_O on from the start at x = -0.5, 0 and +0.5, and at x = 0 with I_O 100 ns after EN and at the latest arrival judged on the exponential alone that the datasheet's operating limits give (`tlatest`); the late cases are judged by settling and droop alone |
 | `supply.sp` | supply_enabled, supply_powerdown |
 | `mismatch.sp` | gain_mismatch |
 | `predict.sp` | prediction, against `build/predict/pseudoexp.tsv` |
@@ -129,9 +129,9 @@ Runs outside CI:
     signoff sim signoff/ota_loop.toml ota_loop -j 3    # the OTA's loop rows, out of sign-off
     tclsh benches/limits.tcl window     # longest active window and refresh, doc/datasheet/window.tsv
     tclsh benches/limits.tcl arrival    # latest arrival of I_O after EN, doc/datasheet/arrival.tsv
-    signoff sim signoff/crossings.toml transfer wake supply --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc --at vdd=1.35
+    signoff sim signoff/crossings.toml transfer wake supply -j 3 --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc --out build/crossings    # the crossing table of the report "Sizing of pseudoexp" and the datasheet
     bin/saaexpsizer predict pseudoexp -corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc -o build/predict/crossings.tsv
-    SAAEXPSIZER_PREDICTION=$PWD/build/predict/crossings.tsv signoff sim signoff/crossings.toml predict --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc --at vdd=1.35
+    SAAEXPSIZER_PREDICTION=$PWD/build/predict/crossings.tsv signoff sim signoff/crossings.toml predict -j 2 --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc --out build/crossings_predict
     bin/saaexpsizer wiring pseudoexp -netlist build/signoff/dblinear/netlists/pseudoexp.spice -check    # wiring and couplings of the design point
     tclsh benches/wake_extracted.tcl build/signoff/dblinear/netlists/pseudoexp.spice    # the sizing's wake-up check on the extraction
     tclsh benches/long_reset.tcl                                 # transfer with RST held 2 us
@@ -140,7 +140,7 @@ Runs outside CI:
 
 `lib/loopgain.tcl` holds the double-injection loop-gain probe for the stability rows of the OTA, whose control lines a bench places in its own `.control` block around a cut in the loop, and the reading of its margins. The loop bench `ota_loop.sp` uses it. The manual "Loop-gain probe" under `doc/` gives the method, the formula, the reading of the margins and the hand calculation of the test network.
 
-`benches/limits.tcl` runs the operating-limit benches on the extracted netlist through `signoff sim`, with `signoff/dblinear.toml` and the two benches in `build/limits/limits.toml`. `window.sp` wakes the cell at 1.35 V, holds a window of 10 s at tt and ss_cold and 20 ms at ff_hot at x = -0.5, 0 and +0.5, and ends it with a 1 us RST pulse. It runs at ngspice's default gmin of 1e-12 S and at 1e-18 S, because at tt and ss_cold the default shunt across the junctions, not their leakage, drifts the floating gate. `arrival.sp` is the transfer bench with I_O rising `tio` after EN, and the runner bisects the delay to 25 ns at every corner and supply. The tables they write are committed and read by the datasheet.
+`benches/limits.tcl` runs the operating-limit benches on the extracted netlist through `signoff sim`, with `signoff/dblinear.toml` and the two benches in `build/limits/limits.toml`. `window.sp` wakes the cell at 1.35 V, holds a window of 10 s at tt and ss_cold and 20 ms at ff_hot at x = -0.5, 0 and +0.5, and ends it with a 1 us RST pulse. It runs at ngspice's default gmin of 1e-12 S and at 1e-18 S, because at tt and ss_cold the default shunt across the junctions, not their leakage, drifts the floating gate. `arrival.sp` is the transfer bench with I_O rising `tio` after EN, and the runner bisects the delay to 25 ns at every corner and supply on the exponential row alone; the squarer is not judged there. The tables they write are committed and read by the datasheet.
 
 ## Use
 
@@ -157,7 +157,7 @@ Runs outside CI:
     make size     # size the cell and close it on its extraction (by hand, minutes)
     make datasheet    # renew doc/pseudoexp_datasheet.md after a whole sign-off run (by hand)
 
-`make datasheet` runs `saaexpsizer datasheet pseudoexp`, which writes the datasheet `doc/pseudoexp_datasheet.md` and its figures under `doc/datasheet/` (SVG, drawn by gnuplot) from the `report.json` and `spec/values.csv` of a whole sign-off run (`-run`, `build/signoff/dblinear` by default), the 300-sample Monte Carlo run at tt (`-mc`, `build/mc/tt300`) and the operating-limit tables of `benches/limits.tcl` (`-limits`, `doc/datasheet`). It refuses a run of another `cells/pseudoexp.spice` than the committed one, a Monte Carlo run or limit table of another extraction than the run's, a wake bench whose `tlatest` differs from the stated arrival of I_O, and a row of the specification that the run lacks. `-commit` names the commit of the run where its tree is not a git work tree.
+`make datasheet` runs `saaexpsizer datasheet pseudoexp`, which writes the datasheet `doc/pseudoexp_datasheet.md` and its figures under `doc/datasheet/` (SVG, drawn by gnuplot) from the `report.json` and `spec/values.csv` of a whole sign-off run (`-run`, `build/signoff/dblinear` by default), the 300-sample Monte Carlo run at tt (`-mc`, `build/mc/tt300`) and the operating-limit tables of `benches/limits.tcl` (`-limits`, `doc/datasheet`). It refuses a run of another `cells/pseudoexp.spice` than the committed one, a Monte Carlo run or limit table of another extraction than the run's, a wake bench whose `tlatest` differs from the least latest arrival of the arrival table, and a row of the specification that the run lacks. `-commit` names the commit of the run where its tree is not a git work tree.
 
 ## Tests
 

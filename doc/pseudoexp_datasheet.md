@@ -1,8 +1,8 @@
 # pseudoexp datasheet
 
-pseudoexp is a current-mode pseudo-exponential cell on SKY130. From a reference current I_O and an input current I_IN = x I_O it sinks I_EXP = I_O (1 + x + x^2/2), which follows I_O exp(x) within 0.75 dB for x from -0.5 to +0.5, and the squarer current I_OUT = (I_O/4)(1 + x)^2. Two matched NMOS devices and a floating gate coupled to their gates by MIM capacitors form the square law, so the cell holds its value on the floating gate's charge. A wake-up raises EN with RST high, and RST falls 1 us later, which stores the gate. The output is then valid for the active window given under Operating limits, and a 1 us RST pulse renews it.
+pseudoexp is a current-mode pseudo-exponential cell on SKY130. From a reference current I_O and an input current I_IN = x I_O it sinks I_EXP = I_O (1 + x + x^2/2), which follows I_O exp(x) within 0.75 dB for x from -0.5 to +0.5, and the squarer current I_OUT = (I_O/4)(1 + x)^2. Two matched NMOS devices and a floating gate coupled to their gates by MIM capacitors form the square law, so the cell holds its value on the floating gate's charge. A wake-up raises EN with RST high and I_O present, and RST falls 1 us later, which stores the gate. The output is then valid for the active window given under Operating limits, and a 1 us RST pulse renews it.
 
-Every figure is of the extracted netlist (parasitic capacitances) of commit 9f2a12c, from the sign-off run `signoff run signoff/dblinear.toml` in `build/signoff/dblinear` of 25 December 2026 (signoff 1.6c, verdict OPEN), unless its section names another run. The section Sources lists the run of each figure. `saaexpsizer datasheet pseudoexp` wrote this datasheet and its figures (`make datasheet`).
+Every figure is of the extracted netlist (parasitic capacitances) of commit 95206ef, from the sign-off run `signoff run signoff/dblinear.toml` in `build/signoff/dblinear` of 25 December 2026 (signoff 1.6c, verdict OPEN), unless its section names another run. The section Sources lists the run of each figure. `saaexpsizer datasheet pseudoexp` wrote this datasheet and its figures (`make datasheet`).
 
 ## Pins
 
@@ -30,7 +30,7 @@ The rows of the specification hold under these conditions, at every corner below
 | load of IEXP | a pfet_01v8_lvt diode of two units of W = 5 um and L = 1 um to its own VDD, the OTA's tail diode |
 | voltage at IOUT | that of MA's drain (net D1) |
 | wake-up | EN rises with RST high, RST falls at least 1 us later |
-| arrival of I_O | at most 600 ns after EN rises (Operating limits) |
+| arrival of I_O | present when EN rises |
 | active window | at most the window of the corner under Operating limits, then a 1 us RST pulse |
 
 | corner | process | VDD of the corner (V) | temperature (C) | resistors and capacitors |
@@ -56,6 +56,8 @@ The worst value of each row is the one closest to its limit over every corner, s
 | area | layout bounding box | at most 4000 um2 | 3893 um2 | the bounding box of pseudoexp | 107.1 um2 | met |
 | prediction | each pin current and labelled node voltage that the sizing tool predicts, against ngspice, at x = -0.5, 0 and +0.5 | -5 % to 5 % | -2.622 % | ff_hot, 1.35 V, I_OUT at x = -0.5 | 2.378 % | met |
 | droop | change of I_EXP over a 100 us active window after settling | at most 1 % | 0.1795 % | ff_hot, 1.35 V, x = +0.5 | 0.8205 % | met (stretch) |
+
+The supply_powerdown row counts the current into VDD alone. In power-down IEXP and IOUT still sink the leakage of their NMOS copies from their loads, which the row does not count.
 
 The gain_mismatch row misses in this run. It stands among the open items of sign-off: misses at ff_hot on the extraction: the mean less and plus 3 sigma of 30 samples is -0.472 to +0.482 dB at tt, -0.580 to +0.568 dB at ss_cold and -0.631 to +0.186 dB at ff_hot, whole signoff run of d4f6906 on a fresh clone, 25 December 2026.
 
@@ -104,18 +106,18 @@ The benches at the six crossings of process and temperature, on the extracted ne
 
 | crossing | VDD (V) | squarer (%) | exponential (dB) | settling, worst (us) | droop, worst (%) | supply enabled, worst (uA) | supply in power-down (nA) |
 |---|---|---|---|---|---|---|---|
-| sf_cold | 1.35 | -1.75 | -0.442 to +0.257 | 0.440 | 0.007 | 55.06 | 0.06 |
-| sf_cold | 1.5 | -0.57 | -0.373 to +0.351 | 0.315 | 0.018 | 52.84 | 0.07 |
-| sf_hot | 1.35 | -0.39 | -0.389 to +0.057 | 0.402 | 0.151 | 51.82 | 3.79 |
-| sf_hot | 1.5 | +0.33 | -0.336 to +0.122 | 0.363 | 0.143 | 52.67 | 3.93 |
-| fs_cold | 1.35 | -1.79 | -0.431 to +0.344 | 0.405 | 0.010 | 52.52 | 0.07 |
-| fs_cold | 1.5 | -0.07 | -0.309 to +0.470 | 0.336 | 0.008 | 53.55 | 0.08 |
-| fs_hot | 1.35 | +0.27 | -0.331 to +0.160 | 0.441 | 0.218 | 52.40 | 67.19 |
-| fs_hot | 1.5 | +0.52 | -0.305 to +0.203 | 0.411 | 0.152 | 53.33 | 72.17 |
-| ff_hot_highc | 1.35 | +1.55 | -0.252 to +0.338 | 0.392 | 0.141 | 52.64 | 44.68 |
-| ff_hot_highc | 1.5 | +2.49 | -0.184 to +0.412 | 0.363 | 0.130 | 53.39 | 51.48 |
-| ss_cold_lowc | 1.35 | -4.18 | -0.608 to +0.013 | 0.437 | 0.010 | 53.28 | 0.06 |
-| ss_cold_lowc | 1.5 | -2.91 | -0.520 to +0.121 | 0.333 | 0.010 | 55.91 | 0.07 |
+| sf_cold | 1.35 | -1.43 | -0.334 to +0.502 | 0.432 | 0.007 | 55.10 | 0.06 |
+| sf_cold | 1.5 | -0.22 | -0.262 to +0.598 | 0.305 | 0.018 | 52.88 | 0.07 |
+| sf_hot | 1.35 | -0.11 | -0.269 to +0.343 | 0.392 | 0.149 | 51.85 | 3.79 |
+| sf_hot | 1.5 | +0.63 | -0.215 to +0.409 | 0.352 | 0.140 | 52.69 | 3.93 |
+| fs_cold | 1.35 | -1.46 | -0.322 to +0.587 | 0.392 | 0.010 | 52.53 | 0.07 |
+| fs_cold | 1.5 | +0.30 | -0.198 to +0.714 | 0.320 | 0.008 | 53.57 | 0.08 |
+| fs_hot | 1.35 | +0.56 | -0.211 to +0.443 | 0.419 | 0.215 | 52.41 | 67.19 |
+| fs_hot | 1.5 | +0.83 | -0.183 to +0.487 | 0.386 | 0.149 | 53.34 | 72.17 |
+| ff_hot_highc | 1.35 | +1.82 | -0.132 to +0.621 | 0.383 | 0.138 | 52.66 | 44.68 |
+| ff_hot_highc | 1.5 | +2.78 | -0.063 to +0.696 | 0.352 | 0.128 | 53.41 | 51.48 |
+| ss_cold_lowc | 1.35 | -3.84 | -0.497 to +0.261 | 0.428 | 0.010 | 53.32 | 0.06 |
+| ss_cold_lowc | 1.5 | -2.53 | -0.407 to +0.370 | 0.321 | 0.009 | 55.97 | 0.07 |
 
 ## Operating limits
 
@@ -127,10 +129,10 @@ These limits are not rows of the specification, so a user can break them while e
 | longest active window, I_EXP within 0.75 dB of that value | over 10 s (a line gives 51.4 s) | over 10 s (a line gives 51.8 s) | 4.68 ms |
 | longest active window, exponential inside its 0.75 dB row | over 10 s (a line gives 72.6 s) | over 10 s (a line gives 84.5 s) | 5.2 ms |
 | I_EXP after a 1 us RST pulse at the end of the window, against its first settled value | +0.0006 % | +0.0002 % | +0.0004 % |
-| latest arrival of I_O after EN rises, 1.35 V | 650 ns | 675 ns | 600 ns |
-| latest arrival of I_O after EN rises, 1.5 V | 650 ns | 700 ns | 600 ns |
+| latest arrival of I_O after EN rises, judged on the exponential alone, 1.35 V | 650 ns | 675 ns | 600 ns |
+| latest arrival of I_O after EN rises, judged on the exponential alone, 1.5 V | 650 ns | 700 ns | 600 ns |
 
-The stated arrival of I_O, the least over every corner and supply, is 600 ns after EN rises. The wake bench holds a wake-up with I_O arriving then at every corner and supply of sign-off, so its settling and droop are judged in CI with the rows. A 1 us RST pulse renews the stored gate, so a longer active window is served by a refresh within the window of the corner. The time for which RST must stay high after VDD enters its range, and the voltage windows at IEXP and IOUT over which the rows hold, are not measured yet.
+The latest arrival of I_O is judged on the exponential row alone, and the least over every corner and supply is 600 ns after EN rises. It does not hold the squarer row: with I_O 600 ns after EN the squarer row fails at ff_hot, so the rows of the specification hold with I_O present when EN rises (Operating conditions), as in the sign-off transfer bench. The wake bench holds a wake-up with I_O arriving 600 ns after EN at every corner and supply of sign-off, judged in CI by its settling and droop alone. A 1 us RST pulse renews the stored gate, so a longer active window is served by a refresh within the window of the corner. The time for which RST must stay high after VDD enters its range, and the voltage windows at IEXP and IOUT over which the rows hold, are not measured yet.
 
 ### Active window
 
@@ -165,7 +167,7 @@ ngspice shunts every junction with gmin, 1e-12 S by default. With the default, I
 
 ### Arrival of I_O
 
-`benches/arrival.sp` is the transfer bench with I_O rising a delay after EN, and the figure is the worst exponential error over its 11 points. A grid of delays finds the first that leaves the row, and a bisection between it and the last delay inside narrows the limit to 25 ns. Made by `tclsh benches/limits.tcl arrival -j 2 -corner tt,ss_cold,ff_hot -vdd 1.35,1.5 -o doc/datasheet/arrival.tsv` (25 December 2026).
+`benches/arrival.sp` is the transfer bench with I_O rising a delay after EN as an ideal current step with a 1 ns edge, and the figure is the worst exponential error over its 11 points. The squarer is not judged. A grid of delays finds the first that leaves the row, and a bisection between it and the last delay inside narrows the limit to 25 ns. Made by `tclsh benches/limits.tcl arrival -j 2 -corner tt,ss_cold,ff_hot -vdd 1.35,1.5 -o doc/datasheet/arrival.tsv` (25 December 2026).
 
 | corner | VDD (V) | latest arrival (ns) | worst error there (dB) | first arrival outside (ns) | worst error there (dB) | worst error with I_O 100 ns after EN (dB) |
 |---|---|---|---|---|---|---|
@@ -187,8 +189,8 @@ ngspice shunts every junction with gmin, 1e-12 S by default. With the default, I
 
 | figures | run | commit | date |
 |---|---|---|---|
-| pins, specification, transfer, wake-up, area | `signoff run signoff/dblinear.toml`, `build/signoff/dblinear` | 9f2a12c | 25 December 2026 |
-| Monte Carlo histogram | `signoff sim signoff/dblinear.toml mismatch --corner tt --samples 300`, `build/mc/tt300`, extracted netlist sha256 d6bc1f4ad89e126f | 9f2a12c (same extraction) | 25 December 2026 |
+| pins, specification, transfer, wake-up, area | `signoff run signoff/dblinear.toml`, `build/signoff/dblinear` | 95206ef | 25 December 2026 |
+| Monte Carlo histogram | `signoff sim signoff/dblinear.toml mismatch --corner tt --samples 300`, `build/mc/tt300`, extracted netlist sha256 d6bc1f4ad89e126f | 95206ef (same extraction) | 25 December 2026 |
 | active window | `tclsh benches/limits.tcl window -j 2 -corner tt,ss_cold,ff_hot -vdd 1.35 -window 10000,10000,20 -gmin 1e-12,1e-18 -o doc/datasheet/window.tsv`, extracted netlist sha256 d6bc1f4ad89e126f | 28b87a3 (design file) | 25 December 2026 |
 | arrival of I_O | `tclsh benches/limits.tcl arrival -j 2 -corner tt,ss_cold,ff_hot -vdd 1.35,1.5 -o doc/datasheet/arrival.tsv`, extracted netlist sha256 d6bc1f4ad89e126f | 28b87a3 (design file) | 25 December 2026 |
 | Monte Carlo runs, crossings | reports "Characterisation of pseudoexp" and "Sizing of pseudoexp" | as they state | as they state |

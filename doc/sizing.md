@@ -333,28 +333,26 @@ The mismatch row keeps 0.015 dB on the low side, less than the 0.019 dB of the p
 
 ## Crossings
 
-The transfer, wake, supply and predict benches ran once on the extracted netlist at every corner and crossing and at both supplies, outside CI, with `signoff sim signoff/crossings.toml transfer wake supply predict`, on 25 December 2026 on the commit that wrote the design file. At the six crossings:
+The transfer, wake and supply benches ran on the extracted netlist of the shipped cell (the design file of commit 28b87a3, extraction sha256 d6bc1f4ad89e126f, that of the sign-off run) at the six crossings and both supplies, outside CI, with `signoff sim signoff/crossings.toml transfer wake supply -j 3 --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc --out build/crossings`, on commit 95206ef on 25 December 2026. I_O is present when EN rises in the transfer and supply benches. The settling and droop columns are the worst over the wake bench's five cases, the two with I_O arriving 100 ns and 600 ns after EN among them. The main corners were not run here; the datasheet gives them from a whole sign-off run of the same extraction.
 
 | crossing | VDD (V) | squarer (%) | exponential (dB) | settling, worst (us) | droop, worst (%) | supply enabled, worst (uA) | supply in power-down (nA) |
 |---|---|---|---|---|---|---|---|
-| sf_cold | 1.35 | -1.75 | -0.442 to +0.257 | 0.440 | 0.007 | 55.06 | 0.06 |
-| sf_cold | 1.5 | -0.57 | -0.373 to +0.351 | 0.315 | 0.018 | 52.84 | 0.07 |
-| sf_hot | 1.35 | -0.39 | -0.389 to +0.057 | 0.402 | 0.151 | 51.82 | 3.79 |
-| sf_hot | 1.5 | +0.33 | -0.336 to +0.122 | 0.363 | 0.143 | 52.67 | 3.93 |
-| fs_cold | 1.35 | -1.79 | -0.431 to +0.344 | 0.405 | 0.010 | 52.52 | 0.07 |
-| fs_cold | 1.5 | -0.07 | -0.309 to +0.470 | 0.336 | 0.008 | 53.55 | 0.08 |
-| fs_hot | 1.35 | +0.27 | -0.331 to +0.160 | 0.441 | 0.218 | 52.40 | 67.19 |
-| fs_hot | 1.5 | +0.52 | -0.305 to +0.203 | 0.411 | 0.152 | 53.33 | 72.17 |
-| ff_hot_highc | 1.35 | +1.55 | -0.252 to +0.338 | 0.392 | 0.141 | 52.64 | 44.68 |
-| ff_hot_highc | 1.5 | +2.49 | -0.184 to +0.412 | 0.363 | 0.130 | 53.39 | 51.48 |
-| ss_cold_lowc | 1.35 | -4.18 | -0.608 to +0.013 | 0.437 | 0.010 | 53.28 | 0.06 |
-| ss_cold_lowc | 1.5 | -2.91 | -0.520 to +0.121 | 0.333 | 0.010 | 55.91 | 0.07 |
+| sf_cold | 1.35 | -1.43 | -0.334 to +0.502 | 0.432 | 0.007 | 55.10 | 0.06 |
+| sf_cold | 1.5 | -0.22 | -0.262 to +0.598 | 0.305 | 0.018 | 52.88 | 0.07 |
+| sf_hot | 1.35 | -0.11 | -0.269 to +0.343 | 0.392 | 0.149 | 51.85 | 3.79 |
+| sf_hot | 1.5 | +0.63 | -0.215 to +0.409 | 0.352 | 0.140 | 52.69 | 3.93 |
+| fs_cold | 1.35 | -1.46 | -0.322 to +0.587 | 0.392 | 0.010 | 52.53 | 0.07 |
+| fs_cold | 1.5 | +0.30 | -0.198 to +0.714 | 0.320 | 0.008 | 53.57 | 0.08 |
+| fs_hot | 1.35 | +0.56 | -0.211 to +0.443 | 0.419 | 0.215 | 52.41 | 67.19 |
+| fs_hot | 1.5 | +0.83 | -0.183 to +0.487 | 0.386 | 0.149 | 53.34 | 72.17 |
+| ff_hot_highc | 1.35 | +1.82 | -0.132 to +0.621 | 0.383 | 0.138 | 52.66 | 44.68 |
+| ff_hot_highc | 1.5 | +2.78 | -0.063 to +0.696 | 0.352 | 0.128 | 53.41 | 51.48 |
+| ss_cold_lowc | 1.35 | -3.84 | -0.497 to +0.261 | 0.428 | 0.010 | 53.32 | 0.06 |
+| ss_cold_lowc | 1.5 | -2.53 | -0.407 to +0.370 | 0.321 | 0.009 | 55.97 | 0.07 |
 
-Every row met at every crossing and supply. The worst squarer is -4.18 % at ss_cold_lowc and 1.35 V, where the sizing predicted -4.08 % and the schematic read -2.48 %, and the worst exponential -0.608 dB at the same point. The power-down current reaches 72.17 nA at fs_hot and 1.5 V, and the droop 0.218 % at fs_hot and 1.35 V. The enabled supply current at the crossings stays below the 58.39 uA of ss_cold at 1.5 V. The main corners of this run read as in the sign-off run above.
+Every row met at every crossing and supply. The exponential comes nearest its row at fs_cold and 1.5 V (+0.714 dB, 0.036 dB inside) and at ff_hot_highc and 1.5 V (+0.696 dB), each at x = -0.5, and the squarer at ss_cold_lowc and 1.35 V (-3.84 %). The power-down current reaches 72.17 nA at fs_hot and 1.5 V, and the droop 0.215 % at fs_hot and 1.35 V. The enabled supply current at the crossings stays below the 58.45 uA that `signoff run signoff/dblinear.toml` read at ss_cold and 1.5 V on the same extraction, commit and day.
 
-The prediction row of this run was not measured. The prediction file given to it holds only the six crossings at 1.35 V, so 12 of its 18 runs gave no value. At those six crossings the predict bench read within 2.87 % (I_OUT at x = -0.5 at fs_hot), as in the separate run of the report "Prediction of pseudoexp", section Crossings.
-
-With these figures the open item release1:crossings, which held the -5.65 % of the previous cell at ss_cold_lowc (section Prediction and wiring attempts), has been removed from the open items.
+The prediction at the crossings, `bin/saaexpsizer predict pseudoexp -corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc -o build/predict/crossings.tsv` at both supplies of the design file, against the predict bench, `SAAEXPSIZER_PREDICTION=$PWD/build/predict/crossings.tsv signoff sim signoff/crossings.toml predict -j 2 --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_highc,ss_cold_lowc --out build/crossings_predict`, on the same commit and day, read within 2.83 % at all 12 points (I_OUT at x = -0.5 at fs_hot and 1.35 V), every voltage within 0.61 % and I_EXP within 1.32 %.
 
 ## Wake-up
 
