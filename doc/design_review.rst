@@ -461,9 +461,9 @@ listed as minor.
        the transfer, wake, supply and predict benches on the extracted
        netlist of the shipped cell met every row at every crossing and
        supply. The exponential came nearest its row at fs_cold and 1.5 V
-       (+0.714 dB) and the squarer at ss_cold_lowc and 1.35 V (-3.84 %),
-       report "Sizing of pseudoexp", section Crossings. The k1 figures at both MIM corners and
-       the injection are in the report "Sizing of pseudoexp".
+       (+0.714 dB) and the squarer at ss_cold_lowc and 1.35 V (-3.84 %).
+       These figures, the k1 figures at both MIM corners and the injection
+       are in the report "Sizing of pseudoexp".
    * - 23 Optimal-area figure ignored the fixed unit counts
      - minor
      - Areas in proportion to each group's weight cannot be drawn, because

@@ -24,6 +24,13 @@ namespace eval datasheet {
     variable corners {tt ss_cold ff_hot}
     variable supplies {1.35 1.5}
     variable colours {tt #1f5fa8 ss_cold #2e8b3a ff_hot #c0392b}
+
+    # the squarer with I_O late, which the arrival search does not judge:
+    # one run of the arrival bench on the extraction of the datasheet's run
+    variable late_squarer {delay_ns 600 corner ff_hot
+        figures {+10.11 % at 1.35 V and +10.79 % at 1.5 V}
+        command {signoff sim build/limits/limits.toml arrival -j 2 --corner ff_hot,tt,ss_cold --at vdd=1.35,1.5 --at tio=6e-07}
+        commit 95206ef date {25 December 2026}}
 }
 
 proc datasheet::fail {message} {
@@ -951,7 +958,7 @@ proc datasheet::write {options} {
             fail "$name was measured on another extraction (sha256 $hash) than the sign-off run ([string range $extracted 0 15])"
         }
     }
-    check_wake_arrival [file join $root benches wake.sp] $arrival
+    set latest [check_wake_arrival [file join $root benches wake.sp] $arrival]
     set commit [dict get $options -commit]
     set runroot [file dirname [file dirname [file dirname $run]]]
     if {$commit eq ""} {
@@ -1006,7 +1013,7 @@ proc datasheet::write {options} {
     set text [document [dict create rows $rows ports $ports corner_table $corner_table iref $iref xmin $xmin xmax $xmax \
         area $area size $size commit $commit runname $runname runday $runday verdict [dict get $report verdict] \
         version [dict get $report version] squarer_low $squarer_low mean $mean sigma $sigma count [llength $samples] typical $typical mcname $mcname mcday $mcday \
-        mc_runs $mc_runs crossings $crossings window $window arrival $arrival extracted $extracted \
+        mc_runs $mc_runs crossings $crossings window $window arrival $arrival latest $latest extracted $extracted \
         pending [pending [file join $root signoff pending]] mismatch_limit [dict get $mismatch_spec max] gnuplot [version] limits $limits]]
     file mkdir [file dirname $output]
     set handle [open $output.part w]
@@ -1105,7 +1112,6 @@ proc datasheet::document {facts} {
     variable cell
     variable pins
     dict with facts {}
-    set latest [latest_arrival $arrival]
     set lines {}
 
     lappend lines "# $cell datasheet" ""
@@ -1247,6 +1253,7 @@ proc datasheet::document {facts} {
 
 proc datasheet::limits_text {window arrival latest} {
     variable corners
+    variable late_squarer
     set physical 1e-18
     set default 1e-12
     set lines [list "## Operating limits" ""]
@@ -1293,7 +1300,7 @@ proc datasheet::limits_text {window arrival latest} {
         lappend lines "| latest arrival of I_O after EN rises, judged on the exponential alone, $vdd V | [join $cells { | }] |"
     }
     lappend lines ""
-    lappend lines "The latest arrival of I_O is judged on the exponential row alone, and the least over every corner and supply is [format %g $latest] ns after EN rises. It does not hold the squarer row: with I_O [format %g $latest] ns after EN the squarer row fails at ff_hot, so the rows of the specification hold with I_O present when EN rises (Operating conditions), as in the sign-off transfer bench. The wake bench holds a wake-up with I_O arriving [format %g $latest] ns after EN at every corner and supply of sign-off, judged in CI by its settling and droop alone. A 1 us RST pulse renews the stored gate, so a longer active window is served by a refresh within the window of the corner. The time for which RST must stay high after VDD enters its range, and the voltage windows at IEXP and IOUT over which the rows hold, are not measured yet." ""
+    lappend lines "The latest arrival of I_O is judged on the exponential row alone, and the least over every corner and supply is [format %g $latest] ns after EN rises. It does not hold the squarer row: with I_O [dict get $late_squarer delay_ns] ns after EN the squarer reads [dict get $late_squarer figures] at [dict get $late_squarer corner], past its row (`[dict get $late_squarer command]`, with the arrival bench beside the sign-off configuration as `benches/limits.tcl` writes it, on commit [dict get $late_squarer commit], [dict get $late_squarer date]), so the rows of the specification hold with I_O present when EN rises (Operating conditions), as in the sign-off transfer bench. The wake bench holds a wake-up with I_O arriving [format %g $latest] ns after EN at every corner and supply of sign-off, judged in CI by its settling and droop alone. A 1 us RST pulse renews the stored gate, so a longer active window is served by a refresh within the window of the corner. The time for which RST must stay high after VDD enters its range, and the voltage windows at IEXP and IOUT over which the rows hold, are not measured yet." ""
 
     # the window in detail
     set notes [dict get $window notes]

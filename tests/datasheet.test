@@ -271,7 +271,6 @@ test datasheet-histogram-statistics {the Monte Carlo paragraph gives the samples
     discard $dir
 } -result {1 1}
 
-
 # the latest arrival of I_O and the wake bench's late case
 
 proc arrival_table {latest} {

@@ -132,7 +132,7 @@ These limits are not rows of the specification, so a user can break them while e
 | latest arrival of I_O after EN rises, judged on the exponential alone, 1.35 V | 650 ns | 675 ns | 600 ns |
 | latest arrival of I_O after EN rises, judged on the exponential alone, 1.5 V | 650 ns | 700 ns | 600 ns |
 
-The latest arrival of I_O is judged on the exponential row alone, and the least over every corner and supply is 600 ns after EN rises. It does not hold the squarer row: with I_O 600 ns after EN the squarer row fails at ff_hot, so the rows of the specification hold with I_O present when EN rises (Operating conditions), as in the sign-off transfer bench. The wake bench holds a wake-up with I_O arriving 600 ns after EN at every corner and supply of sign-off, judged in CI by its settling and droop alone. A 1 us RST pulse renews the stored gate, so a longer active window is served by a refresh within the window of the corner. The time for which RST must stay high after VDD enters its range, and the voltage windows at IEXP and IOUT over which the rows hold, are not measured yet.
+The latest arrival of I_O is judged on the exponential row alone, and the least over every corner and supply is 600 ns after EN rises. It does not hold the squarer row: with I_O 600 ns after EN the squarer reads +10.11 % at 1.35 V and +10.79 % at 1.5 V at ff_hot, past its row (`signoff sim build/limits/limits.toml arrival -j 2 --corner ff_hot,tt,ss_cold --at vdd=1.35,1.5 --at tio=6e-07`, with the arrival bench beside the sign-off configuration as `benches/limits.tcl` writes it, on commit 95206ef, 25 December 2026), so the rows of the specification hold with I_O present when EN rises (Operating conditions), as in the sign-off transfer bench. The wake bench holds a wake-up with I_O arriving 600 ns after EN at every corner and supply of sign-off, judged in CI by its settling and droop alone. A 1 us RST pulse renews the stored gate, so a longer active window is served by a refresh within the window of the corner. The time for which RST must stay high after VDD enters its range, and the voltage windows at IEXP and IOUT over which the rows hold, are not measured yet.
 
 ### Active window
 
